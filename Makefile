@@ -1,5 +1,6 @@
 VENV ?= .venv
 CONFIG = signoff/rioquell.toml
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 VDD ?= 1.2
 TEMP ?= 27
@@ -49,7 +50,7 @@ op: venv
 
 test: venv
 	python3 -m pytest -q tests
-	signoff run $(CONFIG)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # the drawn core, the model and the datasheet stand on signoff/pending until they are built
 layout model datasheet:

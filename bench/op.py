@@ -1,5 +1,6 @@
 import numpy as np
 
+from rioquell import operating
 from rioquell.netlist import read_leaves
 from rioquell.raw import plot_named
 from rioquell.spice import Run, SimulationError, lna_fixture, set_code
@@ -59,7 +60,8 @@ def simulate(run, devices):
     """Transient at each code from the operating point, saving nodes, the supply and each MOS's ids, vds and vdss."""
     saves = [" ".join(f"v({node})" for node in NODES.values()) + " i(vdd)"]
     saves += [" ".join(parameter(device, name) for name in ("ids", "vds", "vdss")) for device in devices]
-    body = [lna_fixture(CODES[0], run.vdd, run.temp), ".control", "set filetype=binary"]
+    state = operating.held_state(run, 4, run.vdd, run.temp, "op_held")
+    body = [lna_fixture(CODES[0], run.vdd, run.temp), operating.nodeset(state), ".control", "set filetype=binary"]
     body += [f"save {line}" for line in saves]
     for code in CODES:
         body += [set_code(code, run.vdd), f"tran 10n {SETTLE}", f"write {{raw:code{code}}} all", "destroy all"]

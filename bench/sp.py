@@ -1,10 +1,13 @@
+import sys
+
 import numpy as np
 
-from rioquell import rf
+from rioquell import operating, rf
 from rioquell.raw import plot_named
 from rioquell.spice import Run, SimulationError, lna_fixture, s_matrix, set_code
 
 CODES = range(8)
+MID_CODE = 4
 BAND = (10e6, 10e9)
 POINTS_PER_DECADE = 40
 MATCH_FREQUENCY = 1.2e9
@@ -15,9 +18,10 @@ S_VECTORS = "s_1_1 s_1_2 s_2_1 s_2_2"
 
 def sweep(run):
     """S over the band and at 1.2 GHz for every code, at the corner's own supply and temperature."""
-    body = [lna_fixture(0, run.vdd, run.temp, ports=True), ".control", "set filetype=binary"]
+    state = operating.held_state(run, MID_CODE, run.vdd, run.temp, "sp_held")
+    body = [lna_fixture(0, run.vdd, run.temp, ports=True), operating.nodeset(state), ".control", "set filetype=binary"]
     for code in CODES:
-        body += [set_code(code, run.vdd),
+        body += [set_code(code, run.vdd), *operating.op_lines(f"op{code}"),
                  f"sp dec {POINTS_PER_DECADE} {BAND[0]} {BAND[1]}",
                  f"write {{raw:code{code}}} {S_VECTORS}",
                  "destroy all",
@@ -26,6 +30,7 @@ def sweep(run):
                  "destroy all"]
     body += [".endc"]
     plots = run.simulate("sp", "\n".join(body))
+    operating.check_plots(plots, [f"op{code}" for code in CODES], state, run.vdd)
     return ({code: network(plots[f"code{code}"]) for code in CODES},
             {code: network(plots[f"spot{code}"]) for code in CODES})
 
@@ -50,7 +55,10 @@ def input_capacitance(frequency, s):
 
 def main():
     run = Run.from_environment()
-    bands, spots = sweep(run)
+    try:
+        bands, spots = sweep(run)
+    except operating.FalseOperatingPoint as error:
+        sys.exit(f"sp: {error}")
 
     for code in CODES:
         frequency, s = bands[code]

@@ -24,7 +24,7 @@ def from_zero_current(run, name, stop):
     # the .ic holds the core at zero current through the initial operating point and lets it go at t = 0
     body = "\n".join([
         lna_fixture(CODE, run.vdd, run.temp),
-        f".ic v(xlna.xbias.pgate)={run.vdd} v(xlna.xbias.ngate)=0",
+        f".ic v({supply.CORE_GATES[0]})={run.vdd} v({supply.CORE_GATES[1]})=0",
         ".control", "set filetype=binary",
         f"save {supply.probes()}",
         f"tran {supply.STEP} {stop:.6g} 0 {supply.MAX_STEP}",
@@ -39,7 +39,10 @@ def from_zero_current(run, name, stop):
 
 
 def settle(waves, active, start):
-    return max(settle_time(waves.time, waves.nodes[node], active[node], supply.BAND, start) for node in SETTLED)
+    """Settling of s and out onto the active point. A run that never gets there has not settled by its end,
+    so its figure is the whole run after its start, a lower bound that fails the row."""
+    time = max(settle_time(waves.time, waves.nodes[node], active[node], supply.BAND, start) for node in SETTLED)
+    return min(time, waves.time[-1] - start)
 
 
 def main():
@@ -54,25 +57,26 @@ def main():
     except supply.NotActive as error:
         sys.exit(f"startup: {error}")
 
-    found = []
+    missed = {}
     settles = {}
     finals = {}
     for label, (start, waves) in runs.items():
         finals[label] = waves.final()
-        found += supply.misses(finals[label], active, f"the {label} run")
+        missed[label] = supply.misses(finals[label], active, f"the {label} run")
         settles[label] = settle(waves, active, start)
 
-    lines = [f"settle_us = {1e6 * max(settles.values()):.3f}"]
-    lines += [f"settle_{label}_us = {1e6 * value:.3f}" for label, value in settles.items()]
-    furthest = max(finals.values(), key=lambda final: abs(final["reference"] - active["reference"]))
-    lines += [f"reference_ua = {1e6 * furthest['reference']:.3f}",
-              f"reference_active_ua = {1e6 * active['reference']:.3f}"]
-    lines += [f"reference_{label}_ua = {1e6 * final['reference']:.3f}" for label, final in finals.items()]
-    lines += [f"active_{node}_v = {active[node]:.4f}" for node in supply.NODES]
+    print(f"settle_us = {1e6 * max(settles.values()):.3f}")
+    for label, value in settles.items():
+        print(f"settle_{label}_us = {1e6 * value:.3f}")
+    print(f"reference_active_ua = {1e6 * active['reference']:.3f}")
+    for label, final in finals.items():
+        print(f"reference_{label}_ua = {1e6 * final['reference']:.3f}")
+    for node in supply.NODES:
+        print(f"active_{node}_v = {active[node]:.4f}")
+    print(f"unsettled_runs = {sum(1 for misses in missed.values() if misses)}")
+    found = [miss for misses in missed.values() for miss in misses]
     if found:
-        sys.stderr.write("\n".join(lines) + "\n")
-        sys.exit("startup: a run never reached the active point: " + "; ".join(found))
-    print("\n".join(lines))
+        sys.stderr.write("startup: a run never reached the active point: " + "; ".join(found) + "\n")
 
 
 if __name__ == "__main__":

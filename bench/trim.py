@@ -2,7 +2,7 @@ import sys
 
 import numpy as np
 
-from rioquell import rf, trim
+from rioquell import operating, rf, trim
 from rioquell.raw import plot_named
 from rioquell.spice import TRIM_SUPPLY, TRIM_TEMP, Run, lna_fixture, s_matrix, set_code
 
@@ -25,21 +25,26 @@ def share(vectors):
 
 def search(run):
     """Noise at 400 MHz for every code at the trim supply and temperature, one sample as the corner's."""
-    body = [lna_fixture(0, TRIM_SUPPLY, TRIM_TEMP), ".control", "set sqrnoise", "set filetype=binary"]
+    state = operating.held_state(run, trim.MID_CODE, TRIM_SUPPLY, TRIM_TEMP, "trim_search_held")
+    body = [lna_fixture(0, TRIM_SUPPLY, TRIM_TEMP), operating.nodeset(state),
+            ".control", "set sqrnoise", "set filetype=binary"]
     for code in trim.CODES:
-        body += [set_code(code, TRIM_SUPPLY),
+        body += [set_code(code, TRIM_SUPPLY), *operating.op_lines(f"op{code}"),
                  f"noise v(load) VSOURCE lin 1 {SHARE_FREQUENCY} {SHARE_FREQUENCY} 1",
                  f"write {{raw:code{code}}} all", "destroy all"]
     body += [".endc"]
     plots = run.simulate("trim_search", "\n".join(body), temp=TRIM_TEMP)
+    operating.check_plots(plots, [f"op{code}" for code in trim.CODES], state, TRIM_SUPPLY)
     return {code: 100 * float(share(noise_vectors(plots[f"code{code}"]))[0]) for code in trim.CODES}
 
 
 def at_corner(run, code):
     """Noise, share and S-parameters at the corner's own supply and temperature, code held."""
+    state = operating.held_state(run, trim.MID_CODE, run.vdd, run.temp, "trim_held")
     body = "\n".join([
-        lna_fixture(code, run.vdd, run.temp),
+        lna_fixture(code, run.vdd, run.temp), operating.nodeset(state),
         ".control", "set sqrnoise", "set filetype=binary",
+        *operating.op_lines("op"),
         f"noise v(load) VSOURCE dec 40 {NF_BAND[0]} {NF_BAND[1]} 1",
         # a swept noise run leaves the integrated plot current
         "setplot noise1",
@@ -49,27 +54,34 @@ def at_corner(run, code):
         "write {raw:chosen} all",
         "destroy all",
         set_code(trim.MID_CODE, run.vdd),
+        *operating.op_lines("op_mid"),
         f"noise v(load) VSOURCE lin 1 {SHARE_FREQUENCY} {SHARE_FREQUENCY} 1",
         "write {raw:mid} all",
         ".endc",
     ])
     noise = run.simulate("trim_noise", body)
+    operating.check_plots(noise, ["op", "op_mid"], state, run.vdd)
     body = "\n".join([
-        lna_fixture(code, run.vdd, run.temp, ports=True),
+        lna_fixture(code, run.vdd, run.temp, ports=True), operating.nodeset(state),
         ".control", "set filetype=binary",
+        *operating.op_lines("op"),
         f"sp dec 40 {RF_BAND[0]} {RF_BAND[1]}",
         "write {raw:sp} all",
         ".endc",
     ])
     sp = run.simulate("trim_sp", body)
+    operating.check_plots(sp, ["op"], state, run.vdd)
     return noise["noise"], noise["chosen"], noise["mid"], sp["sp"]
 
 
 def main():
     run = Run.from_environment()
-    shares = search(run)
-    code = trim.best_code(shares)
-    noise_plots, chosen_plots, mid_plots, sp_plots = at_corner(run, code)
+    try:
+        shares = search(run)
+        code = trim.best_code(shares)
+        noise_plots, chosen_plots, mid_plots, sp_plots = at_corner(run, code)
+    except operating.FalseOperatingPoint as error:
+        sys.exit(f"trim: {error}")
 
     vectors = noise_vectors(noise_plots)
     figure = rf.noise_figure(vectors["onoise_spectrum"], rf.device_noise(vectors, SOURCE))

@@ -19,7 +19,7 @@ XMP y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=2.6u pd=2.6u
 
 * pmos gates coupled from in
 XCP in pg cap_cmim w=81.6u l=81.6u ; 10 pF against about 1.2 pF of PMOS gates with Miller
-XRP vbp pg vss rppd w=0.5u l=95u b=0 ; 50 kohm, as in the matching stage
+XRP vbp pg vss rppd w=0.5u l=38u b=0 ; 20 kohm as in the matching stage, corner near 0.8 MHz
 
 * bit drivers
 XI0A t0 off0 vdd vss cancel_inverter

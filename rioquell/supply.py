@@ -2,20 +2,15 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from rioquell import operating
+from rioquell.operating import CORE_GATES, MAX_STEP, REFERENCE, REFERENCE_FLOOR, STEP
 from rioquell.raw import plot_named
-from rioquell.spice import lna_fixture, source_and_load
+from rioquell.spice import source_and_load
 
-# drain current of XN2, which is the current in the constant-gm reference's resistor branch
-REFERENCE = "@n.xlna.xbias.xn2.nsg13_lv_nmos[ids]"
 NODES = {"s": "v(xlna.s)", "out": "v(out)", "vg": "v(xlna.vg)", "bn": "v(xlna.bn)"}
 SUPPLY_CURRENT = "i(vdd)"
 BAND = 0.01
 REFERENCE_TOLERANCE = 0.05
-# a dead reference leaks nanoamperes against its 50 uA, so an active point below this is the zero-current state
-REFERENCE_FLOOR = 10e-6
-HOLD = 20e-6
-STEP = "10n"
-MAX_STEP = "50n"
 
 
 class NotActive(RuntimeError):
@@ -78,25 +73,11 @@ def misses(final, active, label, nodes=tuple(NODES)):
 
 
 def active_point(run, code, name):
-    """End of a transient held at the full supply from the operating point, checked against that operating
-    point and against the zero-current state."""
-    body = "\n".join([
-        lna_fixture(code, run.vdd, run.temp),
-        ".control", "set filetype=binary",
-        f"save {probes()}",
-        "op",
-        f"write {{raw:op}} {probes()}",
-        f"tran {STEP} {HOLD:.6g} 0 {MAX_STEP}",
-        f"write {{raw:hold}} {probes()}",
-        ".endc",
-    ])
-    plots = run.simulate(name, body)
-    operating = waveforms(plots["op"], "op").final()
-    active = waveforms(plots["hold"], "tran").final()
-    if active["reference"] < REFERENCE_FLOOR:
-        raise NotActive(f"the operating point is the zero-current state, reference at "
-                        f"{1e6 * active['reference']:.4f} uA")
-    found = misses(active, operating, f"a transient held {1e6 * HOLD:g} us from the operating point")
-    if found:
-        raise NotActive("the operating point is not confirmed: " + "; ".join(found))
-    return active
+    """The probed nodes and the reference at the active state, reached with the core held conducting."""
+    try:
+        state = operating.held_state(run, code, run.vdd, run.temp, name)
+    except operating.FalseOperatingPoint as error:
+        raise NotActive(str(error)) from error
+    values = {node: state.voltages[probe[2:-1]] for node, probe in NODES.items()}
+    values["reference"] = state.reference
+    return values

@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before any circuit work, by working concrete cases through it at the worst corner with real loads. The table keeps each fault that held, its severity, the fix taken and the test or run that covers it. The second table holds the cases of a later reading of the plan and the specification, with what was found when each was simulated.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 14 24 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A resistive ratio of the supply on the follower's gate sets V(s) at k·VDD − V_GS5, so the buffer's overdrive swings by about 0.4 V from ss, 1.08 V, −20 °C to ff, 1.32 V, 85 °C and its current by about ten times.
+     - blocks S21 and function
+     - The follower's gate is biased from a replica of M5 stacked on a replica of M6 at equal density, fed from the reference, so V(s) follows V_GS6.
+     - op bench at the five corners, the s21 and function rows
+   * - R1
+     - At the worst code and at ss, 85 °C, 1.08 V, the first gain split gives S21 between 9.5 and 11.8 dB.
+     - blocks S21 and function
+     - S21 and S11 are taken at the chosen code. The buffer carries more of the gain, near 33 mS into 43 Ω, and its gain is a resistor ratio through the constant-gm reference. K and Δ stay worst over all codes.
+     - trim bench at every corner, sp bench at every code
+   * - R2
+     - ``.noise`` keeps the source at the circuit temperature and counts the load, so NF reads 0.235 high at 85 °C and 0.127 low at −20 °C, and the load adds up to 0.1 to F.
+     - false NF pass or fail
+     - The noise decks hold the source at 290 K and make the load noiseless. The formula with the source at circuit temperature is kept and tested as a cross-check.
+     - attenuator tests at 290 K and 358.15 K, with and without a noisy load
+   * - R3
+     - A DC sweep cannot pass C_c, and a buffer swept behind an open DC block sees R_D alone, so a DC-fitted model reads IIP3 wrong by several dB.
+     - false IIP3 result
+     - Each block's coefficients come from short 400 MHz transients at three small levels with real loads, with the 3:1 slope checked.
+     - known-cubic test, two-tone runs at tt and ss_cold, the model bench once built
+   * - R4
+     - The whole canceling current flows through M5, whose square law gives an input IIP3 near 0.35·V_ov5, about −15 dBm at tt and worse at ss, −20 °C.
+     - blocks IIP3
+     - IIP3 is a sizing input. The tail is driven from x through C_T with a degeneration resistor, so it supplies part of the canceling current.
+     - two-tone runs at tt and ss_cold, the iip3 row once the model is built
+   * - R5
+     - Miller multiplication of the array's C_gd by the gain from in to s gives 1.75 to 2.9 pF at the input, so S11 reaches −5 to −7.4 dB at ss and code 7.
+     - blocks S11 at ss
+     - The input capacitance at code 7 is budgeted at 1.5 pF, gain is moved from the core to the buffer and the array keeps short lengths.
+     - sp bench, which prints S11 at 1.2 GHz for each code and the input capacitance at code 7
+   * - R6
+     - The array's drains sit at V(s) while M1 and M2 sit at V(in), so the net array current flows into M5 and shifts V(s) and the buffer current.
+     - model gain error, power margin
+     - V(s) is placed at the array's trip point at tt, the NMOS and PMOS source switches have equal degeneration, and the op bench prints I(M5)/I(M7).
+     - op bench at codes 0, 4 and 7 and at the five corners
+   * - R7
+     - A configuration of kind models runs no DRC or LVS, so a drawn LNA could be simulated from an unchecked extraction.
+     - no layout check
+     - The drawn LNA gets its own configuration of kind analog with its locked limits.
+     - not built yet, listed as pending
+   * - R8
+     - 1.3 mA in a self-biased pair gives an input resistance near 64 Ω at tt and 95 Ω at ss_cold.
+     - S11 and power margin
+     - The matching pair is budgeted at 1.6 to 1.7 mA and the current table re-added.
+     - s11 and power rows
+   * - R9
+     - With the source in place the R_F loop gain can stay below one, so a phase-margin figure alone cannot fail.
+     - weak gate
+     - The loop bench prints the loop gain's maximum beside the margin, at every code.
+     - loop bench at every corner
+   * - R10
+     - Hand estimates put the canceling need near 10.5 units at ff and 15.8 at ss, at the edge of the 9 to 16 range.
+     - trim margin
+     - The range is centred from corner and mismatch runs so that every chosen code sits one step inside it.
+     - trim bench, which prints the share at every code
+   * - R11
+     - The NF budget missed the source switches' noise and the devices' temperature, so NF nears 3.6 dB at ss and 85 °C.
+     - NF margin
+     - The switches are carried in the array's noise, and the NF targets are held at ss_hot.
+     - nf and nf_mismatch rows
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 14 24 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Outcome
+     - Covered by
+   * - S1
+     - A start-up branch that fails leaves the reference at zero current while the self-biased matching stage and the array still set V(in), V(s) and V(out), so a settling figure taken against the run's own end passes, and power reads 8.8 mW.
+     - a part that never starts can ship
+     - Fixed. Each start-up run (1 µs ramp, 1 ms ramp, release from a forced zero-current state) is held to the active point found with the core forced on, and a run that never gets there has not settled by its end. The power bench refuses a dead reference.
+     - startup row; planted fault ``startup_pulldown``
+   * - S2
+     - The model cascades only cubic terms, while M6, DC-coupled to s, mixes the second-order products of M5 back into the band, so the model's IIP3 reads about 5 dB high.
+     - false IIP3 result
+     - Not built yet. The model must fit second-order terms at 10 MHz and 810 MHz and carry their products through the later stages.
+     - listed as pending with the model
+   * - S3
+     - At ss, 1.08 V, −20 °C the replica stack leaves M5 an overdrive near 0.1 V, so the follower alone gives about −19 dBm unless the tail takes part of the canceling current.
+     - blocks IIP3
+     - Already handled. The first circuit drives the tail from x through C_T with a degeneration resistor that sets its effective gm near a quarter of gm5.
+     - two-tone runs at tt and ss_cold
+   * - S4
+     - The code is chosen by the matching pair's simulated noise share, which no tester can measure, and the NF minimum lies elsewhere.
+     - no production procedure
+     - Not built yet. A rule from gain or S21 at each code is needed, with the share and NF held at its code.
+     - listed as pending with the trim procedure

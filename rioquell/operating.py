@@ -1,0 +1,96 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+from rioquell.raw import plot_named
+from rioquell.spice import lna_fixture
+
+# mirror and diode gates of the constant-gm core
+CORE_GATES = ("xlna.xbias.pgate", "xlna.xbias.ngate")
+# drain current of XN2, the current in the reference's resistor branch
+REFERENCE = "@n.xlna.xbias.xn2.nsg13_lv_nmos[ids]"
+# a dead reference leaks nanoamperes against its 50 uA
+REFERENCE_FLOOR = 10e-6
+HOLD = 20e-6
+STEP = "10n"
+MAX_STEP = "50n"
+RAIL_MARGIN = 0.1
+# the codes move the array's share of the supply current by about 11 % either way from code 4
+CURRENT_TOLERANCE = 0.25
+
+
+class FalseOperatingPoint(RuntimeError):
+    pass
+
+
+@dataclass
+class State:
+    voltages: dict
+    supply_current: float
+    reference: float
+
+
+def circuit_voltages(vectors):
+    """Node voltages of a plot by node name, leaving out the internal nodes of the kit's compact models."""
+    return {name[2:-1]: float(np.real(np.asarray(value)[-1]))
+            for name, value in vectors.items() if name.startswith("v(") and "#" not in name}
+
+
+def supply_current(vectors):
+    return -float(np.real(np.asarray(vectors["i(vdd)"])[-1]))
+
+
+def held_state(run, code, supply, temp, name):
+    """Every node at the end of a transient at a steady supply that starts with the constant-gm core held
+    conducting, so that the active state is reached whatever the start-up branch does."""
+    half = supply / 2
+    body = "\n".join([
+        lna_fixture(code, supply, temp),
+        f".ic v({CORE_GATES[0]})={half:.4f} v({CORE_GATES[1]})={half:.4f}",
+        ".control", "set filetype=binary",
+        f"save all {REFERENCE}",
+        f"tran {STEP} {HOLD:.6g} {HOLD - 0.1e-6:.6g} {MAX_STEP}",
+        "write {raw:hold} all",
+        ".endc",
+    ])
+    vectors = plot_named(run.simulate(name, body, temp=temp)["hold"], "tran").vectors
+    reference = next((vectors[key] for key in (REFERENCE, f"i({REFERENCE})") if key in vectors), None)
+    if reference is None:
+        raise KeyError(f"held run lacks {REFERENCE}")
+    state = State(circuit_voltages(vectors), supply_current(vectors), float(np.real(np.asarray(reference)[-1])))
+    if state.reference < REFERENCE_FLOOR:
+        raise FalseOperatingPoint(f"the core held conducting falls back to the zero-current state, reference at "
+                                  f"{1e6 * state.reference:.4f} uA")
+    return state
+
+
+def nodeset(state):
+    """A .nodeset line that starts the operating-point search at the held state, on the LNA's own nodes."""
+    nodes = {name: value for name, value in state.voltages.items()
+             if name.startswith("xlna.") or name in ("in", "out")}
+    return ".nodeset " + " ".join(f"v({name})={value:.5f}" for name, value in sorted(nodes.items()))
+
+
+def check(vectors, state, supply, label):
+    """Refuses an operating point with a node outside the rails or a supply current far from the held state's."""
+    voltages = circuit_voltages(vectors)
+    outside = {name: value for name, value in voltages.items()
+               if not -RAIL_MARGIN <= value <= supply + RAIL_MARGIN}
+    if outside:
+        worst = sorted(outside.items(), key=lambda item: -abs(item[1]))[:3]
+        raise FalseOperatingPoint(f"{label}: false operating point, nodes outside the rails: "
+                                  + ", ".join(f"V({name}) = {value:.4g} V" for name, value in worst))
+    current = supply_current(vectors)
+    if not abs(current / state.supply_current - 1) <= CURRENT_TOLERANCE:
+        raise FalseOperatingPoint(f"{label}: false operating point, supply current {1e3 * current:.4g} mA against "
+                                  f"{1e3 * state.supply_current:.4g} mA held from a transient")
+
+
+def op_lines(label):
+    """Control lines that solve and write the operating point an analysis after them will use."""
+    return ["op", f"write {{raw:{label}}} all", "destroy all"]
+
+
+def check_plots(plots, labels, state, supply):
+    for label in labels:
+        check(plot_named(plots[label], "operating").vectors, state, supply, label)
