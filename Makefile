@@ -15,10 +15,10 @@ SIMULATE = signoff sim $(CONFIG)
 
 ifeq ($(VIEW),sch)
 VIEW_FLAG = --schematic
-else ifeq ($(VIEW),layout)
+else ifeq ($(VIEW),ext)
 VIEW_FLAG =
 else
-$(error VIEW is sch or layout)
+$(error VIEW is sch or ext)
 endif
 
 .PHONY: venv tables size sim trim iip3 op test layout model datasheet

@@ -1,8 +1,9 @@
 import re
+import sys
 
 import numpy as np
 
-from rioquell import loop, trim
+from rioquell import loop, operating, trim
 from rioquell.raw import plot_named
 from rioquell.spice import Run, SimulationError, lna_fixture, set_code
 
@@ -52,10 +53,11 @@ def fixture(run):
 
 def measure(run):
     """T against frequency at every code, from the two probe runs."""
-    body = [probed_cells(run.netlist.read_text()), fixture(run), ".control", "set filetype=binary",
-            "alter VSOURCE acmag=0", f"save {NODE} {SERIES}#branch"]
+    state = operating.held_state(run, trim.MID_CODE, run.vdd, run.temp, "loop_held")
+    body = [probed_cells(run.netlist.read_text()), fixture(run), operating.nodeset(state),
+            ".control", "set filetype=binary", "alter VSOURCE acmag=0"]
     for code in trim.CODES:
-        body += [set_code(code, run.vdd),
+        body += [set_code(code, run.vdd), *operating.op_lines(f"op{code}"),
                  f"ac {SWEEP}",
                  f"write {{raw:code{code}_voltage}} v({NODE}) i({SERIES})",
                  "destroy all",
@@ -66,6 +68,7 @@ def measure(run):
                  f"alter {SERIES} acmag=1", f"alter {SHUNT} acmag=0"]
     body += [".endc"]
     plots = run.simulate("loop", "\n".join(body))
+    operating.check_plots(plots, [f"op{code}" for code in trim.CODES], state, run.vdd)
 
     gains = {}
     for code in trim.CODES:
@@ -81,7 +84,10 @@ def measure(run):
 
 def main():
     run = Run.from_environment()
-    gains = measure(run)
+    try:
+        gains = measure(run)
+    except operating.FalseOperatingPoint as error:
+        sys.exit(f"loop: {error}")
     margins = {code: loop.worst_phase_margin(*gains[code]) for code in trim.CODES}
     peaks = {code: float(np.max(np.abs(gains[code][1]))) for code in trim.CODES}
     band_peaks = {code: float(np.max(np.abs(gain[(frequency >= RF_BAND[0]) & (frequency <= RF_BAND[1])])))

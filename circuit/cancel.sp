@@ -11,8 +11,8 @@ XSP sp off vdd vdd sg13_lv_pmos w=105u l=0.13u ng=21 as=18p ad=15.75p ps=22.2u p
 .ends cancel_unit
 
 .subckt cancel_inverter a y vdd vss
-XMN y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=1.6u pd=1.6u
-XMP y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=2.6u pd=2.6u
+XMN y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=1.6u pd=1.6u ; static level, smallest practical size
+XMP y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=2.6u pd=2.6u ; twice the NMOS for a mid-supply trip point
 .ends cancel_inverter
 
 .subckt cancel in s vbp t0 t1 t2 vdd vss

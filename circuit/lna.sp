@@ -13,5 +13,6 @@ XWS s vss cparasitic c=30f ; spans the array, M5, M7 and M6
 XWOUT out vss cparasitic c=20f
 XWVG vg vss cparasitic c=10f
 XWBN bn vss cparasitic c=10f
+XWVBP vbp vss cparasitic c=15f ; runs to both the matching pair and the array
 
 .ends lna
