@@ -17,15 +17,7 @@ def main():
     except supply.NotActive as error:
         sys.exit(f"power: {error}")
 
-    body = "\n".join([
-        supply.ramp_fixture(CODE, run.vdd, run.temp, RAMP),
-        ".control", "set filetype=binary",
-        f"save {supply.probes()}",
-        f"tran {supply.STEP} {STOP:.6g} 0 {supply.MAX_STEP}",
-        f"write {{raw:tran}} {supply.probes()}",
-        ".endc",
-    ])
-    waves = supply.waveforms(run.simulate("power_ramp", body)["tran"], "tran")
+    waves = supply.ramped(run, CODE, "power_ramp", RAMP, STOP)
     current = window_mean(waves.time, waves.supply_current, STOP - WINDOW, STOP)
     final = waves.final()
 

@@ -8,18 +8,6 @@ CODE = 4
 SETTLED = ("s", "out")
 
 
-def ramped(run, name, ramp, stop, max_step):
-    body = "\n".join([
-        supply.ramp_fixture(CODE, run.vdd, run.temp, ramp),
-        ".control", "set filetype=binary",
-        f"save {supply.probes()}",
-        f"tran {supply.STEP} {stop:.6g} 0 {max_step}",
-        f"write {{raw:tran}} {supply.probes()}",
-        ".endc",
-    ])
-    return supply.waveforms(run.simulate(name, body)["tran"], "tran")
-
-
 def from_zero_current(run, name, stop):
     # the .ic holds the core at zero current through the initial operating point and lets it go at t = 0
     body = "\n".join([
@@ -50,8 +38,8 @@ def main():
     try:
         active = supply.active_point(run, CODE, "startup_active")
         runs = {
-            "ramp": (1e-6, ramped(run, "startup_ramp", 1e-6, 20e-6, supply.MAX_STEP)),
-            "slow": (1e-3, ramped(run, "startup_slow", 1e-3, 1.02e-3, "200n")),
+            "ramp": (1e-6, supply.ramped(run, CODE, "startup_ramp", 1e-6, 20e-6)),
+            "slow": (1e-3, supply.ramped(run, CODE, "startup_slow", 1e-3, 1.02e-3, "200n")),
             "zero": (0.0, from_zero_current(run, "startup_zero", 20e-6)),
         }
     except supply.NotActive as error:

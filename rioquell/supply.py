@@ -60,6 +60,19 @@ def ramp_fixture(code, supply, temp, ramp):
     return "\n".join(lines)
 
 
+def ramped(run, code, name, ramp, stop, max_step=MAX_STEP):
+    """Probed waveforms of a transient whose supply rises from zero over ramp."""
+    body = "\n".join([
+        ramp_fixture(code, run.vdd, run.temp, ramp),
+        ".control", "set filetype=binary",
+        f"save {probes()}",
+        f"tran {STEP} {stop:.6g} 0 {max_step}",
+        f"write {{raw:tran}} {probes()}",
+        ".endc",
+    ])
+    return waveforms(run.simulate(name, body)["tran"], "tran")
+
+
 def misses(final, active, label, nodes=tuple(NODES)):
     """What of a run's end lies outside the active point's band, for the reference and the given nodes."""
     found = []

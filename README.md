@@ -59,7 +59,7 @@ Every figure below is from the schematic with estimated wire loads, run with `si
 | Power at 1.2 V, 27 °C | ≤ 12 mW | 10.52 mW | tt | power |
 | Transient gain, 400 MHz, code 4 | ≥ 12 dB | 13.42 dB | ss_cold | tran |
 | Start-up settling | ≤ 5 µs | 3.22 µs | ss_cold | startup |
-| R_F loop phase margin, any code | ≥ 45° | 145° | ss_cold | loop |
+| R_F loop phase margin, any code | ≥ 45° | 148° | ss_cold | loop |
 | IIP3, 400 and 410 MHz | ≥ −12 dBm | model not built | | model |
 | Spot NF at typical (stretch) | ≤ 2.8 dB | 3.08 dB, not met | tt, code 4 | trim |
 | S11 at typical (stretch) | ≤ −10 dB | −8.82 dB, not met | tt, code 4 | trim |

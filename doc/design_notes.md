@@ -10,7 +10,7 @@ With 50 kΩ behind the 5 pF coupling capacitor of M2 and the 10 pF coupling capa
 
 ### A dead reference passed the startup and power rows
 
-The first startup bench compared V(s) and V(out) only with their own final values. With the start-up branch broken, the self-biased matching stage and the array still set in, s and out, so a part that never starts passed. The bench now finds the active point from a transient that starts with the constant-gm core held conducting, and holds three runs to it: a 1 µs supply ramp, a 1 ms supply ramp, and a release from a forced zero-current state. A run that ends away from the active point by more than 10 mV on s or out, or 5 % on the reference current, has not settled, and its settling figure is the whole run after its start. The power bench refuses a dead reference. The planted fault `startup_pulldown` wires the start-up pull-down to the wrong gate, and the startup bench reads 20 µs at ss_cold with all three runs unsettled.
+The first startup bench compared V(s) and V(out) only with their own final values. With the start-up branch broken, the self-biased matching stage and the array still set in, s and out, so a part that never starts passed. The bench now finds the active point from a transient that starts with the constant-gm core held conducting, and holds three runs to it: a 1 µs supply ramp, a 1 ms supply ramp, and a release from a forced zero-current state. A run that ends away from the active point by more than 10 mV on s or out, or 5 % on the reference current, has not settled, and its settling figure is the whole run after its start. The power bench refuses a dead reference. The planted fault `startup_pulldown` wires the start-up pull-down to the wrong gate, and on a patched copy the startup bench reads 20 µs at ss_cold with all three runs unsettled (`signoff sim startup ss_cold`).
 
 ### False operating point in the trim search
 
@@ -43,6 +43,8 @@ From `signoff sim op` at each corner, the state at the end of a 4 µs transient.
 | ff_hot | 7 | 0.499 | 0.381 | 0.290 | 0.752 | 1.698 | 1.786 | 0.951 | 3.862 | 15.77 | −0.067 V, M7 |
 
 The array's trip point holds I(M5)/I(M7) within 5 % of one at every corner and code. The tail M7 leaves saturation at ff_hot by 67 mV, and the PMOS mirror XP4 that feeds the replica stack keeps only 25 mV at ss_cold. The stage currents spread from 0.55 times (ss_cold) to 1.6 times (ff_hot) their tt values in the supply current at code 4.
+
+The power bench (`signoff sim power` at each corner, code 4, after a 1 µs supply ramp) reads 10.52 mW at tt, 5.26 mW at ss_cold, 8.16 mW at ss_hot, 14.00 mW at ff_cold and 19.03 mW at ff_hot. The power row binds at tt alone.
 
 ## Input capacitance and S11 at 1.2 GHz
 
