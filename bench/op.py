@@ -1,6 +1,6 @@
 import numpy as np
 
-from rioquell import operating
+from rioquell import operating, trim
 from rioquell.netlist import read_leaves
 from rioquell.raw import plot_named
 from rioquell.spice import Run, SimulationError, lna_fixture, set_code
@@ -60,7 +60,7 @@ def simulate(run, devices):
     """Transient at each code from the operating point, saving nodes, the supply and each MOS's ids, vds and vdss."""
     saves = [" ".join(f"v({node})" for node in NODES.values()) + " i(vdd)"]
     saves += [" ".join(parameter(device, name) for name in ("ids", "vds", "vdss")) for device in devices]
-    state = operating.held_state(run, 4, run.vdd, run.temp, "op_held")
+    state = operating.held_state(run, trim.MID_CODE, run.vdd, run.temp, "op_held")
     body = [lna_fixture(CODES[0], run.vdd, run.temp), operating.nodeset(state), ".control", "set filetype=binary"]
     body += [f"save {line}" for line in saves]
     for code in CODES:

@@ -2,12 +2,11 @@ import sys
 
 import numpy as np
 
-from rioquell import operating, rf
+from rioquell import operating, rf, trim
 from rioquell.raw import plot_named
 from rioquell.spice import Run, SimulationError, lna_fixture, s_matrix, set_code
 
 CODES = range(8)
-MID_CODE = 4
 BAND = (10e6, 10e9)
 POINTS_PER_DECADE = 40
 MATCH_FREQUENCY = 1.2e9
@@ -18,7 +17,7 @@ S_VECTORS = "s_1_1 s_1_2 s_2_1 s_2_2"
 
 def sweep(run):
     """S over the band and at 1.2 GHz for every code, at the corner's own supply and temperature."""
-    state = operating.held_state(run, MID_CODE, run.vdd, run.temp, "sp_held")
+    state = operating.held_state(run, trim.MID_CODE, run.vdd, run.temp, "sp_held")
     body = [lna_fixture(0, run.vdd, run.temp, ports=True), operating.nodeset(state), ".control", "set filetype=binary"]
     for code in CODES:
         body += [set_code(code, run.vdd), *operating.op_lines(f"op{code}"),

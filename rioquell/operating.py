@@ -36,6 +36,14 @@ def circuit_voltages(vectors):
             for name, value in vectors.items() if name.startswith("v(") and "#" not in name}
 
 
+def saved(vectors, name):
+    """A saved vector by name, where ngspice writes a saved @-parameter as i(@...)."""
+    for key in (name, f"i({name})"):
+        if key in vectors:
+            return np.asarray(vectors[key])
+    raise KeyError(f"plot lacks {name} among {sorted(vectors)}")
+
+
 def supply_current(vectors):
     return -float(np.real(np.asarray(vectors["i(vdd)"])[-1]))
 
@@ -54,10 +62,7 @@ def held_state(run, code, supply, temp, name):
         ".endc",
     ])
     vectors = plot_named(run.simulate(name, body, temp=temp)["hold"], "tran").vectors
-    reference = next((vectors[key] for key in (REFERENCE, f"i({REFERENCE})") if key in vectors), None)
-    if reference is None:
-        raise KeyError(f"held run lacks {REFERENCE}")
-    state = State(circuit_voltages(vectors), supply_current(vectors), float(np.real(np.asarray(reference)[-1])))
+    state = State(circuit_voltages(vectors), supply_current(vectors), float(np.real(saved(vectors, REFERENCE)[-1])))
     if state.reference < REFERENCE_FLOOR:
         raise FalseOperatingPoint(f"the core held conducting falls back to the zero-current state, reference at "
                                   f"{1e6 * state.reference:.4f} uA")

@@ -38,14 +38,9 @@ def waveforms(plots, start):
     vectors = plot_named(plots, start).vectors
 
     def vector(name):
-        # ngspice writes a saved @-parameter as i(@...)
-        for key in (name, f"i({name})"):
-            if key in vectors:
-                return np.asarray(vectors[key], dtype=float)
-        raise KeyError(f"plot '{start}' lacks {name} among {sorted(vectors)}")
+        return np.asarray(operating.saved(vectors, name), dtype=float)
 
-    return Waveforms(vector("time") if start == "tran" else np.empty(0),
-                     {node: vector(name) for node, name in NODES.items()},
+    return Waveforms(vector("time"), {node: vector(name) for node, name in NODES.items()},
                      vector(REFERENCE), -vector(SUPPLY_CURRENT))
 
 
