@@ -1,5 +1,6 @@
 import re
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -7,12 +8,34 @@ from rioquell import loop, operating, trim
 from rioquell.raw import plot_named
 from rioquell.spice import Run, SimulationError, lna_fixture, set_code
 
-# from 1 kHz, where |T| has flattened to its DC value, so that no crossing of one lies below the sweep
+# from 1 kHz, where |T| of the R_F loop has flattened to its DC value, so that no crossing of one lies below the sweep
 SWEEP = "dec 40 1e3 1e10"
 RF_BAND = (50e6, 1.2e9)
-NODE = "xlna.x"
-SERIES = "v.xlna.xmatch.vprobe"
-SHUNT = "i.xlna.xmatch.iprobe"
+
+
+@dataclass(frozen=True)
+class Break:
+    """A loop broken at one terminal of one resistor, with Tian's probe between the net and that terminal."""
+    name: str
+    block: str
+    resistor: str
+    net: str
+
+    @property
+    def node(self):
+        return f"xlna.{self.net}"
+
+    @property
+    def series(self):
+        return f"v.xlna.x{self.block}.v{self.name}"
+
+    @property
+    def shunt(self):
+        return f"i.xlna.x{self.block}.i{self.name}"
+
+
+FEEDBACK = Break("feedback", "match", "XRF in x", "x")
+SERVO = Break("servo", "follower", "XRG vg g", "vg")
 
 
 def subcircuit(netlist, name):
@@ -29,45 +52,50 @@ def replace_once(pattern, replacement, text, what):
     return text
 
 
-def probed_cells(netlist):
-    """Copies of match and lna with the probe between x and the x end of R_F.
+def probed_cells(netlist, cut):
+    """Copies of the broken block and of lna, with the probe between the net and the resistor's end.
 
     ngspice keeps the first definition of a subcircuit and ignores a later one with a warning, so the copies
     take new names."""
-    match = subcircuit(netlist, "match")
-    match = replace_once(r"^\.subckt\s+match\b", ".subckt loop_match", match, "'.subckt match'")
-    match = replace_once(r"^\.ends\s+match\b", ".ends loop_match", match, "'.ends match'")
-    match = replace_once(r"^(XRF\s+in\s+)x(\s+vss\s+rppd\b)", r"\1probe\2", match, "'XRF in x vss rppd' in match")
-    match = match.replace(".ends loop_match", "VPROBE x probe dc 0 ac 1\nIPROBE vss x dc 0 ac 0\n.ends loop_match")
+    block = subcircuit(netlist, cut.block)
+    copy = f"loop_{cut.block}"
+    block = replace_once(rf"^\.subckt\s+{cut.block}\b", f".subckt {copy}", block, f"'.subckt {cut.block}'")
+    block = replace_once(rf"^\.ends\s+{cut.block}\b", f".ends {copy}", block, f"'.ends {cut.block}'")
+    instance, first, second = cut.resistor.split()
+    end = cut.net
+    pattern = rf"^({instance}\s+{first}\s+)({second})(\s+\S+\s+rppd\b)" if second == end else \
+        rf"^({instance}\s+)({first})(\s+{second}\s+\S+\s+rppd\b)"
+    block = replace_once(pattern, rf"\g<1>{cut.name}\g<3>", block, f"'{cut.resistor}' in {cut.block}")
+    block = block.replace(f".ends {copy}", f"V{cut.name.upper()} {end} {cut.name} dc 0 ac 1\n"
+                                           f"I{cut.name.upper()} vss {end} dc 0 ac 0\n.ends {copy}")
 
     lna = subcircuit(netlist, "lna")
     lna = replace_once(r"^\.subckt\s+lna\b", ".subckt loop_lna", lna, "'.subckt lna'")
     lna = replace_once(r"^\.ends\s+lna\b", ".ends loop_lna", lna, "'.ends lna'")
-    lna = replace_once(r"^(X\S*\s.*\s)match\s*$", r"\1loop_match", lna, "an instance of match in lna")
-    return match + "\n\n" + lna
+    lna = replace_once(rf"^(X\S*\s.*\s){cut.block}\s*$", rf"\g<1>{copy}", lna, f"an instance of {cut.block} in lna")
+    return block + "\n\n" + lna
 
 
 def fixture(run):
     return replace_once(r"^(XLNA\s.*\s)lna\s*$", r"\1loop_lna", lna_fixture(0, run.vdd, run.temp), "the XLNA line")
 
 
-def measure(run):
+def measure(run, cut, state):
     """T against frequency at every code, from the two probe runs."""
-    state = operating.held_state(run, trim.MID_CODE, run.vdd, run.temp, "loop_held")
-    body = [probed_cells(run.netlist.read_text()), fixture(run), operating.nodeset(state),
+    body = [probed_cells(run.netlist.read_text(), cut), fixture(run), operating.nodeset(state),
             ".control", "set filetype=binary", "alter VSOURCE acmag=0"]
     for code in trim.CODES:
         body += [set_code(code, run.vdd), *operating.op_lines(f"op{code}"),
                  f"ac {SWEEP}",
-                 f"write {{raw:code{code}_voltage}} v({NODE}) i({SERIES})",
+                 f"write {{raw:code{code}_voltage}} v({cut.node}) i({cut.series})",
                  "destroy all",
-                 f"alter {SERIES} acmag=0", f"alter {SHUNT} acmag=1",
+                 f"alter {cut.series} acmag=0", f"alter {cut.shunt} acmag=1",
                  f"ac {SWEEP}",
-                 f"write {{raw:code{code}_current}} v({NODE}) i({SERIES})",
+                 f"write {{raw:code{code}_current}} v({cut.node}) i({cut.series})",
                  "destroy all",
-                 f"alter {SERIES} acmag=1", f"alter {SHUNT} acmag=0"]
+                 f"alter {cut.series} acmag=1", f"alter {cut.shunt} acmag=0"]
     body += [".endc"]
-    plots = run.simulate("loop", "\n".join(body))
+    plots = run.simulate(f"loop_{cut.name}", "\n".join(body))
     operating.check_plots(plots, [f"op{code}" for code in trim.CODES], state, run.vdd)
 
     gains = {}
@@ -77,23 +105,25 @@ def measure(run):
         frequency = voltage["frequency"].real
         if not np.array_equal(frequency, current["frequency"].real):
             raise SimulationError(f"code {code}: the two probe runs have different sweeps")
-        gains[code] = frequency, loop.loop_gain(voltage[f"v({NODE})"], voltage[f"i({SERIES})"],
-                                                current[f"v({NODE})"], current[f"i({SERIES})"])
+        gains[code] = frequency, loop.loop_gain(voltage[f"v({cut.node})"], voltage[f"i({cut.series})"],
+                                                current[f"v({cut.node})"], current[f"i({cut.series})"])
     return gains
 
 
 def main():
     run = Run.from_environment()
     try:
-        gains = measure(run)
+        state = operating.held_state(run, trim.MID_CODE, run.vdd, run.temp, "loop_held")
+        feedback = measure(run, FEEDBACK, state)
+        servo = measure(run, SERVO, state)
     except operating.FalseOperatingPoint as error:
         sys.exit(f"loop: {error}")
-    margins = {code: loop.worst_phase_margin(*gains[code]) for code in trim.CODES}
-    peaks = {code: float(np.max(np.abs(gains[code][1]))) for code in trim.CODES}
-    band_peaks = {code: float(np.max(np.abs(gain[(frequency >= RF_BAND[0]) & (frequency <= RF_BAND[1])])))
-                  for code, (frequency, gain) in gains.items()}
-    crossings = [crossing for code in trim.CODES for crossing in loop.phase_margins(*gains[code])]
 
+    margins = {code: loop.worst_phase_margin(*feedback[code]) for code in trim.CODES}
+    peaks = {code: float(np.max(np.abs(feedback[code][1]))) for code in trim.CODES}
+    band_peaks = {code: float(np.max(np.abs(gain[(frequency >= RF_BAND[0]) & (frequency <= RF_BAND[1])])))
+                  for code, (frequency, gain) in feedback.items()}
+    crossings = [crossing for code in trim.CODES for crossing in loop.phase_margins(*feedback[code])]
     print(f"pm_deg = {min(margins.values()):.3f}")
     print(f"loop_gain_max = {max(peaks.values()):.4f}")
     print(f"loop_gain_band_max = {max(band_peaks.values()):.4f}")
@@ -103,6 +133,13 @@ def main():
     for code in trim.CODES:
         print(f"pm_code{code}_deg = {margins[code]:.3f}")
         print(f"loop_gain_code{code} = {peaks[code]:.4f}")
+
+    servo_margins = {code: loop.worst_phase_margin(*servo[code]) for code in trim.CODES}
+    servo_crossings = [crossing for code in trim.CODES for crossing in loop.phase_margins(*servo[code])]
+    print(f"servo_pm_deg = {min(servo_margins.values()):.3f}")
+    print(f"servo_gain_dc = {min(abs(gain[0]) for _, gain in servo.values()):.3f}")
+    if servo_crossings:
+        print(f"servo_crossing_khz = {min(servo_crossings, key=lambda crossing: crossing[1])[0] / 1e3:.3f}")
 
 
 if __name__ == "__main__":

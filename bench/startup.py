@@ -9,10 +9,13 @@ SETTLED = ("s", "out")
 
 
 def from_zero_current(run, name, stop):
-    # the .ic holds the core at zero current through the initial operating point and lets it go at t = 0
+    # The .ic holds the core at zero current through the initial operating point and lets it go at t = 0.
+    # That operating point needed up to 1000 iterations at ss_cold, and without them ngspice
+    # falls back to a transient operating point that finds the active state.
     body = "\n".join([
         lna_fixture(CODE, run.vdd, run.temp),
         f".ic v({supply.CORE_GATES[0]})={run.vdd} v({supply.CORE_GATES[1]})=0",
+        ".option itl1=1000",
         ".control", "set filetype=binary",
         f"save {supply.probes()}",
         f"tran {supply.STEP} {stop:.6g} 0 {supply.MAX_STEP}",

@@ -1,28 +1,43 @@
-.subckt bias vg bn vbp vdd vss
+.subckt bias vg bn vbp bcp s vdd vss
 
 * constant-gm core
 XN1 ngate ngate vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3p ad=1.5p ps=21.2u pd=10.6u ; unit side of the 1:4 pair, long for matching
 XN2 pgate ngate degen vss sg13_lv_nmos w=40u l=1u ng=8 as=7.5p ad=6p ps=53u pd=42.4u ; four units of the XN1 finger
 XR1 degen vss vss rppd w=2u l=16u b=0 ; about 2.1 kOhm, sets 50 uA at tt
-XP1 pgate pgate vdd vdd sg13_lv_pmos w=400u l=1u ng=20 as=66p ad=60p ps=446.6u pd=406u ; weak inversion so that XP4 saturates near 0.1 V
+XP1 pgate pgate vdd vdd sg13_lv_pmos w=400u l=1u ng=20 as=66p ad=60p ps=446.6u pd=406u ; wide and long for matching across the mirrors
 XP2 ngate pgate vdd vdd sg13_lv_pmos w=400u l=1u ng=20 as=66p ad=60p ps=446.6u pd=406u ; same as XP1
 
 * tail mirror diode
 XP3 bn pgate vdd vdd sg13_lv_pmos w=400u l=1u ng=20 as=66p ad=60p ps=446.6u pd=406u ; 1:1 copy, 50 uA
-XN3 bn bn tailref vss sg13_lv_nmos w=3.75u l=0.5u ng=3 as=0.75p ad=0.56p ps=6.6u pd=3.9u ; tail density, 1:24
-XR2 tailref vss vss rppd w=1u l=8.8u b=0 ; 2.4 kOhm, 24 times the tail's 100 ohm degeneration
+XN3 bn bn tailref vss sg13_lv_nmos w=5.1u l=0.5u ng=3 as=1.02p ad=0.77p ps=8.4u pd=5.1u ; tail density, 1:17.6
+XR2 tailref vss vss rppd w=1u l=6.5u b=0 ; 1.76 kOhm, 17.6 times the tail's 100 ohm degeneration
 XC1 bn vss cap_cmim w=31.5u l=31.5u ; 1.5 pF
 
-* follower replica stack
-XP4 vg pgate vdd vdd sg13_lv_pmos w=480u l=1u ng=24 as=78p ad=72p ps=527.8u pd=487.2u ; 1.2 times XP1, 60 uA
-XN4 vg vg r vss sg13_lv_nmos w=10u l=0.25u ng=1 as=3p ad=3p ps=20.6u pd=20.6u ; follower at 1/20, body at vss like M5
-XN5 r r vss vss sg13_lv_nmos w=11u l=0.18u ng=1 as=3.3p ad=3.3p ps=22.6u pd=22.6u ; buffer at 1/36
-XC2 vg vss cap_cmim w=36.5u l=36.5u ; 2 pF
+* buffer replica
+XP4 r pgate vdd vdd sg13_lv_pmos w=480u l=1u ng=24 as=78p ad=72p ps=527.8u pd=487.2u ; 1.2 times XP1, 60 uA
+XN5 r r vss vss sg13_lv_nmos w=12u l=0.18u ng=1 as=3.6p ad=3.6p ps=24.6u pd=24.6u ; buffer at 1/33
+
+* follower gate servo
+* vg is driven so that V(s) equals the replica's V_GS6, since a replica of M5 stacked on it left M5's density, and so M6's current, to the tail mirror's error.
+XRS s sense vss rppd w=0.5u l=38u b=0 ; 20 kohm with XN13's gate keeps the signal at s off the servo
+XN15 servo ngate vss vss sg13_lv_nmos w=1u l=1.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; about 3 uA, so vg slews near 1.5 V/us at start-up
+XN13 vg sense servo vss sg13_lv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; moderate inversion, works with its inputs near 0.4 V
+XN14 mirror r servo vss sg13_lv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; same as XN13
+XP10 mirror mirror vdd vdd sg13_lv_pmos w=16u l=4u ng=1 as=4.8p ad=4.8p ps=32.6u pd=32.6u ; weak inversion, so XP11 drives vg to within 0.1 V of vdd
+XP11 vg mirror vdd vdd sg13_lv_pmos w=16u l=4u ng=1 as=4.8p ad=4.8p ps=32.6u pd=32.6u ; same as XP10
+XC2 vg vss cap_cmim w=36.5u l=36.5u ; 2 pF, the servo's dominant pole
 
 * pmos gate bias
-XN8 vbp ngate vss vss sg13_lv_nmos w=10u l=1u ng=2 as=2p ad=2p ps=13.33u pd=13.33u ; equal to XN1, 50 uA
-XP6 vbp vbp vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3p ad=3p ps=21.2u pd=21.2u ; two fingers of M2, so M2 carries 24 times its current
+XN8 vbp ngate vss vss sg13_lv_nmos w=11.2u l=1u ng=2 as=2.24p ad=2.24p ps=14.9u pd=14.9u ; 1.12 times XN1, 63 uA
+XP6 diode vbp vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3p ad=3p ps=21.2u pd=21.2u ; two fingers of M2, so M2 carries 21 times its current
+XPB vbp bcp diode vdd sg13_lv_pmos w=3.4u l=0.13u ng=1 as=1p ad=1p ps=6.6u pd=6.6u ; cascode at the density of M2's, so XP6 sees M2's V_DS
 XC3 vbp vdd cap_cmim w=25.8u l=25.8u ; 1 pF to vdd, so the PMOS gates follow supply steps
+
+* cascode gate bias
+XN16 tap ngate vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; 0.4 of XN1, 20 uA
+XP12 tap tap vdd vdd sg13_lv_pmos w=0.5u l=0.6u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; a ninth of the cascodes' W/L, so their sources sit about twice their overdrive below vdd
+XR4 tap bcp vss rppd w=0.5u l=38u b=0 ; 20 kohm with XC4 keeps the bias devices' noise off the cascodes above 8 MHz
+XC4 bcp vdd cap_cmim w=25.8u l=25.8u ; 1 pF
 
 * start-up
 * XP5 never turns off, so it is kept long to cost under 1.5 uA while the core runs.

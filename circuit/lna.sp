@@ -1,10 +1,10 @@
 .subckt lna in out t0 t1 t2 vdd vss
 
-XMATCH in x vbp vdd vss match
-XCANCEL in s vbp t0 t1 t2 vdd vss cancel
+XMATCH in x vbp bcp vdd vss match
+XCANCEL in s vbp bcp t0 t1 t2 vdd vss cancel
 XFOLLOWER x s vg bn vdd vss follower
 XBUFFER s out vdd vss buffer
-XBIAS vg bn vbp vdd vss bias
+XBIAS vg bn vbp bcp s vdd vss bias
 
 * estimated wire loads
 XWIN in vss cparasitic c=25f ; pad side to M1, M2 and the array gates

@@ -15,8 +15,11 @@ HOLD = 20e-6
 STEP = "10n"
 MAX_STEP = "50n"
 RAIL_MARGIN = 0.1
-# the codes move the array's share of the supply current by about 11 % either way from code 4
-CURRENT_TOLERANCE = 0.25
+# the codes move the array's current by about 25 % of the supply current either way from code 4
+CURRENT_TOLERANCE = 0.4
+# the input's self-bias and the servo-held summing node move by millivolts from code to code
+BIAS_NODES = ("in", "xlna.s")
+BIAS_TOLERANCE = 0.1
 
 
 class FalseOperatingPoint(RuntimeError):
@@ -77,7 +80,8 @@ def nodeset(state):
 
 
 def check(vectors, state, supply, label):
-    """Refuses an operating point with a node outside the rails or a supply current far from the held state's."""
+    """Refuses an operating point with a node outside the rails, a supply current far from the held state's, or
+    a bias node away from its held voltage."""
     voltages = circuit_voltages(vectors)
     outside = {name: value for name, value in voltages.items()
                if not -RAIL_MARGIN <= value <= supply + RAIL_MARGIN}
@@ -89,6 +93,12 @@ def check(vectors, state, supply, label):
     if not abs(current / state.supply_current - 1) <= CURRENT_TOLERANCE:
         raise FalseOperatingPoint(f"{label}: false operating point, supply current {1e3 * current:.4g} mA against "
                                   f"{1e3 * state.supply_current:.4g} mA held from a transient")
+    for name in BIAS_NODES:
+        if name not in voltages or name not in state.voltages:
+            raise FalseOperatingPoint(f"{label}: V({name}) is missing from the operating point or the held state")
+        if not abs(voltages[name] - state.voltages[name]) <= BIAS_TOLERANCE:
+            raise FalseOperatingPoint(f"{label}: false operating point, V({name}) = {voltages[name]:.4g} V against "
+                                      f"{state.voltages[name]:.4g} V held from a transient")
 
 
 def op_lines(label):

@@ -34,6 +34,18 @@ def test_supply_current_outside_its_window_fails_both_ways(current):
         operating.check(op_vectors(**{"in": 0.5, "current": current}), HELD, 1.2, "op")
 
 
+@pytest.mark.parametrize("node, value", [("in", 1.028), ("in", 0.38), ("xlna.s", 0.25), ("xlna.s", 0.55)])
+def test_bias_node_away_from_its_held_voltage_fails_both_ways(node, value):
+    voltages = {"in": 0.51, "out": 0.55, "xlna.s": 0.42, "vdd": 1.2, node: value}
+    with pytest.raises(operating.FalseOperatingPoint, match=rf"V\({node}\) = "):
+        operating.check(op_vectors(**voltages), HELD, 1.2, "op0")
+
+
+def test_missing_bias_node_fails():
+    with pytest.raises(operating.FalseOperatingPoint, match="missing"):
+        operating.check(op_vectors(**{"in": 0.51, "out": 0.55, "vdd": 1.2}), HELD, 1.2, "op0")
+
+
 def test_internal_model_nodes_are_left_out():
     assert set(operating.circuit_voltages(op_vectors(**{"in": 0.5}))) == {"in"}
 
