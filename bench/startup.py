@@ -10,19 +10,21 @@ SETTLED = ("s", "out")
 
 def from_zero_current(run, name, stop):
     # The .ic holds the core at zero current through the initial operating point and lets it go at t = 0.
-    # That operating point needed up to 1000 iterations at ss_cold, and without them ngspice
+    # That operating point needed more iterations and finer gmin steps at ss_cold, and without them ngspice
     # falls back to a transient operating point that finds the active state.
+    gates = supply.core_gates(run.view)
+    references = supply.reference_probes(run.view)
     body = "\n".join([
         lna_fixture(CODE, run.vdd, run.temp),
-        f".ic v({supply.CORE_GATES[0]})={run.vdd} v({supply.CORE_GATES[1]})=0",
-        ".option itl1=1000",
+        f".ic v({gates[0]})={run.vdd} v({gates[1]})=0",
+        ".option itl1=1000 gminsteps=50",
         ".control", "set filetype=binary",
-        f"save {supply.probes()}",
+        f"save {supply.probes(references)}",
         f"tran {supply.STEP} {stop:.6g} 0 {supply.MAX_STEP}",
-        f"write {{raw:tran}} {supply.probes()}",
+        f"write {{raw:tran}} {supply.probes(references)}",
         ".endc",
     ])
-    waves = supply.waveforms(run.simulate(name, body)["tran"], "tran")
+    waves = supply.waveforms(run.simulate(name, body)["tran"], "tran", references)
     if waves.reference[0] > supply.REFERENCE_FLOOR:
         raise supply.NotActive(f"the held start is not the zero-current state, reference at "
                                f"{1e6 * waves.reference[0]:.3f} uA at t = 0")

@@ -9,8 +9,8 @@ XP2 ngate pgate vdd vdd sg13_lv_pmos w=400u l=1u ng=20 as=66p ad=60p ps=446.6u p
 
 * tail mirror diode
 XP3 bn pgate vdd vdd sg13_lv_pmos w=400u l=1u ng=20 as=66p ad=60p ps=446.6u pd=406u ; 1:1 copy, 50 uA
-XN3 bn bn tailref vss sg13_lv_nmos w=5.1u l=0.5u ng=3 as=1.02p ad=0.77p ps=8.4u pd=5.1u ; tail density, 1:17.6
-XR2 tailref vss vss rppd w=1u l=6.5u b=0 ; 1.76 kOhm, 17.6 times the tail's 100 ohm degeneration
+XN3 bn bn tailref vss sg13_lv_nmos w=4.5u l=0.5u ng=3 as=0.9p ad=0.68p ps=7.8u pd=4.5u ; tail density, 1:20
+XR2 tailref vss vss rppd w=1u l=7.4u b=0 ; 2 kOhm, 20 times the tail's 100 ohm degeneration
 XC1 bn vss cap_cmim w=31.5u l=31.5u ; 1.5 pF
 
 * buffer replica

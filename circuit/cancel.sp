@@ -1,7 +1,7 @@
 .subckt cancel_unit in pg s dp on off vdd vss
 
 * canceling pair, 0.55 of M1 and 0.46 of M2
-XMN s in sn vss sg13_lv_nmos w=19.8u l=0.13u ng=4 as=4.46p ad=2.97p ps=12.7u pd=1.2u ; unit of gm_c, same L and density as M1, so it mirrors M1 at V(s) near V(in)
+XMN s in sn vss sg13_lv_nmos w=25.12u l=0.18u ng=4 as=5.65p ad=3.77p ps=15.2u pd=1.2u ; unit of gm_c, same L and density as M1, so it mirrors M1 at V(s) near V(in)
 XMP dp pg sp vdd sg13_lv_pmos w=96.48u l=0.13u ng=18 as=21.44p ad=14.47p ps=56.1u pd=5.4u ; unit of gm_c, same L and density as M2, moderate inversion for gm/ID near 12
 
 * source switches

@@ -4,7 +4,7 @@
 XRF in x vss rppd w=4u l=4u b=0 ; 300 ohm, R_F/R_S = 6 sets the canceling ratio and 0.17 of F - 1, and brings Rin back to 50 ohm with the wider pair
 
 * complementary pair
-XM1 x in vss vss sg13_lv_nmos w=36u l=0.13u ng=8 as=7.2p ad=5.4p ps=20.3u pd=2.4u ; with M2 gives gm_m near 29 mS at 1.3 mA, shortest length for the least gate capacitance at in, since M2's AC-coupled gate leaves V_GS1 free
+XM1 x in vss vss sg13_lv_nmos w=50u l=0.18u ng=10 as=9p ad=7.5p ps=21.8u pd=3u ; with M2 gives gm_m near 29 mS at 1.3 mA, short for little gate capacitance at in, since M2's AC-coupled gate leaves V_GS1 free, and 0.18 rather than 0.13 for matching and noise
 
 * M2 carries a mirrored current and takes the signal through XCP, since a self-biased pair starves at ss and 1.08 V
 XCP in pg cap_cmim w=57.7u l=57.7u ; 5 pF, ten times the PMOS gate, so M2 keeps 90% of its gm
