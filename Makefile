@@ -7,11 +7,15 @@ TEMP ?= 27
 VIEW ?= sch
 JOBS ?= 1
 CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot
+CROSSINGS_CONFIG = bench/crossings.toml
+CROSSINGS_RUNS = build/crossings
+CROSSINGS = python3 -m rioquell.crossings --config $(CROSSINGS_CONFIG) --benches op,startup,trim --runs $(CROSSINGS_RUNS)
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)
 
 SIMULATE = signoff sim $(CONFIG)
+KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
 ifeq ($(VIEW),sch)
 VIEW_FLAG = --schematic
@@ -21,7 +25,7 @@ else
 $(error VIEW is sch or ext)
 endif
 
-.PHONY: venv tables size sim trim iip3 op test layout model datasheet
+.PHONY: venv tables size sim trim iip3 op crossings gds layout plot test model datasheet
 
 venv: $(VENV)/installed
 
@@ -48,11 +52,32 @@ iip3: venv
 op: venv
 	$(SIMULATE) op --corner $(CORNERS) --samples 0 $(VIEW_FLAG)
 
-test: venv
+# run once outside CI, two runs at a time since the machine is shared
+crossings: venv
+	rm -rf $(CROSSINGS_RUNS)
+	logs=$$($(CROSSINGS) runs) && $(MAKE) --no-print-directory -j 2 $$logs
+	$(CROSSINGS) write doc/crossings.md
+
+# a run that fails keeps its log and leaves no values, and the record writes it as failed
+$(CROSSINGS_RUNS)/%.log:
+	mkdir -p $(@D)
+	-signoff sim $(CROSSINGS_CONFIG) $(*D) --corner $(*F) -j 1 --schematic --samples 0 --out $(CROSSINGS_RUNS)/$* > $@ 2>&1
+
+gds:
+	mkdir -p build/layout
+	$(KLAYOUT) layout/lna.py
+
+layout: gds
+	signoff run signoff/lna.toml -j $(JOBS)
+
+plot: gds
+	$(KLAYOUT) layout/plot.py
+
+test: venv gds
 	python3 -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# the drawn core, the model and the datasheet stand on signoff/pending until they are built
-layout model datasheet:
+# the model and the datasheet stand on signoff/pending until they are built
+model datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@false

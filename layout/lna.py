@@ -1,0 +1,632 @@
+import pya
+
+# cancel units by trim bit, and the array's columns
+FIXED = [0, 1, 2]
+BITS = {0: [3], 1: [4, 5], 2: [6, 7, 8, 9]}
+COLUMNS = 2
+UNITS = range(len(FIXED) + sum(len(units) for units in BITS.values()))
+
+# instance path: PCell, w, l, ng (MOS), w, l, b (rppd) or w, l (cap_cmim), in um
+SIZES = {
+    "xmatch.xrf": ("rppd", 4, 4, 0),
+    "xmatch.xm1": ("nmos", 50, 0.18, 10),
+    "xmatch.xcp": ("cmim", 57.7, 57.7),
+    "xmatch.xrp": ("rppd", 0.5, 38, 0),
+    "xmatch.xm2": ("pmos", 210, 0.13, 42),
+    "xmatch.xpm": ("pmos", 70, 0.13, 14),
+    "xcancel.xcp": ("cmim", 81.6, 81.6),
+    "xcancel.xrp": ("rppd", 0.5, 38, 0),
+    "xcancel.xpc": ("pmos", 220, 0.13, 44),
+    **{f"xcancel.xi{bit}{side}.xmn": ("nmos", 1, 0.13, 1) for bit in "012" for side in "ab"},
+    **{f"xcancel.xi{bit}{side}.xmp": ("pmos", 2, 0.13, 1) for bit in "012" for side in "ab"},
+    **{f"xcancel.xu{k}.xmn": ("nmos", 25.12, 0.18, 4) for k in UNITS},
+    **{f"xcancel.xu{k}.xmp": ("pmos", 96.48, 0.13, 18) for k in UNITS},
+    **{f"xcancel.xu{k}.xsn": ("nmos", 76.32, 0.13, 12) for k in UNITS},
+    **{f"xcancel.xu{k}.xsp": ("pmos", 348.3, 0.13, 54) for k in UNITS},
+    "xfollower.xcc": ("cmim", 36.5, 36.5),
+    "xfollower.xrg": ("rppd", 0.5, 38, 0),
+    "xfollower.xm5": ("nmos", 200, 0.25, 40),
+    "xfollower.xct": ("cmim", 36.5, 36.5),
+    "xfollower.xrt": ("rppd", 0.5, 38, 0),
+    "xfollower.xm7": ("nmos", 90, 0.5, 18),
+    "xfollower.xr7": ("rppd", 10, 3.6, 0),
+    "xbuffer.xm6": ("nmos", 400, 0.18, 40),
+    "xbuffer.xrd": ("rppd", 10, 8.8, 0),
+    "xbias.xn1": ("nmos", 10, 1, 2),
+    "xbias.xn2": ("nmos", 40, 1, 8),
+    "xbias.xr1": ("rppd", 2, 16, 0),
+    "xbias.xp1": ("pmos", 400, 1, 20),
+    "xbias.xp2": ("pmos", 400, 1, 20),
+    "xbias.xp3": ("pmos", 400, 1, 20),
+    "xbias.xn3": ("nmos", 4.5, 0.5, 3),
+    "xbias.xr2": ("rppd", 1, 7.4, 0),
+    "xbias.xc1": ("cmim", 31.5, 31.5),
+    "xbias.xp4": ("pmos", 480, 1, 24),
+    "xbias.xn5": ("nmos", 12, 0.18, 1),
+    "xbias.xrs": ("rppd", 0.5, 38, 0),
+    "xbias.xn15": ("nmos", 1, 1.5, 1),
+    "xbias.xn13": ("nmos", 4, 2, 1),
+    "xbias.xn14": ("nmos", 4, 2, 1),
+    "xbias.xp10": ("pmos", 16, 4, 1),
+    "xbias.xp11": ("pmos", 16, 4, 1),
+    "xbias.xc2": ("cmim", 36.5, 36.5),
+    "xbias.xn8": ("nmos", 11.2, 1, 2),
+    "xbias.xp6": ("pmos", 10, 0.13, 2),
+    "xbias.xpb": ("pmos", 3.4, 0.13, 1),
+    "xbias.xc3": ("cmim", 25.8, 25.8),
+    "xbias.xn16": ("nmos", 4, 1, 1),
+    "xbias.xp12": ("pmos", 0.5, 0.6, 1),
+    "xbias.xr4": ("rppd", 0.5, 38, 0),
+    "xbias.xc4": ("cmim", 25.8, 25.8),
+    "xbias.xp5": ("pmos", 0.5, 20, 1),
+    "xbias.xn6": ("nmos", 1, 1, 1),
+    "xbias.xn7": ("nmos", 2, 0.5, 2),
+}
+
+
+def centroid_map(rows, columns):
+    """Units in pairs mirrored through the array's centre: the least significant bit nearest
+    the centre, a bit's odd unit paired with a fixed one, dummy units outermost."""
+    slots = [(r, c) for r in range(rows) for c in range(columns)]
+    mirror = {(r, c): (rows - 1 - r, columns - 1 - c) for r, c in slots}
+    centre = ((rows - 1) / 2, (columns - 1) / 2)
+    slots.sort(key=lambda s: ((s[0] - centre[0]) ** 2 + (s[1] - centre[1]) ** 2, s))
+    groups = [BITS[bit] for bit in sorted(BITS)] + [FIXED]
+    singles = [group[-1] for group in groups if len(group) % 2]
+    order = [unit for group in groups for unit in group[: len(group) // 2 * 2]]
+    grid = {}
+    if len(slots) % 2:
+        grid[slots.pop(0)] = singles.pop(0) if singles else None
+    order = singles + order
+    for slot in slots:
+        if slot not in grid:
+            grid[slot], grid[mirror[slot]] = (order.pop(0) if order else None), (order.pop(0) if order else None)
+    return [[grid[(r, c)] for c in range(columns)] for r in range(rows)]
+
+
+ARRAY = centroid_map(-(-len(UNITS) // COLUMNS), COLUMNS)
+BIT = {unit: bit for bit, units in BITS.items() for unit in units}
+
+GRID = 0.005
+LAYER = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
+    "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
+    "topvia1": (125, 0), "tm1": (126, 0),
+}
+PIN = {"m3": (30, 2), "m4": (50, 2), "tm1": (126, 2)}
+METALS = ["m1", "m2", "m3", "m4", "m5"]
+CUTS = ["via1", "via2", "via3", "via4"]
+GAP = 0.6
+
+layout = pya.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("lna")
+
+
+def snap(v):
+    return round(v / GRID) * GRID
+
+
+def rect(name, x1, y1, x2, y2):
+    x1, x2 = sorted((snap(x1), snap(x2)))
+    y1, y2 = sorted((snap(y1), snap(y2)))
+    top.shapes(layout.layer(*LAYER[name])).insert(pya.DBox(x1, y1, x2, y2))
+
+
+def cut(name, x, y, half=0.095):
+    rect(name, x - half, y - half, x + half, y + half)
+
+
+def via(x, y, lower, upper):
+    i, j = METALS.index(lower), METALS.index(upper)
+    for k in range(i, j):
+        cut(CUTS[k], x, y)
+    for k in range(i, j + 1):
+        rect(METALS[k], x - 0.145, y - 0.25, x + 0.145, y + 0.25)
+
+
+def label(net, metal, x, y):
+    layer = layout.layer(*PIN[metal])
+    top.shapes(layer).insert(pya.DBox(snap(x) - 0.1, snap(y) - 0.1, snap(x) + 0.1, snap(y) + 0.1))
+    top.shapes(layer).insert(pya.DText(net, snap(x), snap(y)))
+
+
+def pcell(name, params, x, y, rotation=pya.DTrans.R0):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, pya.DVector(snap(x), snap(y)))))
+
+
+# metal3 tracks by band, drawn at the end
+tracks = {}
+
+
+class Band:
+    def __init__(self, y, nets):
+        self.y = y
+        self.nets = {net: [y + local, width, []] for net, (local, width) in nets.items()}
+        tracks[id(self)] = self.nets
+
+    def at(self, net, x):
+        entry = self.nets[net]
+        entry[2].append(x)
+        return entry[0]
+
+
+def width_of(path):
+    kind, w, l, ng = SIZES[path]
+    return ng * (l + 0.38) + 0.3
+
+
+class Mos:
+    """A PCell transistor with its straps: even stripes meet a Metal1 bar below the active,
+    odd stripes are covered by Metal2, and the gates meet a contacted poly bar above it."""
+
+    def __init__(self, kind, w, l, ng, x, band):
+        self.band, self.x, self.y = band, x, band.y
+        self.wf = wf = snap(w / ng)
+        self.width = ng * (l + 0.38) + 0.3
+        pcell(kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": str(ng)}, x, band.y)
+        if kind == "pmos":
+            self.rect("psd", -0.31, -0.3, self.width + 0.31, wf + 0.3)
+        stripes = [0.15 + k * (l + 0.38) for k in range(ng + 1)]
+        self.lo, self.hi = stripes[0::2], stripes[1::2]
+        for sx in self.lo:
+            self.rect("m1", sx - 0.08, -0.63, sx + 0.08, 0)
+        self.rect("m1", self.lo[0] - 0.08, -0.63, self.lo[-1] + 0.08, -0.33)
+        count = max(1, int((wf - 0.1) / 0.5))
+        for sx in self.hi:
+            self.rect("m1", sx - 0.125, 0, sx + 0.125, wf)
+            self.rect("m2", sx - 0.1, 0, sx + 0.1, wf)
+            for k in range(count):
+                self.cut("via1", sx, wf / 2 + (k - (count - 1) / 2) * 0.5)
+        self.rect("poly", 0.07, wf + 0.14, self.width - 0.07, wf + 0.5)
+        count = int((self.width - 0.08) / 0.36)
+        for k in range(count):
+            self.cut("cont", self.width / 2 + (k - (count - 1) / 2) * 0.36, wf + 0.32, 0.08)
+        self.rect("m1", -0.05, wf + 0.19, self.width + 0.05, wf + 0.45)
+        self.gate_y = wf + 0.32
+
+    def rect(self, name, x1, y1, x2, y2):
+        rect(name, self.x + x1, self.y + y1, self.x + x2, self.y + y2)
+
+    def cut(self, name, x, y, half=0.095):
+        cut(name, self.x + x, self.y + y, half)
+
+    def local(self, band, net, x):
+        return band.at(net, self.x + x) - self.y
+
+    def hi_to(self, net, band=None):
+        for sx in self.hi:
+            y = self.local(band or self.band, net, sx)
+            if y > self.wf - 0.145:
+                self.rect("m2", sx - 0.1, self.wf, sx + 0.1, y + 0.145)
+            self.cut("via2", sx, y)
+
+    def gate_to(self, net, k=0, band=None):
+        sx = self.lo[k]
+        y = self.local(band or self.band, net, sx)
+        self.cut("via1", sx, self.gate_y)
+        low, high = min(y, self.gate_y) - 0.145, max(y, self.gate_y) + 0.145
+        self.rect("m2", sx - 0.1, min(low, high - 0.72), sx + 0.1, high)
+        self.cut("via2", sx, y)
+
+    def lo_to(self, net, k=-1):
+        sx = self.lo[k]
+        y = self.local(self.band, net, sx)
+        self.rect("m1", sx - 0.125, y - 0.145, sx + 0.125, y + 0.145)
+        self.cut("via1", sx, y)
+        self.rect("m2", sx - 0.1, y - 0.375, sx + 0.1, y + 0.375)
+        self.cut("via2", sx, y)
+
+    def diode(self):
+        for sx in self.hi:
+            self.rect("m1", sx - 0.125, self.wf, sx + 0.125, self.gate_y)
+
+    def tie(self):
+        for sx in self.lo + self.hi:
+            self.rect("m1", sx - 0.08, self.wf, sx + 0.08, self.wf + 0.3)
+
+    def bar_to(self, x):
+        """Metal1 from the even stripes' bar sideways to x, a well or substrate tap."""
+        rect("m1", x, self.y - 0.63, self.x + 0.5, self.y - 0.33)
+
+
+def mos(path, x, band, hi=None, gate=None, lo=None, k=0, lo_k=-1):
+    kind, w, l, ng = SIZES[path]
+    device = Mos(kind, w, l, ng, x, band)
+    if hi:
+        device.hi_to(hi)
+    if gate and gate == hi and ng == 1:
+        device.diode()
+    elif gate:
+        device.gate_to(gate, k)
+    for index in lo_k if isinstance(lo_k, list) else [lo_k]:
+        if lo:
+            device.lo_to(lo, index)
+    return device
+
+
+def dummy(path, x, band, net, fingers=1):
+    kind, w, l, ng = SIZES[path]
+    device = Mos(kind, w / ng * fingers, l, fingers, x, band)
+    device.tie()
+    device.hi_to(net)
+    return device
+
+
+trunks = []
+
+
+def trunk(net, x, bands, ends=(), width=0.4):
+    ys = [band.at(net, x) for band in bands]
+    for y in ys:
+        cut("via3", x, y)
+    low, high = min(ys + list(ends)) - 0.3, max(ys + list(ends)) + 0.3
+    for other, ox, olow, ohigh, owidth in trunks:
+        if other != net and abs(ox - x) < (width + owidth) / 2 + 0.24 and low < ohigh and olow < high:
+            raise ValueError(f"trunks of {net} and {other} meet at x {x:.2f}")
+    trunks.append((net, x, low, high, width))
+    rect("m4", x - width / 2, low, x + width / 2, high)
+
+
+def taps(kind, x, y, w, h, band=None, net=None):
+    pcell(kind, {"w": f"{w:g}u", "l": f"{h:g}u"}, x, y)
+    if band:
+        for k in range(int((w - 0.8) / 4.0) + 1):
+            via(x + 0.5 + 4.0 * k, band.nets[net][0], "m1", "m3")
+            band.at(net, x + 0.5 + 4.0 * k)
+
+
+def resistor(path, x, y, rotated=False):
+    """An rppd by the lower left corner of its body; gives the centres of its two heads."""
+    kind, w, l, b = SIZES[path]
+    params = {"w": f"{w:g}u", "l": f"{l:g}u", "b": str(b)}
+    if rotated:
+        pcell("rppd", params, x + l, y, pya.DTrans.R90)
+        return (x - 0.28, y + w / 2), (x + l + 0.28, y + w / 2)
+    pcell("rppd", params, x, y)
+    return (x + w / 2, y - 0.28), (x + w / 2, y + l + 0.28)
+
+
+def stub(net, head, band):
+    """Via stack from a resistor head to Metal4, and a Metal4 stub to a band's track."""
+    via(*head, "m1", "m4")
+    trunk(net, head[0], [band], ends=[head[1]])
+    y = band.nets[net][0]
+    if abs(y - head[1]) < 1.0:
+        rect("m3", head[0] - 0.145, min(y, head[1]), head[0] + 0.145, max(y, head[1]))
+
+
+# bias mirrors
+PX = 2.0
+MID = PX + width_of("xbias.xp1") + 0.9
+P2 = MID + 2.1
+RIGHT = P2 + max(width_of("xbias.xp2"), width_of("xbias.xp4")) + 0.9
+b1 = Band(2.5, {"pgate": (8.0, 0.3), "ngate": (12.0, 0.3), "vdd": (16.0, 0.6)})
+xp1 = mos("xbias.xp1", PX, b1, "pgate", "pgate")
+xp2 = mos("xbias.xp2", P2, b1, "ngate", "pgate")
+b2 = Band(b1.y + max(xp1.wf, xp2.wf) + 1.3,
+          {"pgate": (8.0, 0.3), "bn": (12.0, 0.3), "r": (14.0, 0.3), "vdd": (16.0, 0.6)})
+xp3 = mos("xbias.xp3", PX, b2, "bn", "pgate")
+xp4 = mos("xbias.xp4", P2, b2, "r", "pgate")
+b3 = Band(b2.y + max(xp3.wf, xp4.wf) + 1.3, {"mirror": (2.0, 0.3), "vg": (3.0, 0.3), "wake": (4.0, 0.2),
+                                             "vss": (4.5, 0.2), "tap": (5.0, 0.2), "vdd": (12.0, 0.6)})
+xp10 = mos("xbias.xp10", PX, b3, "mirror", "mirror")
+xp11 = mos("xbias.xp11", PX + xp10.width + GAP, b3, "vg", "mirror")
+xp5 = mos("xbias.xp5", P2, b3, "wake", "vss")
+xp12 = mos("xbias.xp12", P2 + xp5.width + GAP, b3, "tap", "tap")
+B3_TOP = b3.y + max(xp10.wf, xp11.wf)
+for x in (0.0, MID, RIGHT):
+    taps("ntap1", x, 1.5, 1.0, B3_TOP - 1.5)
+    for band in (b1, b2, b3):
+        via(x + 0.5, band.nets["vdd"][0], "m1", "m3")
+        band.at("vdd", x + 0.5)
+for device, x in ((xp1, 0.5), (xp2, MID + 0.5), (xp3, 0.5), (xp4, MID + 0.5), (xp10, 0.5), (xp11, 0.5),
+                  (xp5, MID + 0.5), (xp12, MID + 0.5)):
+    device.bar_to(x)
+
+# array widths
+UNIT_P = width_of("xcancel.xu0.xmp") + width_of("xcancel.xu0.xsp") + 2 * GAP
+UNIT_N = width_of("xcancel.xu0.xmn") + width_of("xcancel.xu0.xsn") + 2 * GAP
+P_RIGHT = 0.5 + 2 * (0.81 + GAP) + COLUMNS * UNIT_P - GAP
+NX = P_RIGHT + 1.0
+FX = RIGHT + 2.5
+
+# follower, buffer and reference
+f1 = Band(2.5, {"vss": (1.0, 1.0), "s": (4.0, 0.4), "out": (7.5, 1.0), "r": (9.5, 0.3)})
+xm6 = mos("xbuffer.xm6", FX, f1, "out", "s", "vss", lo_k=[2, 7, 12, 17])
+xn5 = mos("xbias.xn5", FX + xm6.width + GAP, f1, "r", "r", "vss")
+tf1 = Band(f1.y + max(xm6.wf, xn5.wf) + 0.9, {"vss": (0.5, 0.6)})
+f2 = Band(tf1.y + 2.0, {"vdd": (1.0, 0.8), "g": (2.4, 0.3), "s": (3.8, 0.6)})
+xm5 = mos("xfollower.xm5", FX, f2, "s", "g", "vdd", lo_k=[2, 7, 12, 17])
+f3 = Band(f2.y + xm5.wf + 1.3, {"tail": (0.6, 0.6), "vss": (1.4, 0.4), "t": (2.1, 0.3), "ngate": (2.7, 0.3),
+                                 "vbp": (3.3, 0.3), "s": (4.1, 0.4)})
+xm7 = mos("xfollower.xm7", FX, f3, "s", "t", "tail", lo_k=[2, 5, 8])
+xn1 = mos("xbias.xn1", xm7.x + xm7.width + GAP, f3, "ngate", "ngate", "vss", lo_k=1)
+xn8 = mos("xbias.xn8", xn1.x + xn1.width + GAP, f3, "vbp", "ngate", "vss", lo_k=1)
+tf3 = Band(f3.y + max(xm7.wf, xn1.wf, xn8.wf) + 0.9, {"vss": (0.5, 0.6)})
+f4 = Band(tf3.y + 2.0, {"degen": (0.45, 0.2), "servo": (0.95, 0.2), "r": (1.75, 0.2), "sense": (2.2, 0.2),
+                        "ngate": (2.65, 0.2), "pgate": (3.1, 0.2), "tap": (3.55, 0.2), "vg": (4.0, 0.2),
+                        "mirror": (4.5, 0.2)})
+xn2 = mos("xbias.xn2", FX, f4, "pgate", "ngate", "degen", lo_k=[2, 4])
+xn13 = mos("xbias.xn13", xn2.x + xn2.width + GAP, f4, "vg", "sense", "servo")
+xn14 = mos("xbias.xn14", xn13.x + xn13.width + GAP, f4, "mirror", "r", "servo")
+xn16 = mos("xbias.xn16", xn14.x + xn14.width + GAP, f4, "tap", "ngate")
+rect("m1", xn16.x, tf3.y + 0.5, xn16.x + 0.3, f4.y - 0.33)
+tf4 = Band(f4.y + max(xn2.wf, xn13.wf, xn14.wf, xn16.wf) + 0.9, {"vss": (0.4, 0.4)})
+f5 = Band(tf4.y + 1.9, {"tailref": (0.3, 0.2), "bn": (0.85, 0.2), "ngate": (2.2, 0.2), "wake": (2.65, 0.2),
+                        "pgate": (3.1, 0.2), "servo": (3.55, 0.2)})
+xn3 = mos("xbias.xn3", FX, f5, "bn", "bn", "tailref")
+xn6 = mos("xbias.xn6", xn3.x + xn3.width + 1.0, f5, "wake", "ngate")
+xn7 = mos("xbias.xn7", xn6.x + xn6.width + GAP, f5, "pgate", "wake")
+xn15 = mos("xbias.xn15", xn7.x + xn7.width + GAP, f5, "servo", "ngate")
+rect("m1", xn6.x, f5.y - 0.63, xn15.x + 0.5, f5.y - 0.33)
+rect("m1", xn6.x, tf4.y + 0.4, xn6.x + 0.3, f5.y - 0.33)
+tf5 = Band(f5.y + 4.4, {"vss": (0.4, 0.4)})
+for band, height, length in ((tf1, 1.0, 35.8), (tf3, 1.0, 35.8), (tf4, 0.8, 25.0), (tf5, 0.8, 26.0)):
+    taps("ptap1", FX, band.y, length, height, band, "vss")
+
+# resistors
+RX = FX + 26.0
+rd_vdd, rd_out = resistor("xbuffer.xrd", RX, 2.6)
+r7_tail, r7_vss = resistor("xfollower.xr7", RX, f3.y + 0.6)
+r1_degen, r1_vss = resistor("xbias.xr1", FX + 8.8, tf5.y + 3.5, rotated=True)
+r2_tailref, r2_vss = resistor("xbias.xr2", FX + 16.5, tf5.y + 6.5, rotated=True)
+LX = RX + 11.0
+rt_t, rt_bn = resistor("xfollower.xrt", LX, 3.0)
+rs_s, rs_sense = resistor("xbias.xrs", LX + 1.5, 3.0)
+rg_g, rg_vg = resistor("xfollower.xrg", LX + 3.0, 3.0)
+r4_tap, r4_bcp = resistor("xbias.xr4", LX + 4.5, 3.0)
+for head, band in ((r7_vss, tf3), (r1_vss, tf5), (r2_vss, tf5)):
+    rect("m1", head[0] - 0.15, head[1], head[0] + 0.15, band.y + 0.3)
+via(rd_out[0] + 3.0, rd_out[1], "m1", "m3")
+rect("m3", rd_out[0] + 2.8, f1.nets["out"][0], rd_out[0] + 3.2, rd_out[1])
+f1.at("out", rd_out[0] + 3.0)
+via(r7_tail[0] - 4.0, r7_tail[1], "m1", "m3")
+f3.at("tail", r7_tail[0] - 4.0)
+stub("degen", r1_degen, f4)
+stub("tailref", r2_tailref, f5)
+stub("s", rs_s, f1)
+stub("sense", rs_sense, f4)
+stub("g", rg_g, f2)
+stub("vg", rg_vg, f4)
+stub("t", rt_t, f3)
+stub("bn", rt_bn, f5)
+stub("tap", r4_tap, f4)
+via(*rd_vdd, "m1", "m4")
+via(*r4_bcp, "m1", "m4")
+
+# channel between mirrors and nmos rows
+CROSSING = ["pgate", "ngate", "bn", "r", "vg", "mirror", "tap", "wake", "vss"]
+chx = Band(max(B3_TOP + 0.5, tf5.y + 8.0) + 0.6, {net: (0.3 + 0.45 * k, 0.2) for k, net in enumerate(CROSSING)})
+P_SIDE = {"pgate": [b1, b2], "ngate": [b1], "bn": [b2], "r": [b2], "vg": [b3], "mirror": [b3], "tap": [b3],
+          "wake": [b3], "vss": [b3]}
+N_SIDE = {"pgate": [f4, f5], "ngate": [f3, f4, f5], "bn": [f5], "r": [f1, f4], "vg": [f4], "mirror": [f4],
+          "tap": [f4], "wake": [f5]}
+for k, net in enumerate(CROSSING):
+    trunk(net, RIGHT - 6.5 + 0.7 * k, P_SIDE[net] + [chx])
+    if net in N_SIDE:
+        trunk(net, FX + 0.5 + 0.7 * k, N_SIDE[net] + [chx])
+
+# matching pair and cascodes
+c0a = Band(chx.y + 4.9, {"vdd": (0.4, 0.36), "in": (0.95, 0.2), "vss": (1.5, 0.36), "diode": (2.05, 0.2),
+                         "drain": (2.5, 0.2), "x": (3.0, 0.3), "pg_m": (3.5, 0.2), "vbp": (3.95, 0.2),
+                         "bcp": (4.4, 0.2)})
+x = P_RIGHT - width_of("xmatch.xm2")
+xm2 = mos("xmatch.xm2", x, c0a, "drain", "pg_m", "vdd", lo_k=[4, 10, 16])
+x -= width_of("xmatch.xpm") + GAP
+xpm = mos("xmatch.xpm", x, c0a, "x", "bcp", "drain", lo_k=[1, 3, 5])
+x -= width_of("xbias.xpb") + GAP
+xpb = mos("xbias.xpb", x, c0a, "vbp", "bcp", "diode")
+x -= width_of("xbias.xp6") + GAP
+xp6 = mos("xbias.xp6", x, c0a, "diode", "vbp", "vdd")
+xm1 = mos("xmatch.xm1", NX, c0a, "x", "in", "vss", lo_k=[1, 3])
+rf_in, rf_x = resistor("xmatch.xrf", NX + xm1.width + 1.3, c0a.nets["in"][0] - 2.0, rotated=True)
+via(*rf_in, "m1", "m2")
+cut("via2", *rf_in)
+c0a.at("in", rf_in[0])
+via(*rf_x, "m1", "m2")
+rect("m2", rf_x[0] - 0.1, min(c0a.nets["x"][0], rf_x[1]) - 0.145, rf_x[0] + 0.1, max(c0a.nets["x"][0], rf_x[1]) + 0.145)
+cut("via2", rf_x[0], c0a.nets["x"][0])
+c0a.at("x", rf_x[0])
+c0b = Band(c0a.y + 6.3, {"dp": (0.5, 0.6), "bcp": (1.3, 0.2), "s": (2.0, 0.5)})
+xpc = mos("xcancel.xpc", P_RIGHT - width_of("xcancel.xpc"), c0b, "s", "bcp", "dp", lo_k=[3, 8, 13, 18])
+
+# cancel array
+P_TRACKS = {"vdd": (0.55, 0.6), "vss": (1.2, 0.2), "off2": (1.65, 0.2), "off1": (2.1, 0.2),
+            "off0": (2.55, 0.2), "pg": (3.0, 0.2), "dp": (3.65, 0.6)}
+N_TRACKS = {"in": (0.45, 0.2), "vss": (1.1, 0.6), "vdd": (1.75, 0.2), "on2": (2.2, 0.2),
+            "on1": (2.65, 0.2), "on0": (3.1, 0.2), "s": (3.75, 0.6)}
+t2p = Band(c0b.y + 6.0, {"vdd": (0.5, 0.6)})
+t2n = Band(t2p.y, {"vss": (0.5, 0.6)})
+N_RIGHT = NX + 2 * (0.81 + GAP) + COLUMNS * UNIT_N - GAP
+taps("ntap1", 0.5, t2p.y, P_RIGHT - 1.0, 1.0, t2p, "vdd")
+taps("ptap1", NX, t2n.y, N_RIGHT - NX, 1.0, t2n, "vss")
+PITCH = max(SIZES["xcancel.xu0.xmp"][1] / SIZES["xcancel.xu0.xmp"][3],
+            SIZES["xcancel.xu0.xsp"][1] / SIZES["xcancel.xu0.xsp"][3]) + 1.4
+prows, nrows = [], []
+MIDDLE = len(ARRAY) // 2
+tmp = Band(t2p.y + 1.9 + PITCH * MIDDLE - 0.6, {"vdd": (0.5, 0.6)})
+tmn = Band(tmp.y, {"vss": (0.5, 0.6)})
+taps("ntap1", 0.5, tmp.y, P_RIGHT - 1.0, 1.0, tmp, "vdd")
+taps("ptap1", NX, tmn.y, N_RIGHT - NX, 1.0, tmn, "vss")
+for r, units in enumerate(ARRAY):
+    y = t2p.y + 1.9 + PITCH * r + (2.5 if r >= MIDDLE else 0)
+    prow, nrow = Band(y, P_TRACKS), Band(y, N_TRACKS)
+    prows.append(prow)
+    nrows.append(nrow)
+    x, xn = 0.5, NX
+    dummy("xcancel.xu0.xmp", x, prow, "vdd")
+    dummy("xcancel.xu0.xmn", xn, nrow, "vss")
+    x, xn = x + 0.81 + GAP, xn + 0.81 + GAP
+    for unit in units:
+        name = f"xcancel.xu{unit}."
+        if unit is None:
+            fill = [dummy("xcancel.xu0.xmp", x, prow, "vdd", SIZES["xcancel.xu0.xmp"][3]),
+                    dummy("xcancel.xu0.xmn", xn, nrow, "vss", SIZES["xcancel.xu0.xmn"][3])]
+            dummy("xcancel.xu0.xsp", x + fill[0].width + GAP, prow, "vdd", SIZES["xcancel.xu0.xsp"][3])
+            dummy("xcancel.xu0.xsn", xn + fill[1].width + GAP, nrow, "vss", SIZES["xcancel.xu0.xsn"][3])
+        else:
+            bit = BIT.get(unit)
+            on, off = (f"on{bit}", f"off{bit}") if bit is not None else ("vdd", "vss")
+            mp = mos(name + "xmp", x, prow, "dp", "pg")
+            sp = mos(name + "xsp", x + mp.width + GAP, prow, "vdd", off)
+            rect("m1", mp.x + mp.width - 0.1, y - 0.63, sp.x + 0.1, y - 0.33)
+            mn = mos(name + "xmn", xn, nrow, "s", "in")
+            sn = mos(name + "xsn", xn + mn.width + GAP, nrow, "vss", on)
+            rect("m1", mn.x + mn.width - 0.1, y - 0.63, sn.x + 0.1, y - 0.33)
+        x, xn = x + UNIT_P, xn + UNIT_N
+    dummy("xcancel.xu0.xsp", x, prow, "vdd")
+    dummy("xcancel.xu0.xsn", xn, nrow, "vss")
+
+# bit inverters
+c5 = prows[-1].y + PITCH
+c5p, c5n = Band(c5, {"vdd": (1.0, 0.4)}), Band(c5, {"vss": (0.5, 0.3)})
+ch = Band(c5, {f"{name}{bit}": (4.5 + 0.45 * k, 0.2)
+               for k, (name, bit) in enumerate((n, b) for n in ("t", "off", "on") for b in "012")})
+INV_P = P_RIGHT - 6 * (0.81 + GAP) + GAP
+for k, (bit, side) in enumerate((b, s) for b in "012" for s in "ab"):
+    a, y = (f"t{bit}", f"off{bit}") if side == "a" else (f"off{bit}", f"on{bit}")
+    for kind, x, band, supply in (("xmp", INV_P, c5p, "vdd"), ("xmn", NX, c5n, "vss")):
+        device = mos(f"xcancel.xi{bit}{side}.{kind}", x + (0.81 + GAP) * k, band, lo=supply)
+        device.gate_to(a, 0, ch)
+        device.hi_to(y, ch)
+t3p, t3n = Band(c5 + 3.0, {"vdd": (0.5, 0.6)}), Band(c5 + 3.0, {"vss": (0.5, 0.6)})
+taps("ntap1", 0.5, t3p.y, INV_P - 2.0, 1.0, t3p, "vdd")
+taps("ptap1", NX + 6 * (0.81 + GAP) + 1.0, t3n.y, N_RIGHT - NX - 6 * (0.81 + GAP) - 1.0, 1.0, t3n, "vss")
+rect("nwell", -0.6, 1.0, RIGHT + 1.5, B3_TOP + 0.5)
+rect("nwell", -0.6, c0a.y - 1.0, P_RIGHT + 0.31, t3p.y + 1.4)
+
+# metal4 trunks
+COLS_P = [0.5 + 0.81 + GAP + c * UNIT_P for c in range(COLUMNS)]
+COLS_N = [NX + 0.81 + GAP + c * UNIT_N for c in range(COLUMNS)]
+SPX = width_of("xcancel.xu0.xmp") + GAP
+XRP_Y = ch.nets["on2"][0] + 1.35
+for x in COLS_P:
+    trunk("dp", x + 2.4, [c0b] + prows, width=0.6)
+    trunk("vdd", x + SPX + 2.0, [b1, b2, b3, c0a, t2p, tmp] + prows + [t3p, c5p], width=0.6)
+trunk("pg", COLS_P[0] + 0.9, prows, ends=[30.0, XRP_Y])
+trunk("pg", COLS_P[-1] + 0.9, prows)
+trunk("vss", COLS_P[0] + 4.0, [c0a] + prows)
+for k in range(3):
+    trunk(f"off{k}", COLS_P[-1] + SPX + 4.5 + 2.0 * k, prows + [ch])
+    trunk(f"on{k}", COLS_N[0] + 6.4 + 0.8 * k, nrows + [ch])
+for x in (FX + 6.3, FX + 19.5):
+    trunk("s", x, [f1, f2, f3, c0b], width=0.6)
+for x in (FX + 7.4, FX + 23.5):
+    trunk("vss", x, [f1, tf1, f3, tf3, tf4, tf5, chx, c0a], width=0.6)
+trunk("vdd", FX + 13.6, [f2, c0a], width=0.6)
+trunk("vdd", rd_vdd[0], [f2, c0a], ends=[rd_vdd[1]], width=0.6)
+trunk("servo", FX + 12.0, [f4, f5])
+trunk("bcp", r4_bcp[0], [c0a, c0b], ends=[r4_bcp[1]])
+for x in (COLS_N[0] - 0.2, COLS_N[-1] + 4.4):
+    trunk("s", x, [c0b] + nrows, width=0.6)
+for x in (COLS_N[0] + 3.8, COLS_N[-1] + 6.4):
+    trunk("vss", x, [c0a, t2n, tmn] + nrows + [t3n, c5n], width=0.6)
+trunk("vdd", COLS_N[0] + 5.2, [c0a] + nrows, width=0.6)
+trunk("in", COLS_N[0] + 2.4, [c0a] + nrows)
+
+# pmos gate resistors
+pg_head, vbp_head = resistor("xcancel.xrp", COLS_P[0] + 1.18, XRP_Y - 0.25, rotated=True)
+vbp_head2, pgm_head = resistor("xmatch.xrp", vbp_head[0] + 1.8, XRP_Y - 0.25, rotated=True)
+via(*pg_head, "m1", "m4")
+rect("m1", vbp_head[0], XRP_Y - 0.15, vbp_head2[0], XRP_Y + 0.15)
+trunk("vbp", FX + 9.5, [f3, c0a])
+for net, head, x in (("vbp", vbp_head, COLS_P[0] + SPX + 5.0), ("pg_m", pgm_head, P_RIGHT + 0.5)):
+    via(*head, "m1", "m3")
+    rect("m3", min(x, head[0]) - 0.3, XRP_Y - 0.1, max(x, head[0]) + 0.3, XRP_Y + 0.1)
+    cut("via3", x, XRP_Y)
+    trunk(net, x, [c0a], ends=[XRP_Y])
+
+# capacitors, by the lower left corner of each metal5 plate
+side = {path: SIZES[path][1] + 1.2 for path in SIZES if SIZES[path][0] == "cmim"}
+# one MIM may not exceed 5625 um2, so a larger one is drawn as two halves in parallel
+HALF = snap((SIZES["xcancel.xcp"][1] * SIZES["xcancel.xcp"][2] / 2) ** 0.5)
+side["xcancel.xcp"] = HALF + 1.2
+row2 = max(side["xcancel.xcp"], side["xbias.xc3"] + 3.0 + side["xbias.xc4"]) + 3.0
+row3 = row2 + max(side["xfollower.xcc"], side["xfollower.xct"]) + 3.0
+xcc = side["xmatch.xcp"] + 3.0
+PLATES = {
+    "xcancel.xcp": [(0, 0), (side["xcancel.xcp"] + 2.0, 0)],
+    "xbias.xc3": [(2 * side["xcancel.xcp"] + 5.0, 0)],
+    "xbias.xc4": [(2 * side["xcancel.xcp"] + 5.0, side["xbias.xc3"] + 3.0)],
+    "xmatch.xcp": [(0, row2)],
+    "xfollower.xcc": [(xcc, row2)],
+    "xfollower.xct": [(xcc + side["xfollower.xcc"] + 2.0, row2)],
+    "xbias.xc2": [(xcc, row3)],
+    "xbias.xc1": [(xcc + side["xbias.xc2"] + 3.0, row3)],
+}
+plate = {}
+for path, corners in PLATES.items():
+    w = side[path] - 1.2
+    for x, y in corners:
+        pcell("cmim", {"w": f"{w:g}u", "l": f"{w:g}u"}, x + 0.6, y + 0.6)
+    x, y = corners[0]
+    plate[path] = (x, y, x + side[path], y + side[path])
+
+
+def island(net, x, y, owner, band=None):
+    """A top plate brought down beside the plates: TopMetal1 from the plate over TopVia1,
+    then Metal5 and Via4 to a Metal4 trunk."""
+    x1, y1, x2, y2 = plate[owner]
+    tab = [x - 0.82, y - 0.82, x + 0.82, y + 0.82]
+    if x1 <= x <= x2:
+        tab[1], tab[3] = min(tab[1], y2 - 3.0), max(tab[3], y1 + 3.0)
+    else:
+        tab[0], tab[2] = min(tab[0], x2 - 3.0), max(tab[2], x1 + 3.0)
+    rect("tm1", *tab)
+    cut("topvia1", x, y, 0.21)
+    rect("m5", x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+    cut("via4", x, y)
+    trunk(net, x, [band] if band else [], ends=[y])
+
+
+def bottom(x, y, band=None, net=None):
+    """Via4 from a Metal4 trunk, or from a band's track, up to the Metal5 plate above."""
+    if band:
+        y = band.at(net, x)
+        cut("via3", x, y)
+    cut("via4", x, y)
+    rect("m4", x - 0.145, y - 0.25, x + 0.145, y + 0.25)
+
+
+A, B = plate["xcancel.xcp"][2], side["xcancel.xcp"] + 2.0
+island("in", A + 1.0, A - 8.0, "xcancel.xcp", c0a)
+rect("tm1", A - 4.0, A - 8.82, B + 4.0, A - 7.18)
+rect("m5", A - 1.0, 20.0, B + 1.0, 22.0)
+rect("tm1", 29.18, A - 4.0, 30.82, row2 + 4.0)
+xcc_plate, xct_plate = plate["xfollower.xcc"], plate["xfollower.xct"]
+island("x", xcc_plate[0] + 19.1, row2 - 1.05, "xfollower.xcc", c0a)
+rect("tm1", xcc_plate[2] - 2.0, row2 + 17.18, xct_plate[0] + 2.0, row2 + 18.82)
+island("vg", plate["xbias.xc2"][0] + 1.62, row3 - 1.05, "xbias.xc2", chx)
+island("bn", plate["xbias.xc1"][0] + 4.0, row3 - 1.05, "xbias.xc1", chx)
+c3, c4 = plate["xbias.xc3"], plate["xbias.xc4"]
+island("vbp", c3[0] - 1.05, c3[1] + 13.0, "xbias.xc3", f3)
+island("bcp", c4[0] - 1.05, c4[1] + 13.5, "xbias.xc4", c0a)
+rect("m5", c3[2] - 4.0, c3[3] - 1.0, c3[2] - 2.0, c4[1] + 1.0)
+bottom(COLS_P[0] + 0.9, 30.0)
+bottom(35.0, 0, c0a, "pg_m")
+trunk("g", FX + 25.1, [f2], ends=[row2 + 28.0])
+bottom(FX + 25.1, row2 + 28.0)
+trunk("t", xct_plate[0] + 2.4, [f3], ends=[row2 + 28.0])
+bottom(xct_plate[0] + 2.4, row2 + 28.0)
+bottom(c3[0] + 7.2, 0, f2, "vdd")
+bottom(COLS_N[0] + 3.8, row3 + 2.4)
+bottom(plate["xbias.xc1"][0] + 7.4, 0, t3n, "vss")
+
+# ports
+for k in range(3):
+    ch.at(f"t{k}", 0.5)
+    label(f"t{k}", "m3", 0.5, ch.nets[f"t{k}"][0])
+label("out", "m3", rd_out[0] + 3.0, f1.nets["out"][0])
+label("in", "tm1", A + 1.0, A - 8.0)
+label("vdd", "m4", COLS_P[0] + SPX + 2.0, b1.nets["vdd"][0])
+label("vss", "m4", FX + 7.4, f1.nets["vss"][0])
+
+# metal3 tracks
+for nets in tracks.values():
+    for net, (y, width, xs) in nets.items():
+        if xs:
+            rect("m3", min(xs) - 0.4, y - width / 2, max(xs) + 0.4, y + width / 2)
+layout.write("build/layout/lna.gds")
