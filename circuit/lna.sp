@@ -6,5 +6,4 @@ XFOLLOWER x s vg bn vdd vss follower
 XBUFFER s out vdd vss buffer
 XBIAS vg bn vbp bcp s vdd vss bias
 
-
 .ends lna
