@@ -15,85 +15,42 @@ RF_BAND = (50e6, 1.2e9)
 
 @dataclass(frozen=True)
 class Break:
-    """A loop broken at one terminal of one resistor, with Tian's probe between the net and that terminal."""
+    """A loop broken at the terminal on `net` of one resistor, named by its schematic path, with Tian's probe
+    between the net and that terminal."""
     name: str
-    block: str
     resistor: str
     net: str
 
-    @property
-    def node(self):
-        return f"xlna.{self.net}"
 
-    @property
-    def series(self):
-        return f"v.xlna.x{self.block}.v{self.name}"
-
-    @property
-    def shunt(self):
-        return f"i.xlna.x{self.block}.i{self.name}"
+FEEDBACK = Break("feedback", "xmatch.xrf", "x")
+SERVO = Break("servo", "xfollower.xrg", "vg")
 
 
-FEEDBACK = Break("feedback", "match", "XRF in x", "x")
-SERVO = Break("servo", "follower", "XRG vg g", "vg")
-
-
-def subcircuit(netlist, name):
-    found = re.findall(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*$", netlist)
-    if len(found) != 1:
-        raise SimulationError(f"netlist holds {len(found)} definitions of subcircuit {name}, need one")
-    return found[0]
-
-
-def replace_once(pattern, replacement, text, what):
-    text, count = re.subn(pattern, replacement, text, flags=re.IGNORECASE | re.MULTILINE)
+def fixture(run, top):
+    lines, count = re.subn(r"(?m)^(XLNA\s.*\s)lna\s*$", rf"\g<1>{top}", lna_fixture(0, run.vdd, run.temp))
     if count != 1:
-        raise SimulationError(f"{what} found {count} times, need once")
-    return text
-
-
-def probed_cells(netlist, cut):
-    """Copies of the broken block and of lna, with the probe between the net and the resistor's end.
-
-    ngspice keeps the first definition of a subcircuit and ignores a later one with a warning, so the copies
-    take new names."""
-    block = subcircuit(netlist, cut.block)
-    copy = f"loop_{cut.block}"
-    block = replace_once(rf"^\.subckt\s+{cut.block}\b", f".subckt {copy}", block, f"'.subckt {cut.block}'")
-    block = replace_once(rf"^\.ends\s+{cut.block}\b", f".ends {copy}", block, f"'.ends {cut.block}'")
-    instance, first, second = cut.resistor.split()
-    end = cut.net
-    pattern = rf"^({instance}\s+{first}\s+)({second})(\s+\S+\s+rppd\b)" if second == end else \
-        rf"^({instance}\s+)({first})(\s+{second}\s+\S+\s+rppd\b)"
-    block = replace_once(pattern, rf"\g<1>{cut.name}\g<3>", block, f"'{cut.resistor}' in {cut.block}")
-    block = block.replace(f".ends {copy}", f"V{cut.name.upper()} {end} {cut.name} dc 0 ac 1\n"
-                                           f"I{cut.name.upper()} vss {end} dc 0 ac 0\n.ends {copy}")
-
-    lna = subcircuit(netlist, "lna")
-    lna = replace_once(r"^\.subckt\s+lna\b", ".subckt loop_lna", lna, "'.subckt lna'")
-    lna = replace_once(r"^\.ends\s+lna\b", ".ends loop_lna", lna, "'.ends lna'")
-    lna = replace_once(rf"^(X\S*\s.*\s){cut.block}\s*$", rf"\g<1>{copy}", lna, f"an instance of {cut.block} in lna")
-    return block + "\n\n" + lna
-
-
-def fixture(run):
-    return replace_once(r"^(XLNA\s.*\s)lna\s*$", r"\1loop_lna", lna_fixture(0, run.vdd, run.temp), "the XLNA line")
+        raise SimulationError(f"the XLNA line found {count} times, need once")
+    return lines
 
 
 def measure(run, cut, state):
-    """T against frequency at every code, from the two probe runs."""
-    body = [probed_cells(run.netlist.read_text(), cut), fixture(run), operating.nodeset(state),
+    """T against frequency at every code, from the two probe runs.
+
+    ngspice keeps the first definition of a subcircuit and ignores a later one with a warning, so the probed
+    cells are copies under new names."""
+    probe = run.view.probe(cut.resistor, cut.net, cut.name)
+    body = [probe.cells, fixture(run, probe.top), operating.nodeset(state),
             ".control", "set filetype=binary", "alter VSOURCE acmag=0"]
     for code in trim.CODES:
         body += [set_code(code, run.vdd), *operating.op_lines(f"op{code}"),
                  f"ac {SWEEP}",
-                 f"write {{raw:code{code}_voltage}} v({cut.node}) i({cut.series})",
+                 f"write {{raw:code{code}_voltage}} v({probe.node}) i({probe.series})",
                  "destroy all",
-                 f"alter {cut.series} acmag=0", f"alter {cut.shunt} acmag=1",
+                 f"alter {probe.series} acmag=0", f"alter {probe.shunt} acmag=1",
                  f"ac {SWEEP}",
-                 f"write {{raw:code{code}_current}} v({cut.node}) i({cut.series})",
+                 f"write {{raw:code{code}_current}} v({probe.node}) i({probe.series})",
                  "destroy all",
-                 f"alter {cut.series} acmag=1", f"alter {cut.shunt} acmag=0"]
+                 f"alter {probe.series} acmag=1", f"alter {probe.shunt} acmag=0"]
     body += [".endc"]
     plots = run.simulate(f"loop_{cut.name}", "\n".join(body))
     operating.check_plots(plots, [f"op{code}" for code in trim.CODES], state, run.vdd)
@@ -105,8 +62,8 @@ def measure(run, cut, state):
         frequency = voltage["frequency"].real
         if not np.array_equal(frequency, current["frequency"].real):
             raise SimulationError(f"code {code}: the two probe runs have different sweeps")
-        gains[code] = frequency, loop.loop_gain(voltage[f"v({cut.node})"], voltage[f"i({cut.series})"],
-                                                current[f"v({cut.node})"], current[f"i({cut.series})"])
+        gains[code] = frequency, loop.loop_gain(voltage[f"v({probe.node})"], voltage[f"i({probe.series})"],
+                                                current[f"v({probe.node})"], current[f"i({probe.series})"])
     return gains
 
 

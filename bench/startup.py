@@ -9,14 +9,15 @@ SETTLED = ("s", "out")
 
 
 def from_zero_current(run, name, stop):
-    # The .ic holds the core at zero current through the initial operating point and lets it go at t = 0.
-    # That operating point needed more iterations and finer gmin steps at ss_cold, and without them ngspice
-    # falls back to a transient operating point that finds the active state.
+    # The .ic holds the core and the bias lines at zero current through the initial operating point and lets
+    # them go at t = 0. With the core alone held, that operating point failed to converge at ss_cold and at
+    # two cold crossings, and ngspice then falls back to a transient operating point that finds the active
+    # state. The bias lines are the top cell's own nets, so their names hold on the extracted netlist too.
     gates = supply.core_gates(run.view)
     references = supply.reference_probes(run.view)
     body = "\n".join([
         lna_fixture(CODE, run.vdd, run.temp),
-        f".ic v({gates[0]})={run.vdd} v({gates[1]})=0",
+        f".ic v({gates[0]})={run.vdd} v({gates[1]})=0 v(xlna.vbp)={run.vdd} v(xlna.bn)=0 v(xlna.vg)=0",
         ".option itl1=1000 gminsteps=50",
         ".control", "set filetype=binary",
         f"save {supply.probes(references)}",

@@ -6,7 +6,7 @@ from rioquell import operating, rf, trim
 from rioquell.raw import plot_named
 from rioquell.spice import TRIM_SUPPLY, TRIM_TEMP, Run, lna_fixture, s_matrix, set_code
 
-MATCHING_PAIR = ["*.xmatch.xm1.*", "*.xmatch.xm2.*"]
+MATCHING_PAIR = ("xmatch.xm1", "xmatch.xm2")
 SOURCE = ["rsource"]
 SHARE_FREQUENCY = 400e6
 NF_BAND = (100e6, 1e9)
@@ -19,8 +19,13 @@ def noise_vectors(plots):
     return vectors
 
 
-def share(vectors):
-    return rf.device_noise(vectors, MATCHING_PAIR) / np.asarray(vectors["onoise_spectrum"])
+def matching_pair(view):
+    """Noise patterns of M1 and M2, one for each finger in an extraction."""
+    return [view.noise_pattern(device) for path in MATCHING_PAIR for device in view.devices(path)]
+
+
+def share(vectors, patterns):
+    return rf.device_noise(vectors, patterns) / np.asarray(vectors["onoise_spectrum"])
 
 
 def search(run):
@@ -35,7 +40,8 @@ def search(run):
     body += [".endc"]
     plots = run.simulate("trim_search", "\n".join(body), temp=TRIM_TEMP)
     operating.check_plots(plots, [f"op{code}" for code in trim.CODES], state, TRIM_SUPPLY)
-    return {code: 100 * float(share(noise_vectors(plots[f"code{code}"]))[0]) for code in trim.CODES}
+    patterns = matching_pair(run.view)
+    return {code: 100 * float(share(noise_vectors(plots[f"code{code}"]), patterns)[0]) for code in trim.CODES}
 
 
 def at_corner(run, code):
@@ -85,8 +91,9 @@ def main():
 
     vectors = noise_vectors(noise_plots)
     figure = rf.noise_figure(vectors["onoise_spectrum"], rf.device_noise(vectors, SOURCE))
-    corner_share = 100 * float(share(noise_vectors(chosen_plots))[0])
-    mid_share = 100 * float(share(noise_vectors(mid_plots))[0])
+    patterns = matching_pair(run.view)
+    corner_share = 100 * float(share(noise_vectors(chosen_plots), patterns)[0])
+    mid_share = 100 * float(share(noise_vectors(mid_plots), patterns)[0])
 
     s = s_matrix(plot_named(sp_plots, "sp").vectors)
     print(f"code = {code}")

@@ -15,10 +15,14 @@ class Instance:
     parent: str
     name: str
     nets: tuple
+    # nets as the top cell sees them, an inner one by its instance path below the top, as xbias.pgate
+    top_nets: tuple = ()
+    parameters: tuple = ()
 
 
 def subcircuits(text):
-    """Subcircuit definitions of a SPICE netlist as {name: (ports, calls)}, each call (name, nets, cell)."""
+    """Subcircuit definitions of a SPICE netlist as {name: (ports, calls)}, each call (name, nets, cell,
+    parameters), the parameters a dict of the call's name=value words."""
     lines = []
     for raw in text.splitlines():
         line = raw.split(";")[0].strip()
@@ -47,7 +51,8 @@ def subcircuits(text):
             nodes = [word for word in words[1:] if "=" not in word]
             if len(nodes) < 2:
                 raise NetlistError(f"call '{line}' in {current} names no subcircuit")
-            cells[current][1].append((words[0], tuple(nodes[:-1]), nodes[-1]))
+            parameters = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            cells[current][1].append((words[0], tuple(nodes[:-1]), nodes[-1], parameters))
     if current is not None:
         raise NetlistError(f"subcircuit {current} never ends")
     return cells
@@ -63,16 +68,25 @@ def leaves(text, top, cells_wanted):
     wanted = {cell.lower() for cell in cells_wanted}
     found = []
 
-    def walk(path, cell):
+    def walk(path, cell, inner, outside):
         if cell not in cells:
             raise NetlistError(f"cell {cell} is not defined in the netlist")
-        for name, nets, called in cells[cell][1]:
+        ports, calls = cells[cell]
+        if outside is None:
+            outside = dict(zip(ports, ports))
+        elif len(outside) != len(ports):
+            raise NetlistError(f"{path} connects {len(outside)} nets to {cell}, which has {len(ports)} ports")
+        else:
+            outside = dict(zip(ports, outside))
+        for name, nets, called, parameters in calls:
+            top_nets = tuple(outside.get(net, f"{inner}{net}") for net in nets)
             if called in wanted:
-                found.append(Instance(f"{path}.{name}", called, cell, name, nets))
+                found.append(Instance(f"{path}.{name}", called, cell, name, nets, top_nets,
+                                      tuple(parameters.items())))
             elif called in cells:
-                walk(f"{path}.{name}", called)
+                walk(f"{path}.{name}", called, f"{inner}{name}.", top_nets)
 
-    walk(top[0].lower(), top[1].lower())
+    walk(top[0].lower(), top[1].lower(), "", None)
     return found
 
 

@@ -4,11 +4,12 @@ import numpy as np
 
 from rioquell.raw import plot_named
 from rioquell.spice import lna_fixture
+from rioquell.view import summed
 
 # mirror and diode gates of the constant-gm core
-CORE_GATES = ("xlna.xbias.pgate", "xlna.xbias.ngate")
-# drain current of XN2, the current in the reference's resistor branch
-REFERENCE = "@n.xlna.xbias.xn2.nsg13_lv_nmos[ids]"
+CORE_GATES = ("xbias.pgate", "xbias.ngate")
+# XN2, whose drain current is the current in the reference's resistor branch
+REFERENCE = "xbias.xn2"
 # a dead reference leaks nanoamperes against its 50 uA
 REFERENCE_FLOOR = 10e-6
 HOLD = 20e-6
@@ -51,21 +52,37 @@ def supply_current(vectors):
     return -float(np.real(np.asarray(vectors["i(vdd)"])[-1]))
 
 
+def core_gates(view):
+    return tuple(view.node(net) for net in CORE_GATES)
+
+
+def reference_probes(view):
+    """The drain current of each finger of XN2."""
+    return view.probes(REFERENCE, "ids")
+
+
+def reference_current(vectors, probes):
+    return summed(probes, lambda name: saved(vectors, name))
+
+
 def held_state(run, code, supply, temp, name):
     """Every node at the end of a transient at a steady supply that starts with the constant-gm core held
     conducting, so that the active state is reached whatever the start-up branch does."""
     half = supply / 2
+    gates = core_gates(run.view)
+    probes = reference_probes(run.view)
     body = "\n".join([
         lna_fixture(code, supply, temp),
-        f".ic v({CORE_GATES[0]})={half:.4f} v({CORE_GATES[1]})={half:.4f}",
+        f".ic v({gates[0]})={half:.4f} v({gates[1]})={half:.4f}",
         ".control", "set filetype=binary",
-        f"save all {REFERENCE}",
+        f"save all {' '.join(probes)}",
         f"tran {STEP} {HOLD:.6g} {HOLD - 0.1e-6:.6g} {MAX_STEP}",
         "write {raw:hold} all",
         ".endc",
     ])
     vectors = plot_named(run.simulate(name, body, temp=temp)["hold"], "tran").vectors
-    state = State(circuit_voltages(vectors), supply_current(vectors), float(np.real(saved(vectors, REFERENCE)[-1])))
+    state = State(circuit_voltages(vectors), supply_current(vectors),
+                  float(np.real(reference_current(vectors, probes)[-1])))
     if state.reference < REFERENCE_FLOOR:
         raise FalseOperatingPoint(f"the core held conducting falls back to the zero-current state, reference at "
                                   f"{1e6 * state.reference:.4f} uA")

@@ -34,23 +34,23 @@ def device_totals(vectors):
         for key, value in vectors.items()
         if key.startswith("onoise_") and key != "onoise_spectrum" and not key.startswith("onoise_total")
     }
+    # an extraction has some 20,000 of these names, so each name's prefixes are looked up rather than every pair
     return {
         name: np.asarray(value, dtype=float)
         for name, value in names.items()
-        if not any(name.startswith(other + "_") for other in names if other != name)
+        if not any(name[:index] in names for index, letter in enumerate(name) if letter == "_")
     }
 
 
 def device_noise(vectors, patterns):
-    """Sum of the output noise of the devices whose names match any of the glob `patterns`."""
+    """Sum of the output noise of the devices whose names match any of the glob `patterns`, each of which must
+    match a device."""
     patterns = [pattern.lower() for pattern in patterns]
-    matched = [
-        value
-        for name, value in device_totals(vectors).items()
-        if any(fnmatchcase(name, pattern) for pattern in patterns)
-    ]
-    if not matched:
-        raise KeyError(f"no device matches {patterns}")
+    totals = device_totals(vectors)
+    unmatched = [pattern for pattern in patterns if not any(fnmatchcase(name, pattern) for name in totals)]
+    if unmatched:
+        raise KeyError(f"no device matches {unmatched[:3]}" + (f" and {len(unmatched) - 3} more" if len(unmatched) > 3 else ""))
+    matched = [value for name, value in totals.items() if any(fnmatchcase(name, pattern) for pattern in patterns)]
     return np.sum(matched, axis=0)
 
 

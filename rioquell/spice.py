@@ -2,11 +2,13 @@ import os
 import re
 import subprocess
 from dataclasses import dataclass
+from functools import cached_property
 from pathlib import Path
 
 import numpy as np
 
 from rioquell.raw import read_raw
+from rioquell.view import View
 
 KIT_OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 MINUTES = 20
@@ -39,6 +41,11 @@ class Run:
         return cls(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
                    Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
                    float(os.environ["SIGNOFF_TEMP"]), os.environ.get("SIGNOFF_CORNER", ""))
+
+    @cached_property
+    def view(self):
+        """The cell's netlist as the schematic or an extraction shows it."""
+        return View.read(self.netlist)
 
     def simulate(self, name, body, temp=None):
         """Runs header, cells and body as one deck. Body writes raw files to {raw:LABEL} placeholders;

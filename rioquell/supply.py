@@ -3,7 +3,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from rioquell import operating
-from rioquell.operating import CORE_GATES, MAX_STEP, REFERENCE, REFERENCE_FLOOR, STEP
+from rioquell.operating import MAX_STEP, REFERENCE_FLOOR, STEP, core_gates, reference_current, reference_probes
 from rioquell.raw import plot_named
 from rioquell.spice import source_and_load
 
@@ -30,18 +30,19 @@ class Waveforms:
         return values
 
 
-def probes():
-    return " ".join([*NODES.values(), REFERENCE, SUPPLY_CURRENT])
+def probes(references):
+    return " ".join([*NODES.values(), *references, SUPPLY_CURRENT])
 
 
-def waveforms(plots, start):
+def waveforms(plots, start, references):
+    """The probed nodes, the supply current and the reference, summed over XN2's fingers in `references`."""
     vectors = plot_named(plots, start).vectors
 
     def vector(name):
         return np.asarray(operating.saved(vectors, name), dtype=float)
 
     return Waveforms(vector("time"), {node: vector(name) for node, name in NODES.items()},
-                     vector(REFERENCE), -vector(SUPPLY_CURRENT))
+                     np.asarray(reference_current(vectors, references), dtype=float), -vector(SUPPLY_CURRENT))
 
 
 def ramp_fixture(code, supply, temp, ramp):
@@ -57,15 +58,16 @@ def ramp_fixture(code, supply, temp, ramp):
 
 def ramped(run, code, name, ramp, stop, max_step=MAX_STEP):
     """Probed waveforms of a transient whose supply rises from zero over ramp."""
+    references = reference_probes(run.view)
     body = "\n".join([
         ramp_fixture(code, run.vdd, run.temp, ramp),
         ".control", "set filetype=binary",
-        f"save {probes()}",
+        f"save {probes(references)}",
         f"tran {STEP} {stop:.6g} 0 {max_step}",
-        f"write {{raw:tran}} {probes()}",
+        f"write {{raw:tran}} {probes(references)}",
         ".endc",
     ])
-    return waveforms(run.simulate(name, body)["tran"], "tran")
+    return waveforms(run.simulate(name, body)["tran"], "tran", references)
 
 
 def misses(final, active, label, nodes=tuple(NODES)):

@@ -15,6 +15,9 @@ def test_transistors_under_two_levels():
     assert found[1].parent == "pair" and found[1].name == "xp"
     assert found[1].nets == ("out", "in", "vdd", "vdd")
     assert found[4].parent == "chain"
+    assert found[1].top_nets == ("m", "a", "vdd", "vdd")
+    assert found[2].top_nets == ("y", "m", "vss", "vss")
+    assert dict(found[2].parameters) == {"w": "1u", "l": "0.13u"}
 
 
 def test_missing_top_and_open_subcircuit_fail():

@@ -80,6 +80,8 @@ def test_device_noise_sums_matching_devices(ngspice):
     assert np.allclose(pad / vectors["onoise_spectrum"], 1 - 1 / ATTENUATION, rtol=1e-3)
     with pytest.raises(KeyError):
         rf.device_noise(vectors, ["xdut*"])
+    with pytest.raises(KeyError, match="xdut"):
+        rf.device_noise(vectors, ["r1", "xdut*"])
 
 
 def test_noise_sum_check(ngspice):

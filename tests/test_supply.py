@@ -34,13 +34,29 @@ def test_ramp_fixture_raises_the_high_pins_with_the_supply():
     assert all(f"RPIN{bit} pin{bit} t{bit} 1k" in lines for bit in range(3))
 
 
-def test_waveforms_read_the_saved_reference():
-    time = np.array([0.0, 1e-6])
-    vectors = {"time": time, f"i({supply.REFERENCE})": np.array([0.0, 5e-5]), "i(vdd)": np.array([0.0, -8e-3])}
+REFERENCE = ["@n.xlna.xbias.xn2.nsg13_lv_nmos[ids]"]
+FINGERS = ["@n.xlna.x96.nsg13_lv_nmos[ids]", "@n.xlna.x111.nsg13_lv_nmos[ids]"]
+
+
+def transient(references, currents):
+    vectors = {"time": np.array([0.0, 1e-6]), "i(vdd)": np.array([0.0, -8e-3])}
+    vectors.update({f"i({name})": np.array([0.0, value]) for name, value in zip(references, currents)})
     vectors.update({name: np.array([0.0, 0.5]) for name in supply.NODES.values()})
-    waves = supply.waveforms([Plot("Transient Analysis", "real", vectors=vectors)], "tran")
+    return vectors
+
+
+def test_waveforms_read_the_saved_reference():
+    vectors = transient(REFERENCE, [5e-5])
+    waves = supply.waveforms([Plot("Transient Analysis", "real", vectors=vectors)], "tran", REFERENCE)
     assert waves.final() == pytest.approx({"s": 0.5, "out": 0.5, "vg": 0.5, "bn": 0.5, "reference": 5e-5})
     assert waves.supply_current[-1] == pytest.approx(8e-3)
-    del vectors[f"i({supply.REFERENCE})"]
+    del vectors[f"i({REFERENCE[0]})"]
     with pytest.raises(KeyError):
-        supply.waveforms([Plot("Transient Analysis", "real", vectors=vectors)], "tran")
+        supply.waveforms([Plot("Transient Analysis", "real", vectors=vectors)], "tran", REFERENCE)
+
+
+def test_waveforms_sum_the_reference_over_its_fingers():
+    vectors = transient(FINGERS, [3e-5, 2e-5])
+    waves = supply.waveforms([Plot("Transient Analysis", "real", vectors=vectors)], "tran", FINGERS)
+    assert waves.final()["reference"] == pytest.approx(5e-5)
+    assert all(name in supply.probes(FINGERS).split() for name in FINGERS)

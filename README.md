@@ -79,6 +79,7 @@ Sign-off is done by `signoff`, a tool that the project needs on the machine. It 
 | `make trim` | sweeps the eight codes at one corner and reports the chosen one |
 | `make iip3` | two-tone transient of the whole LNA at tt and ss_cold |
 | `make op` | operating point by transient at codes 0, 4 and 7 at the five corners |
+| `make crossings` | runs the op, startup and trim benches once at each crossing of the specification's ranges, outside CI, and writes `doc/crossings.md` |
 
 The IP has no clocked logic, since the trim pins are static levels, so no logic bench and no logic flow apply.
 
@@ -87,10 +88,10 @@ The IP has no clocked logic, since the trim pins are static levels, so no logic 
 | Path | Holds |
 |---|---|
 | `circuit/` | one block a file, hand-written SPICE |
-| `bench/` | the tran deck and the command benches |
-| `rioquell/` | raw reader, RF measures, noise figure, linearity, operating-point checks, trim picker, tables and sizing |
+| `bench/` | the tran deck, the command benches and the crossings configuration |
+| `rioquell/` | raw reader, RF measures, noise figure, linearity, operating-point checks, trim picker, tables, sizing and the crossings record |
 | `signoff/` | the configuration, the copied limits and the pending list |
 | `tests/` | pytest, with `cases/` for the project's own inputs and `faults/` for planted faults |
-| `doc/` | design review, design notes |
+| `doc/` | design review, design notes, the crossings record |
 
 The Python packages are pinned in `requirements.txt`, and `.ci/run` installs them into a virtual environment, runs `make test` and prints the pending list.
