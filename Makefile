@@ -25,7 +25,7 @@ else
 $(error VIEW is sch or ext)
 endif
 
-.PHONY: venv tables size sim trim iip3 op crossings gds layout plot test model datasheet
+.PHONY: venv tables size sim trim iip3 op selfbias crossings gds layout plot test model datasheet
 
 venv: $(VENV)/installed
 
@@ -51,6 +51,9 @@ iip3: venv
 
 op: venv
 	$(SIMULATE) op --corner $(CORNERS) --samples 0 $(VIEW_FLAG)
+
+selfbias: venv
+	$(SIMULATE) selfbias --corner $(CORNERS) --samples 0 $(VIEW_FLAG)
 
 # run once outside CI, two runs at a time since the machine is shared
 crossings: venv

@@ -54,7 +54,7 @@ First review
      - A configuration of kind models runs no DRC or LVS, so a drawn LNA could be simulated from an unchecked extraction.
      - no layout check
      - The drawn LNA gets its own configuration of kind analog with its locked limits.
-     - not built yet, listed as pending
+     - drc, lvs and pex of the lna configuration; planted fault ``array_bit_line``
    * - R8
      - 1.3 mA in a self-biased pair gives an input resistance near 64 Ω at tt and 95 Ω at ss_cold.
      - S11 and power margin
@@ -108,3 +108,54 @@ Second reading
      - no production procedure
      - Not built yet. A rule from gain or S21 at each code is needed, with the share and NF held at its code.
      - listed as pending with the trim procedure
+
+Corner review
+-------------
+
+The first whole circuit was run at the five corners and over mismatch, and read against its plan. Each case below was found in those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 14 24 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Outcome
+     - Covered by
+   * - C1
+     - In the trim search at tt, mismatch sample 1, codes 3 and 7 solved to V(in) near −1.3e15 V with M1 off, ``.noise`` read the share as zero and the picker chose code 3.
+     - false result
+     - Fixed. Every operating point starts from a transient's state and is checked on the rails, the supply current and the bias nodes in and s before its figures are used.
+     - operating-point tests; the mismatch run, with no share of zero
+   * - C2
+     - The stage currents spread from 0.55 to 1.6 times their tt values, and M6 carried 1.13 mA at ss_cold against 2.24 mA at tt, so the buffer's gain fell to 1.0.
+     - blocks S21 at ss_cold
+     - Partly fixed. A servo holds V(s) at M6's replica, so each stage follows the reference within 15 %. The reference itself spreads from 0.66 to 1.52 times its tt current, since it holds gm, and the ±25 % target is not met.
+     - op and power benches at the five corners
+   * - C3
+     - S21 read 11.07 dB at ss_cold and S11 −8.6 dB at the chosen code, with 2.3 to 2.8 pF at the input at code 7.
+     - blocks S21
+     - Fixed on the schematic in three recorded attempts: the servo, PMOS cascodes under the array and M2, and the input NMOS at 0.18 µm. S21 reads 13.63 dB and S11 −9.14 dB at ss_cold on the schematic, and 12.48 dB and −8.05 dB on the extracted netlist.
+     - s21 and s11 rows; sp bench
+   * - C4
+     - The two-tone IIP3 read −12.05 dBm at ss_cold.
+     - blocks IIP3
+     - Open. It now reads −14.88 dBm, set by the buffer, whose product grows with the gain to s that the lower input capacitance brought.
+     - two-tone runs at tt and ss_cold; listed as pending with the model
+   * - C5
+     - NF reached 3.66 dB over mismatch at 85 °C against the aim of 3.6 dB.
+     - NF margin
+     - Not met. NF reads 3.89 dB at ff_hot, 3.81 dB over mismatch and 4.10 dB at ff, 85 °C and 1.08 V on the schematic, where the array's own noise is the largest part, and on the extracted netlist 4.00 dB at ff_hot and 4.18 dB over mismatch.
+     - nf and nf_mismatch rows; crossings record, listed as pending
+   * - C6
+     - M2 and the array's PMOS gates are AC-coupled and mirror-biased, not a self-biased pair.
+     - departs from the specification's wording
+     - Kept, with its reason in numbers: 0.15 V of overdrive left for both devices at ss_cold, and 0.37 mA at ss_cold against 5.8 mA at ff_hot for a self-biased pair.
+     - selfbias bench
+   * - C7
+     - With the cascodes the chosen code reached 7 at ss, the end of the range.
+     - trim margin
+     - Fixed. The array is 3 fixed and 7 switched larger units, so a factor of 2.25 lies between codes 1 and 6, and the codes are 2 at ff, 3 at tt and 5 at ss.
+     - trim bench at the five corners and over mismatch; crossings record
+

@@ -1,24 +1,64 @@
 # Design notes
 
-These notes keep each design failure met while building rioquell, with its cause and fix, and the runs that the design review asks to be recorded. Every figure here is from the schematic with estimated wire loads. A run named `signoff sim BENCH CORNER` is `signoff sim signoff/rioquell.toml BENCH --corner CORNER --schematic --samples 0`, and the mismatch run adds `--samples 10 --at vdd=1.08,1.32 --at temp=-20,85` at tt.
+These notes keep each design failure met while building rioquell, with its cause and fix, and the runs that the design review asks to be recorded. A run named `signoff sim BENCH CORNER` is `signoff sim signoff/rioquell.toml BENCH --corner CORNER --schematic --samples 0` on the schematic, and the mismatch run adds `--samples 10 --at vdd=1.08,1.32 --at temp=-20,85` at tt. Since the layout was drawn the schematic carries no estimated wire loads. A figure marked extracted comes from `signoff run signoff/rioquell.toml`, which simulates the netlist extracted from `build/layout/lna.gds`.
 
 ## Failures and fixes
 
 ### Start-up settling past 5 µs
 
-With 50 kΩ behind the 5 pF coupling capacitor of M2 and the 10 pF coupling capacitor of the array's PMOS gates, the startup bench read 5.14 µs at tt, 6.33 µs at ss_cold and 6.03 µs at ss_hot for a release from the zero-current state (`signoff sim startup`, each corner). The reference itself settles within 0.2 µs. The slow part is V(in), which climbs from 0.15 V to 0.52 V over about 3 µs, because each PMOS gate follows in through its capacitor and is pulled back to vbp only through the resistor, and that feedback stretches the 0.25 µs and 0.5 µs time constants. Both resistors are now 20 kΩ, which keeps the high-pass corners near 1.6 MHz and 0.8 MHz, far below 50 MHz. The worst settling is now 3.22 µs at ss_cold, and NF at tt moved from 3.05 dB to 3.08 dB (`signoff sim trim tt`).
+With 50 kΩ behind the 5 pF coupling capacitor of M2 and the 10 pF coupling capacitor of the array's PMOS gates, the startup bench read 5.14 µs at tt, 6.33 µs at ss_cold and 6.03 µs at ss_hot for a release from the zero-current state (`signoff sim startup`, each corner). V(in) climbed over about 3 µs, because each PMOS gate follows in through its capacitor and is pulled back to vbp only through the resistor. Both resistors are now 20 kΩ, which keeps the high-pass corners near 1.6 MHz and 0.8 MHz.
+
+A second time, with the follower-gate servo added, the release read 5.17 µs at ss_cold. The servo's tail of 1 µA slewed vg at about 0.2 V/µs through its 2 pF, and R_G had been raised to 40 kΩ, which put a pole of the servo loop at 1.7 MHz. The tail is now about 3 µA and R_G is back at 20 kΩ, and the worst settling is 3.63 µs at ss_cold (`signoff sim startup`, each corner).
 
 ### A dead reference passed the startup and power rows
 
-The first startup bench compared V(s) and V(out) only with their own final values. With the start-up branch broken, the self-biased matching stage and the array still set in, s and out, so a part that never starts passed. The bench now finds the active point from a transient that starts with the constant-gm core held conducting, and holds three runs to it: a 1 µs supply ramp, a 1 ms supply ramp, and a release from a forced zero-current state. A run that ends away from the active point by more than 10 mV on s or out, or 5 % on the reference current, has not settled, and its settling figure is the whole run after its start. The power bench refuses a dead reference. The planted fault `startup_pulldown` wires the start-up pull-down to the wrong gate, and on a patched copy the startup bench reads 20 µs at ss_cold with all three runs unsettled (`signoff sim startup ss_cold`).
+The first startup bench compared V(s) and V(out) only with their own final values, so a part whose start-up branch never fires passed. The bench now finds the active point from a transient that starts with the constant-gm core held conducting, and holds three runs to it: a 1 µs supply ramp, a 1 ms supply ramp, and a release from a forced zero-current state. The planted fault `startup_pulldown` wires the start-up pull-down to the wrong gate, in the schematic and in the layout alike.
+
+### The forced zero-current state did not converge
+
+With only the core's gates held by `.ic`, the initial operating point of the release failed gmin and source stepping at ss_cold, and at the sf_cold and ss_cold_bcs crossings. ngspice then falls back to a transient operating point, which found the active state, and the bench refused the run because the reference read 33 µA at t = 0. The release now also holds vbp at the supply and bn and vg at ground, the dead state of every bias line, and allows 1000 iterations with 50 gmin steps. It converges at the five corners and at every crossing.
 
 ### False operating point in the trim search
 
-In the mismatch run at tt, sample 1 of the fixed seed, codes 3 and 7 of the search at 1.2 V and 27 °C solved to V(in) = −1.3e15 V with M1 off. The log held only rppd vmax warnings, `.noise` read the matching pair's share as 0.000 %, and the picker chose code 3. The operating point of every `.noise` and `.sp` run in the trim, sp and sim benches is now started from a `.nodeset` of the state at the end of a 20 µs transient with the core held conducting, and each one is written and checked before its figures are used. A node more than 0.1 V outside the rails, or a supply current more than 25 % from the transient's, fails the bench with the node named. With the nodeset, the same sample reads 0.566 % at code 3 and 0.803 % at code 7 and chooses code 4. Without it, the check names V(in) = −1.306e15 V at code 3 and −1.298e15 V at code 7.
+In the mismatch run at tt, sample 1, codes 3 and 7 of the first circuit's search solved to V(in) = −1.3e15 V with M1 off, and `.noise` read the matching pair's share as 0.000 %. Every `.noise`, `.sp`, `.ac` and operating-point run now starts from a `.nodeset` of the state at the end of a 20 µs transient with the core held conducting, and each operating point is checked before its figures are used. A node more than 0.1 V outside the rails, a supply current more than 40 % from the transient's, or V(in) or V(s) more than 0.1 V from their held values fails the bench with the node named. The bias-node test was added when an NMOS cascode under M1 was tried: that circuit settled with V(in) at 1.03 V and M1 in triode, because the cascode at its gate bias carried less than M2's mirrored current, and the supply current alone did not tell the two states apart. The NMOS cascode was dropped.
 
-### S21 below 12 dB at ss_cold (open)
+### S21 below 12 dB at ss_cold
 
-The trim bench reads 11.07 dB at ss_cold, code 6 (`signoff sim trim ss_cold`). The op bench gives I(M6) = 1.13 mA at ss_cold against 2.24 mA at tt, and 3.85 mA at ff_hot, so the buffer's current does not follow the reference over the corners. The row stands in the pending list.
+The first circuit read 11.07 dB at ss_cold, code 6 (`signoff sim trim ss_cold`), with M6 at 1.13 mA against 2.24 mA at tt. Three attempts were made and recorded.
+
+| Attempt | Change | S21 at ss_cold | Run |
+|---|---|---|---|
+| 1 | vg driven by a servo that holds V(s) at the V_GS of M6's replica, in place of a replica of M5 stacked on a replica of M6 | 12.24 dB, code 7 | `signoff sim trim ss_cold` |
+| 2 | PMOS cascodes under the array and M2, which take the Miller gain off the largest part of the input capacitance, and a trim array of 3 fixed and 7 switched larger units | 13.84 dB, code 5 | `signoff sim trim ss_cold` |
+| 3 | M1 and the array's NMOS units at 0.18 µm, the tail at 1:20 of the reference, R_D at 240 Ω | 13.63 dB, code 5 | `signoff sim trim ss_cold` |
+
+In the first circuit the PMOS mirror that fed the replica stack kept 25 mV of saturation margin at ss_cold, and the tail mirror's ratio moved by 7 % between corners. Both moved M5's density away from its replica's, and V(s) landed 18 mV below M6's replica V_GS at ss_cold, which cost M6 a fifth of its current. The servo holds V(s) to within 9 mV of the replica at every corner, and M6 now carries 31.8 to 42.9 times the replica's current (33 by size), from an operating point of the schematic at each corner.
+
+### The stage currents spread with the reference
+
+The constant-gm reference holds gm, not current. Its current is 33.2 µA at ss_cold, 50.0 µA at tt and 75.9 µA at ff_hot (`signoff sim power`, each corner), so every mirrored stage current spreads from about 0.6 to 1.6 times its tt value, against a target of ±25 %. Each stage does follow the reference: I(M6), I(M1) and the tail stay within 15 % of their tt ratios to it (`signoff sim op` against the reference current of `signoff sim power`). Holding the currents to ±25 % would need a reference of nearly constant current, and that gives up the constant gm that holds S11, S21 and NF at the hot corners. A reference on rsil, whose temperature coefficient cancels the mobility's, was simulated: it raised I(M6) at ss_cold by 12 % and lowered it at ss_hot by 13 %, and was not taken.
+
+### Trim range at its end at ss
+
+With 9 fixed units and 7 switched, the code chosen for ss reached 7, the end of the range, after the cascodes were added. The canceling need moves by a factor of 1.6 to 2 between ss and ff, about half from R_F's process spread, which sets the canceling ratio 1 + R_F/R_S, and half from the array's NMOS, which runs at a higher density than M5. The array is now 3 fixed units and 1, 2 and 4 switched, each unit larger, so that a factor of 2.25 fits between codes 1 and 6. The chosen codes are 2 at ff, 3 at tt and 5 at ss, and 3 or 4 over the ten mismatch samples.
+
+### Bias noise on the cascode gates
+
+The cascode gate bias bcp was first decoupled by 1 pF alone, and at 100 MHz the noise of its bias devices reached 3.4 % of the output noise at ff_hot through the cascodes. A 20 kΩ rppd in series puts the filter's corner at 8 MHz, and the bias block's share fell below 1 %.
+
+### IIP3 below the limit (open)
+
+The whole-LNA two-tone transient (`make iip3`) read −9.28 dBm at tt and −12.05 dBm at ss_cold on the first circuit, and now reads −13.02 dBm at tt and −14.88 dBm at ss_cold. The product is made in the buffer: at tt and −35 dBm per tone, the third-order product at s is 62 dB below the tone and at out 43 dB below it. The changes that lowered the input capacitance raised the gain from in to s at 400 MHz, by about 2 dB at ss_cold, and M6's third-order coefficient is fixed by its bias, since its gate sits at s. M6 at half its width, with M5 wider to keep vg below the supply, gained 1.9 dB at ss_cold and cost 0.9 dB of S21. The buffer's linearity at ss_cold is set by its current there, which the constant-gm reference holds at 0.58 times tt. The row is judged on the model, which is not built, and stands in the pending list with these figures.
+
+### NF at ff, 85 °C and 1.08 V (open)
+
+The crossings run reads NF at 4.10 dB at ff, 85 °C and 1.08 V (Crossings record), against 3.89 dB at ff_hot at 1.32 V. The array's own noise is the largest part, near 30 % of the output noise at 100 MHz, and the noise of its short PMOS units includes about 16 % of flicker noise there. A tail of 1:22 read 4.02 dB and lowered S11 at ss_cold to −8.62 dB, and was not taken. The case stands in the pending list.
+
+## Matching stage bias
+
+M2's gate is coupled to in through 5 pF and biased from a PMOS diode of the reference, and the array's PMOS gates likewise through 10 pF. The `selfbias` bench (`signoff sim selfbias`, each corner) gives the reason. At ss_cold the thresholds of M1 and M2 add up to 0.927 V (100 nA per square at half the supply), which leaves 0.153 V of overdrive for both devices at 1.08 V. A self-biased pair of the present M1 and M2 would draw 0.37 mA at ss_cold, 2.22 mA at tt and 5.79 mA at ff_hot, where the mirrored pair draws 0.82, 1.35 and 2.21 mA.
+
+The coupling and bias capacitors add up to 24.5 pF of cap_cmim, 16 307 µm² of plate. The drawn LNA is 21 101 µm² (the lvs check's area figure), against the architecture's target of 0.02 mm², and the capacitors lie over the transistors.
 
 ## Operating point at the five corners
 
@@ -26,50 +66,50 @@ From `signoff sim op` at each corner, the state at the end of a 4 µs transient.
 
 | Corner | Code | V(in) | V(s) | V(out) | V(vg) | I(M5) | I(M7) | I(M5)/I(M7) | I(M6) | Supply | Least margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 0.504 | 0.413 | 0.544 | 0.854 | 1.253 | 1.250 | 1.002 | 2.243 | 7.70 | 0.076 V, M7 |
-| tt | 4 | 0.504 | 0.413 | 0.544 | 0.854 | 1.254 | 1.250 | 1.003 | 2.242 | 8.77 | 0.076 V, M7 |
-| tt | 7 | 0.504 | 0.413 | 0.544 | 0.854 | 1.255 | 1.250 | 1.004 | 2.241 | 9.57 | 0.076 V, M7 |
-| ss_cold | 0 | 0.521 | 0.452 | 0.720 | 0.959 | 0.859 | 0.870 | 0.988 | 1.127 | 4.29 | 0.025 V, XP4 |
-| ss_cold | 4 | 0.521 | 0.452 | 0.719 | 0.959 | 0.855 | 0.870 | 0.983 | 1.131 | 4.87 | 0.025 V, XP4 |
-| ss_cold | 7 | 0.521 | 0.452 | 0.718 | 0.959 | 0.852 | 0.870 | 0.980 | 1.134 | 5.31 | 0.025 V, XP4 |
-| ss_hot | 0 | 0.519 | 0.423 | 0.476 | 0.893 | 1.246 | 1.249 | 0.997 | 1.863 | 6.66 | 0.038 V, M7 |
-| ss_hot | 4 | 0.519 | 0.423 | 0.475 | 0.893 | 1.244 | 1.249 | 0.996 | 1.864 | 7.56 | 0.038 V, M7 |
-| ss_hot | 7 | 0.519 | 0.423 | 0.475 | 0.893 | 1.244 | 1.249 | 0.996 | 1.865 | 8.23 | 0.038 V, M7 |
-| ff_cold | 0 | 0.491 | 0.400 | 0.594 | 0.810 | 1.275 | 1.297 | 0.983 | 2.765 | 9.25 | 0.093 V, M7 |
-| ff_cold | 4 | 0.491 | 0.400 | 0.591 | 0.810 | 1.267 | 1.297 | 0.977 | 2.775 | 10.60 | 0.094 V, M7 |
-| ff_cold | 7 | 0.491 | 0.400 | 0.590 | 0.810 | 1.262 | 1.297 | 0.973 | 2.782 | 11.62 | 0.094 V, M7 |
-| ff_hot | 0 | 0.499 | 0.380 | 0.299 | 0.752 | 1.728 | 1.785 | 0.968 | 3.830 | 12.61 | −0.068 V, M7 |
-| ff_hot | 4 | 0.499 | 0.381 | 0.294 | 0.752 | 1.710 | 1.786 | 0.958 | 3.849 | 14.41 | −0.067 V, M7 |
-| ff_hot | 7 | 0.499 | 0.381 | 0.290 | 0.752 | 1.698 | 1.786 | 0.951 | 3.862 | 15.77 | −0.067 V, M7 |
+| tt | 0 | 0.564 | 0.410 | 0.654 | 0.836 | 1.032 | 1.059 | 0.974 | 2.317 | 6.91 | −0.036 V, XN15 |
+| tt | 4 | 0.564 | 0.409 | 0.656 | 0.849 | 1.249 | 1.059 | 1.179 | 2.309 | 9.40 | −0.036 V, XN15 |
+| tt | 7 | 0.564 | 0.409 | 0.658 | 0.864 | 1.528 | 1.059 | 1.443 | 2.299 | 11.27 | −0.036 V, XN15 |
+| ss_cold | 0 | 0.588 | 0.459 | 0.741 | 0.958 | 0.732 | 0.736 | 0.994 | 1.321 | 4.25 | 0.010 V, XN15 |
+| ss_cold | 4 | 0.588 | 0.458 | 0.743 | 0.970 | 0.915 | 0.736 | 1.243 | 1.311 | 5.80 | 0.003 V, XP11 |
+| ss_cold | 7 | 0.588 | 0.457 | 0.747 | 0.983 | 1.145 | 0.736 | 1.556 | 1.297 | 6.96 | −0.010 V, XP11 |
+| ss_hot | 0 | 0.586 | 0.421 | 0.567 | 0.873 | 0.996 | 1.059 | 0.941 | 1.968 | 6.26 | −0.130 V, XN16 |
+| ss_hot | 4 | 0.586 | 0.421 | 0.569 | 0.886 | 1.182 | 1.058 | 1.117 | 1.959 | 8.51 | −0.130 V, XN16 |
+| ss_hot | 7 | 0.586 | 0.420 | 0.573 | 0.903 | 1.463 | 1.058 | 1.383 | 1.946 | 10.20 | −0.130 V, XN16 |
+| ff_cold | 0 | 0.541 | 0.394 | 0.736 | 0.791 | 1.066 | 1.100 | 0.969 | 2.763 | 7.84 | −0.031 V, XPB |
+| ff_cold | 4 | 0.541 | 0.393 | 0.738 | 0.804 | 1.312 | 1.100 | 1.193 | 2.753 | 10.67 | −0.031 V, XPB |
+| ff_cold | 7 | 0.541 | 0.393 | 0.740 | 0.818 | 1.628 | 1.100 | 1.480 | 2.743 | 12.79 | −0.031 V, XPB |
+| ff_hot | 0 | 0.551 | 0.362 | 0.522 | 0.712 | 1.368 | 1.524 | 0.898 | 3.720 | 10.86 | −0.254 V, XPB |
+| ff_hot | 4 | 0.551 | 0.362 | 0.523 | 0.722 | 1.541 | 1.524 | 1.012 | 3.712 | 14.77 | −0.254 V, XPB |
+| ff_hot | 7 | 0.551 | 0.361 | 0.526 | 0.737 | 1.839 | 1.523 | 1.207 | 3.699 | 17.70 | −0.254 V, XPB |
 
-The array's trip point holds I(M5)/I(M7) within 5 % of one at every corner and code. The tail M7 leaves saturation at ff_hot by 67 mV, and the PMOS mirror XP4 that feeds the replica stack keeps only 25 mV at ss_cold. The stage currents spread from 0.55 times (ss_cold) to 1.6 times (ff_hot) their tt values in the supply current at code 4.
+Every signal-path device is saturated. The devices with the least margin are bias devices that work at the edge of saturation or in triode without harm: the servo's tail XN15 and its output mirror XP11 near the supply at ss_cold, the cascode bias sink XN16, and XPB, the cascode over the vbp diode, which leaves saturation at ff_hot and lets XP6 sit at a larger V_DS than M2. The array's units are balanced at code 0, and as more units share the PMOS cascode its source rises, their PMOS current falls by about 5 %, and M5 takes the difference, so I(M5)/I(M7) rises with the code.
 
-The power bench (`signoff sim power` at each corner, code 4, after a 1 µs supply ramp) reads 10.52 mW at tt, 5.26 mW at ss_cold, 8.16 mW at ss_hot, 14.00 mW at ff_cold and 19.03 mW at ff_hot. The power row binds at tt alone.
+The power bench (`signoff sim power`, code 4, after a 1 µs supply ramp) reads 11.28 mW at tt, 6.26 mW at ss_cold, 9.20 mW at ss_hot, 14.08 mW at ff_cold and 19.50 mW at ff_hot. The power row binds at tt alone.
 
 ## Input capacitance and S11 at 1.2 GHz
 
-From `signoff sim sp` at each corner. The input capacitance with Miller is read at code 7 from S11, with the 1 nF DC block taken off.
+From `signoff sim sp` at each corner. The input capacitance is read at code 7 from S11 at 1.2 GHz, with the 1 nF DC block taken off.
 
 | Corner | C_in at code 7 | S11 at 1.2 GHz, code 0 | S11 at 1.2 GHz, code 7 |
 |---|---|---|---|
-| tt | 2.53 pF | −10.27 dB | −7.91 dB |
-| ss_cold | 2.30 pF | −10.82 dB | −8.33 dB |
-| ss_hot | 2.29 pF | −10.90 dB | −8.38 dB |
-| ff_cold | 2.79 pF | −9.19 dB | −7.28 dB |
-| ff_hot | 2.74 pF | −9.39 dB | −7.41 dB |
+| tt | 2.21 pF | −14.47 dB | −8.65 dB |
+| ss_cold | 2.13 pF | −12.21 dB | −8.20 dB |
+| ss_hot | 2.12 pF | −12.70 dB | −8.35 dB |
+| ff_cold | 2.32 pF | −14.13 dB | −8.50 dB |
+| ff_hot | 2.32 pF | −14.19 dB | −8.48 dB |
 
-C_in is over the 1.5 pF budget at every corner. The s11 row is taken at the chosen code and is met at every corner, worst −8.59 dB at ff_cold, code 2 (`signoff sim trim ff_cold`), but code 7 would not meet −8 dB at tt or ff.
+The first circuit read 2.29 to 2.79 pF. C_in is still above the 1.5 pF budget at code 7, and the s11 row is taken at the chosen code, where it is met.
 
 ## Two-tone IIP3
 
 From `make iip3` (`signoff sim iip3`, tt and ss_cold), code 4, tones at 400 and 410 MHz, each at −35, −30 and −25 dBm available, intercept referred to the available input power.
 
-| Corner | IIP3 at −35 dBm | IIP3 at −30 dBm | IIP3 at −25 dBm | IM3 slope, −35 to −30 dBm |
-|---|---|---|---|---|
-| tt | −9.28 dBm | −8.42 dBm | −5.80 dBm | 2.66 |
-| ss_cold | −12.05 dBm | −12.37 dBm | −11.87 dBm | 3.16 |
+| Corner | IIP3 at −35 dBm | IM3 slope, −35 to −30 dBm |
+|---|---|---|
+| tt | −13.02 dBm | 2.82 |
+| ss_cold | −14.88 dBm | 3.09 |
 
-At ss_cold the whole LNA is at the −12 dBm limit. The iip3 row is judged on the model, which is not built.
+On the extracted netlist the same bench reads −12.90 dBm at tt, with a slope of 2.84 (`signoff sim signoff/rioquell.toml iip3 --corner tt --samples 0`).
 
 ## Trim over corners and mismatch
 
@@ -77,10 +117,28 @@ From `signoff sim trim` at each corner, and the mismatch run.
 
 | Corner | Code | Share | Share at code 4 | NF max | S21 min | S11 max |
 |---|---|---|---|---|---|---|
-| tt | 4 | 0.44 % | 0.44 % | 3.08 dB | 13.70 dB | −8.82 dB |
-| ss_cold | 6 | 0.47 % | 0.89 % | 2.84 dB | 11.07 dB | −8.66 dB |
-| ss_hot | 6 | 0.56 % | 1.06 % | 3.48 dB | 12.02 dB | −8.72 dB |
-| ff_cold | 2 | 0.43 % | 0.99 % | 2.86 dB | 15.25 dB | −8.59 dB |
-| ff_hot | 2 | 0.51 % | 0.86 % | 3.65 dB | 14.82 dB | −8.77 dB |
+| tt | 3 | 1.27 % | 1.34 % | 3.13 dB | 15.27 dB | −11.10 dB |
+| ss_cold | 5 | 1.45 % | 1.68 % | 2.74 dB | 13.63 dB | −9.14 dB |
+| ss_hot | 5 | 1.36 % | 1.39 % | 3.36 dB | 14.16 dB | −9.32 dB |
+| ff_cold | 2 | 1.16 % | 1.66 % | 3.02 dB | 16.28 dB | −11.67 dB |
+| ff_hot | 2 | 1.37 % | 2.98 % | 3.89 dB | 16.02 dB | −11.71 dB |
 
-Over the ten mismatch samples the chosen code runs from 3 to 5, the share stays at or below 0.63 % and NF at or below 3.77 dB (85 °C, 1.08 V). S21 over mismatch falls to 11.63 dB at −20 °C and 1.08 V in one sample; the s21 row has no mismatch samples, so this is recorded and not judged.
+Over the ten mismatch samples the chosen code is 3 or 4, the share stays at or below 1.87 % and NF at or below 3.81 dB (85 °C, 1.08 V, sample 7). S21 over mismatch stays at or above 13.57 dB and S11 at or below −9.89 dB. NF misses the aim of 3.6 dB at ff_hot and over mismatch at 85 °C, and S11 misses the aim of −9.5 dB at ss_cold and ss_hot.
+
+## Stability
+
+The loop bench breaks the R_F loop at R_F's x end and the servo loop at R_G's vg end, each with Tian's probe, at every code (`signoff sim loop`, each corner). The R_F loop's least margin is 146.3° at ss_cold, and its gain reaches 18.2 at low frequency at ff_cold, since the cascodes raise the resistance at x. The servo's least margin is 77.3° at ff_cold, with its unity-gain frequency between 0.61 and 1.21 MHz. K stays at or above 5.61 and |Δ| at or below 0.63 over the codes and corners (`signoff sim sp`).
+
+## Extracted netlist
+
+From `signoff run signoff/rioquell.toml`, on the netlist that signoff extracts from the drawn LNA (capacitance only, 2.97 pF of wiring in all, of which 115 fF is on in and 228 fF on s). The code is the one chosen for the corner's process.
+
+| Corner | Code | Share | NF max | S21 min | S11 max | K min | abs(Δ) max | Transient gain | Start-up |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 3 | 1.43 % | 3.23 dB | 14.17 dB | −9.91 dB | 5.81 | 0.67 | 17.15 dB | 2.74 µs |
+| ss_cold | 5 | 1.43 % | 2.86 dB | 12.48 dB | −8.05 dB | 6.47 | 0.71 | 14.93 dB | 3.78 µs |
+| ss_hot | 5 | 1.53 % | 3.50 dB | 13.04 dB | −8.22 dB | 6.59 | 0.70 | 15.46 dB | 3.38 µs |
+| ff_cold | 2 | 1.31 % | 3.10 dB | 15.29 dB | −11.00 dB | 5.19 | 0.65 | 18.55 dB | 2.11 µs |
+| ff_hot | 2 | 1.71 % | 4.00 dB | 15.07 dB | −10.99 dB | 5.49 | 0.65 | 18.25 dB | 2.20 µs |
+
+The layout costs about 1.1 dB of S21 and 1.1 dB of S11 at the corners where they bind, and 0.1 dB of NF. S21, S11 and the corner NF stay met, S11 at ss_cold and NF at ff_hot with no margin. Over mismatch, NF at 85 °C and 1.08 V reads 4.18 dB in sample 1 and 4.16 dB in sample 4 against the limit of 4.0 dB, and 3.57 to 3.89 dB in the other eight. Both failing samples choose code 2, where the array's gm, and so its noise factor, is least, and the sample at code 4 reads 3.57 dB. The share picks the code and NF is not its minimum, which the production trim procedure must weigh. The row stands in the pending list with these figures. Shorter routing of in and s, which the layout notes trace to the gate bars of M6 and the drain stripes of the cascode XPC, is the first lever on all three.

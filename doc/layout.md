@@ -32,7 +32,7 @@ Each transistor has its even diffusion stripes joined by a Metal1 bar below the 
 
 ## Results
 
-Each figure below is from the extracted netlist, checked against a copy of the schematic without its estimated wire loads.
+Each figure below is from `signoff run signoff/lna.toml`: the area from the lvs check, the wiring capacitance from the pex check and the transient gain from the tran bench on the extracted netlist.
 
 | Figure | Value |
 |---|---|
@@ -40,5 +40,7 @@ Each figure below is from the extracted netlist, checked against a copy of the s
 | Transient gain at 400 MHz, code 4 | 17.15 dB at tt, 14.93 dB at ss_cold, 15.46 dB at ss_hot, 18.55 dB at ff_cold, 18.25 dB at ff_hot |
 | Wiring capacitance of in, s, x and out | 115 fF, 228 fF, 56 fF and 64 fF |
 | Wiring capacitance in all | 2.97 pF |
+
+Much of the wiring capacitance on s is the 40-finger gate bar of M6 and the drain stripes of the cascode XPC, and s runs about 110 µm from M6 up to the array.
 
 The planted fault `array_bit_line` leaves the bottom row of the array off the trunks of the on lines, and LVS fails on it.
