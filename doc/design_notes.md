@@ -82,7 +82,7 @@ From `signoff sim op` at each corner, the state at the end of a 4 µs transient.
 | ff_hot | 4 | 0.551 | 0.362 | 0.523 | 0.722 | 1.541 | 1.524 | 1.012 | 3.712 | 14.77 | −0.254 V, XPB |
 | ff_hot | 7 | 0.551 | 0.361 | 0.526 | 0.737 | 1.839 | 1.523 | 1.207 | 3.699 | 17.70 | −0.254 V, XPB |
 
-Every signal-path device is saturated. The devices with the least margin are bias devices that work at the edge of saturation or in triode without harm: the servo's tail XN15 and its output mirror XP11 near the supply at ss_cold, the cascode bias sink XN16, and XPB, the cascode over the vbp diode, which leaves saturation at ff_hot and lets XP6 sit at a larger V_DS than M2. The array's units are balanced at code 0, and as more units share the PMOS cascode its source rises, their PMOS current falls by about 5 %, and M5 takes the difference, so I(M5)/I(M7) rises with the code.
+At code 4 the signal-path devices that conduct keep at least 41 mV of saturation margin at every corner, except M2's cascode XPM, at −14 mV at ss_hot and 3 mV at ff_hot, and the tail M7, at −44 mV at ff_hot (`signoff sim op`, each corner). The least margins in the table are bias devices that work at the edge of saturation or in triode without harm: the servo's tail XN15 and its output mirror XP11 near the supply at ss_cold, the cascode bias sink XN16, and XPB, the cascode over the vbp diode, which leaves saturation at ff_hot and lets XP6 sit at a larger V_DS than M2. The array's units are balanced at code 0, and as more units share the PMOS cascode its source rises, their PMOS current falls by about 5 %, and M5 takes the difference, so I(M5)/I(M7) rises with the code.
 
 The power bench (`signoff sim power`, code 4, after a 1 µs supply ramp) reads 11.28 mW at tt, 6.26 mW at ss_cold, 9.20 mW at ss_hot, 14.08 mW at ff_cold and 19.50 mW at ff_hot. The power row binds at tt alone.
 
