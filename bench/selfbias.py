@@ -1,9 +1,9 @@
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from rioquell.netlist import NetlistError, subcircuits
 from rioquell.raw import plot_named
 from rioquell.spice import Run, SimulationError
 
@@ -13,13 +13,15 @@ THRESHOLD_CURRENT = 100e-9
 
 
 def device(name):
-    """Kit cell and parameters of one transistor of the matching stage, as drawn in its schematic."""
-    for line in MATCH.read_text().splitlines():
-        words = line.split(";")[0].split()
-        if words and words[0] == name:
-            parameters = " ".join(word for word in words if "=" in word)
-            size = dict(re.findall(r"(\w+)=([\d.]+)u", parameters))
-            return words[5], parameters, float(size["w"]) / float(size["l"])
+    """Kit cell, parameters and squares of one transistor of the matching stage, as drawn in its schematic."""
+    try:
+        calls = subcircuits(MATCH.read_text())["match"][1]
+    except (NetlistError, KeyError) as error:
+        raise SimulationError(f"{MATCH} holds no readable subcircuit match: {error}") from error
+    for call, _, cell, parameters in calls:
+        if call == name.lower():
+            squares = float(parameters["w"].rstrip("u")) / float(parameters["l"].rstrip("u"))
+            return cell, " ".join(f"{key}={value}" for key, value in parameters.items()), squares
     raise SimulationError(f"{MATCH} has no {name}")
 
 

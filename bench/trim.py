@@ -28,7 +28,7 @@ def share(vectors, patterns):
     return rf.device_noise(vectors, patterns) / np.asarray(vectors["onoise_spectrum"])
 
 
-def search(run):
+def search(run, patterns):
     """Noise at 400 MHz for every code at the trim supply and temperature, one sample as the corner's."""
     state = operating.held_state(run, trim.MID_CODE, TRIM_SUPPLY, TRIM_TEMP, "trim_search_held")
     body = [lna_fixture(0, TRIM_SUPPLY, TRIM_TEMP), operating.nodeset(state),
@@ -40,7 +40,6 @@ def search(run):
     body += [".endc"]
     plots = run.simulate("trim_search", "\n".join(body), temp=TRIM_TEMP)
     operating.check_plots(plots, [f"op{code}" for code in trim.CODES], state, TRIM_SUPPLY)
-    patterns = matching_pair(run.view)
     return {code: 100 * float(share(noise_vectors(plots[f"code{code}"]), patterns)[0]) for code in trim.CODES}
 
 
@@ -82,8 +81,9 @@ def at_corner(run, code):
 
 def main():
     run = Run.from_environment()
+    patterns = matching_pair(run.view)
     try:
-        shares = search(run)
+        shares = search(run, patterns)
         code = trim.best_code(shares)
         noise_plots, chosen_plots, mid_plots, sp_plots = at_corner(run, code)
     except operating.FalseOperatingPoint as error:
@@ -91,7 +91,6 @@ def main():
 
     vectors = noise_vectors(noise_plots)
     figure = rf.noise_figure(vectors["onoise_spectrum"], rf.device_noise(vectors, SOURCE))
-    patterns = matching_pair(run.view)
     corner_share = 100 * float(share(noise_vectors(chosen_plots), patterns)[0])
     mid_share = 100 * float(share(noise_vectors(mid_plots), patterns)[0])
 
