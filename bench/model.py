@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from rioquell import linearity, model, operating, rf, trim
+from rioquell import linearity, model, operating, production, rf, trim
 from rioquell.raw import plot_named
 from rioquell.sizing import parse_value
 from rioquell.spice import TRIM_SUPPLY, TRIM_TEMP, Run, SimulationError, lna_fixture, set_code
@@ -62,20 +62,23 @@ def operating_points(run, state, at):
     body = [lna_fixture(0, at.supply, at.temp), operating.nodeset(state), ".control", "set filetype=binary"]
     for code in trim.CODES:
         body += [set_code(code, at.supply), *operating.op_lines(f"op{code}"),
-                 f"ac lin 1 {model.FUNDAMENTAL} {model.FUNDAMENTAL}", f"write {{raw:ac{code}}} v(load)", "destroy all"]
+                 f"ac lin 1 {model.FUNDAMENTAL} {model.FUNDAMENTAL}", f"write {{raw:ac{code}}} v(load) v(port1)",
+                 "destroy all"]
     body += [".endc"]
     plots = run.simulate(f"{at.prefix}_lna", "\n".join(body), temp=at.temp)
     operating.check_plots(plots, [f"op{code}" for code in trim.CODES], state, at.supply)
     names = {node: run.view.node(node) for node in NODES}
-    voltages, gains = {}, {}
+    voltages, gains, reflections = {}, {}, {}
     for code in trim.CODES:
         found = operating.circuit_voltages(plot_named(plots[f"op{code}"], "operating").vectors)
         missing = [node for node, name in names.items() if name not in found]
         if missing:
             raise SimulationError(f"the operating point at code {code} lacks {missing}")
         voltages[code] = {node: found[name] for node, name in names.items()}
-        gains[code] = 2 * complex(np.asarray(plot_named(plots[f"ac{code}"], "ac").vectors["v(load)"])[0])
-    return voltages, gains
+        ac = plot_named(plots[f"ac{code}"], "ac").vectors
+        gains[code] = 2 * complex(np.asarray(ac["v(load)"])[0])
+        reflections[code] = production.reflection(ac)
+    return voltages, gains, reflections
 
 
 def block_lines(block, code, voltages, supply, suffix, excite=None):
@@ -335,7 +338,7 @@ def stages(run, code, voltages, blocks, lna):
 def characterise(run, at):
     """The LNA's operating points, its S21 from the netlist, and the blocks' admittances and noise at every code."""
     state = operating.held_state(run, trim.MID_CODE, at.supply, at.temp, f"{at.prefix}_state")
-    voltages, netlist_gains = operating_points(run, state, at)
+    voltages, netlist_gains, reflections = operating_points(run, state, at)
     held_currents(run, voltages, at)
     blocks = admittances(run, voltages, at)
     currents = noise_currents(run, voltages, at)
@@ -345,7 +348,7 @@ def characterise(run, at):
                                           currents[code] + [model.source_noise(lna, model.FUNDAMENTAL)])
                  for code, lna in networks.items()}
     shares = {code: 100 * parts["pair"] / sum(parts.values()) for code, parts in densities.items()}
-    return voltages, netlist_gains, blocks, networks, densities, shares
+    return voltages, netlist_gains, blocks, networks, densities, shares, reflections[trim.MID_CODE]
 
 
 def main():
@@ -358,16 +361,16 @@ def main():
             at_corner = trimmed
         else:
             at_corner = characterise(run, Conditions(run.vdd, run.temp, "model"))
-        voltages, netlist_gains, blocks, networks, figures, shares = at_corner
-    except (operating.FalseOperatingPoint, SimulationError, model.ModelError) as error:
+        voltages, netlist_gains, blocks, networks, figures, shares, _ = at_corner
+        trim_shares, trim_networks, reading = trimmed[5], trimmed[3], trimmed[6]
+        # the part is judged at the code that the production procedure reads from the netlist's own S11
+        production_code = trim.production_code(reading)
+    except (operating.FalseOperatingPoint, SimulationError, model.ModelError, ValueError) as error:
         sys.exit(f"model: {error}")
 
-    trim_shares, trim_networks = trimmed[5], trimmed[3]
     least = trim.best_code(trim_shares)
     trim_resistance = float(np.real(trim_networks[trim.MID_CODE].input_impedance(model.FUNDAMENTAL)))
-    # the part is judged at the code that the production procedure gives it
-    production = trim.nearest_code(trim.production_null(trim_resistance))
-    code = production
+    code = production_code
     # a fixed code, for a comparison with the two-tone transient at its mid-code
     if os.environ.get("MODEL_CODE"):
         code = int(os.environ["MODEL_CODE"])
@@ -391,7 +394,7 @@ def main():
             - blocks[0, "cancel"].element(model.FUNDAMENTAL, "s", "in")) / 7
 
     print(f"code = {least}")
-    print(f"code_production = {production}")
+    print(f"code_production = {production_code}")
     print(f"iip3_dbm = {model.iip3_dbm(lna, distortion):.3f}")
     print(f"gain_error_db = {abs(gain - netlist_gain):.3f}")
     print(f"gain_db = {gain:.3f}")
@@ -415,6 +418,7 @@ def main():
     # at the trim supply and temperature, for the production rule
     print(f"null_units = {null_units:.3f}")
     print(f"rin_trim_ohm = {trim_resistance:.2f}")
+    print(f"rin_mid_ohm = {trim.input_resistance(reading):.2f}")
     sys.stdout.write(trim.format_shares(trim_shares))
 
 

@@ -2,7 +2,7 @@ import sys
 
 import numpy as np
 
-from rioquell import operating, rf, trim
+from rioquell import operating, production, rf, trim
 from rioquell.raw import plot_named
 from rioquell.spice import TRIM_SUPPLY, TRIM_TEMP, Run, lna_fixture, s_matrix, set_code
 
@@ -55,8 +55,7 @@ def search(run, patterns):
     # with 1 V behind 50 ohm and 50 ohm at the load, S21 is twice the load voltage
     gains = {code: plot_named(plots[f"gain{code}"], "ac").vectors for code in trim.CODES}
     s21 = {code: 2 * complex(np.asarray(vectors["v(load)"])[0]) for code, vectors in gains.items()}
-    # likewise S11 is twice the voltage at the port less one
-    s11 = 2 * complex(np.asarray(gains[trim.MID_CODE]["v(port1)"])[0]) - 1
+    s11 = production.reflection(gains[trim.MID_CODE])
     return shares, s21, s11
 
 

@@ -1,0 +1,30 @@
+import numpy as np
+
+from rioquell import operating, trim
+from rioquell.raw import plot_named
+from rioquell.spice import TRIM_SUPPLY, TRIM_TEMP, lna_fixture
+
+READING_FREQUENCY = 400e6
+
+
+def reflection(vectors):
+    """S11 from an .ac run of the noise fixture, where 1 V behind 50 ohm makes S11 twice the port voltage less one."""
+    if "v(port1)" not in vectors:
+        raise ValueError("the run saved no v(port1)")
+    return 2 * complex(np.asarray(vectors["v(port1)"])[0]) - 1
+
+
+def mid_code_reflection(run, name):
+    """S11 at 400 MHz at mid-code at the trim supply and temperature, which the production procedure reads."""
+    state = operating.held_state(run, trim.MID_CODE, TRIM_SUPPLY, TRIM_TEMP, f"{name}_held")
+    body = "\n".join([
+        lna_fixture(trim.MID_CODE, TRIM_SUPPLY, TRIM_TEMP), operating.nodeset(state),
+        ".control", "set filetype=binary",
+        *operating.op_lines("op"),
+        f"ac lin 1 {READING_FREQUENCY} {READING_FREQUENCY}",
+        "write {raw:ac} v(port1)",
+        ".endc",
+    ])
+    plots = run.simulate(name, body, temp=TRIM_TEMP)
+    operating.check_plots(plots, ["op"], state, TRIM_SUPPLY)
+    return reflection(plot_named(plots["ac"], "ac").vectors)
