@@ -7,6 +7,7 @@ TEMP ?= 27
 VIEW ?= sch
 JOBS ?= 1
 CODE ?=
+OFFSET ?=
 CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot
 CROSSINGS_CONFIG = bench/crossings.toml
 CROSSINGS_RUNS = build/crossings
@@ -45,8 +46,9 @@ size: venv
 sim: venv
 	$(SIMULATE) sim --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --samples 0 $(VIEW_FLAG)
 
+# OFFSET moves the code from the production code, to judge the codes either side of it
 trim: venv
-	$(SIMULATE) trim --corner $(CORNER) --samples 0 $(VIEW_FLAG)
+	TRIM_OFFSET=$(OFFSET) $(SIMULATE) trim --corner $(CORNER) --samples 0 $(VIEW_FLAG)
 
 iip3: venv
 	$(SIMULATE) iip3 --corner tt,ss_cold --samples 0 $(VIEW_FLAG)

@@ -1,3 +1,4 @@
+import os
 import sys
 
 import numpy as np
@@ -116,12 +117,15 @@ def at_least_share(run, state, code):
 def main():
     run = Run.from_environment()
     patterns = matching_pair(run.view)
+    # the codes either side of the production code, outside sign-off
+    offset = int(os.environ.get("TRIM_OFFSET") or 0)
     try:
         shares, s21, s11 = search(run, patterns)
         least = trim.best_code(shares)
         resistance = trim.input_resistance(s11)
         # a part gets the code that the production procedure reads from its S11, and is judged there
-        code = trim.production_code(s11)
+        production_code = trim.production_code(s11)
+        code = trim.offset_code(production_code, offset)
         state = operating.held_state(run, trim.MID_CODE, run.vdd, run.temp, "trim_held")
         noise_plots, chosen_plots, mid_plots, sp_plots = at_corner(run, state, code)
         if least == code:
@@ -134,7 +138,9 @@ def main():
     figure = noise_figure(noise_plots)
     s = s_matrix(plot_named(sp_plots, "sp").vectors)
     print(f"code = {least}")
-    print(f"code_production = {code}")
+    print(f"code_production = {production_code}")
+    if offset:
+        print(f"code_held = {code}")
     print(f"rin_mid_ohm = {resistance:.2f}")
     print(f"null_production_units = {trim.production_null(resistance):.3f}")
     print(f"share_pct = {spot_share(chosen_plots, patterns):.3f}")

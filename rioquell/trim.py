@@ -81,3 +81,11 @@ def nearest_code(null):
 def production_code(s11):
     """Code for a part from its S11 at 400 MHz at mid-code."""
     return nearest_code(production_null(input_resistance(s11)))
+
+
+def offset_code(code, offset):
+    """A code a given number of steps from another, refused outside 0 to 7."""
+    moved = code + offset
+    if moved not in CODES:
+        raise ValueError(f"code {code} moved by {offset} leaves the codes")
+    return moved

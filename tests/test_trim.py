@@ -114,3 +114,14 @@ def test_production_code_on_each_side_of_a_boundary():
 def test_production_code_refuses_a_garbled_reflection(s11):
     with pytest.raises(ValueError):
         trim.production_code(s11)
+
+
+@pytest.mark.parametrize("code, offset, moved", [(4, 1, 5), (4, -1, 3), (0, 1, 1), (7, -1, 6), (5, 0, 5)])
+def test_offset_code(code, offset, moved):
+    assert trim.offset_code(code, offset) == moved
+
+
+@pytest.mark.parametrize("code, offset", [(7, 1), (0, -1), (3, 5)])
+def test_offset_code_refuses_to_leave_the_codes(code, offset):
+    with pytest.raises(ValueError):
+        trim.offset_code(code, offset)
