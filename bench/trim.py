@@ -2,7 +2,7 @@ import sys
 
 import numpy as np
 
-from rioquell import operating, rf, trim
+from rioquell import fixture, operating, rf, trim
 from rioquell.raw import plot_named
 from rioquell.spice import TRIM_SUPPLY, TRIM_TEMP, Run, lna_fixture, s_matrix, set_code
 
@@ -75,7 +75,8 @@ def corner_noise_lines():
 
 
 def at_corner(run, state, code):
-    """Noise, share and S-parameters at the corner's own supply and temperature, code held."""
+    """Noise, share, S-parameters with and without a pad at in, and supply rejection at the corner's own supply
+    and temperature, code held."""
     body = "\n".join([
         lna_fixture(code, run.vdd, run.temp), operating.nodeset(state),
         ".control", "set sqrnoise", "set filetype=binary",
@@ -84,21 +85,35 @@ def at_corner(run, state, code):
         *operating.op_lines("op_mid"),
         f"noise v(load) VSOURCE lin 1 {SHARE_FREQUENCY} {SHARE_FREQUENCY} 1",
         "write {raw:mid} all",
+        "destroy all",
+        set_code(code, run.vdd),
+        *operating.op_lines("op_ripple"),
+        *fixture.ripple_lines("ripple"),
         ".endc",
     ])
     noise = run.simulate("trim_noise", body)
-    operating.check_plots(noise, ["op", "op_mid"], state, run.vdd)
+    operating.check_plots(noise, ["op", "op_mid", "op_ripple"], state, run.vdd)
     body = "\n".join([
-        lna_fixture(code, run.vdd, run.temp, ports=True), operating.nodeset(state),
+        lna_fixture(code, run.vdd, run.temp, ports=True), fixture.pad(), operating.nodeset(state),
         ".control", "set filetype=binary",
         *operating.op_lines("op"),
         f"sp dec 40 {RF_BAND[0]} {RF_BAND[1]}",
         "write {raw:sp} all",
+        "destroy all",
+        *fixture.edge_lines("sp_edge", RF_BAND[1]),
+        *fixture.pad_lines(),
+        *operating.op_lines("op_pad"),
+        f"sp dec 40 {RF_BAND[0]} {RF_BAND[1]}",
+        "write {raw:pad} all",
+        "destroy all",
+        *fixture.edge_lines("pad_edge", RF_BAND[1]),
         ".endc",
     ])
     sp = run.simulate("trim_sp", body)
-    operating.check_plots(sp, ["op"], state, run.vdd)
-    return noise["noise"], noise["chosen"], noise["mid"], sp["sp"]
+    operating.check_plots(sp, ["op", "op_pad"], state, run.vdd)
+    integration = {label: sp[label] for label in ("sp", "sp_edge", "pad", "pad_edge")}
+    integration["ripple"] = noise["ripple"]
+    return noise["noise"], noise["chosen"], noise["mid"], sp["sp"], integration
 
 
 def at_least_share(run, state, code):
@@ -124,7 +139,7 @@ def main():
         # a part gets the code that the production procedure reads from its S11, and is judged there
         code = trim.production_code(s11)
         state = operating.held_state(run, trim.MID_CODE, run.vdd, run.temp, "trim_held")
-        noise_plots, chosen_plots, mid_plots, sp_plots = at_corner(run, state, code)
+        noise_plots, chosen_plots, mid_plots, sp_plots, integration_plots = at_corner(run, state, code)
         if least == code:
             least_noise, least_chosen = noise_plots, chosen_plots
         else:
@@ -134,6 +149,10 @@ def main():
 
     figure = noise_figure(noise_plots)
     s = s_matrix(plot_named(sp_plots, "sp").vectors)
+    try:
+        integration = fixture.figures(integration_plots, RF_BAND)
+    except ValueError as error:
+        sys.exit(f"trim: {error}")
     print(f"code = {least}")
     print(f"code_production = {code}")
     print(f"rin_mid_ohm = {resistance:.2f}")
@@ -146,6 +165,8 @@ def main():
     print(f"nf_min_db = {np.min(figure):.3f}")
     print(f"s21_min_db = {np.min(rf.s21_db(s)):.3f}")
     print(f"s11_max_db = {np.max(rf.s11_db(s)):.3f}")
+    for name, value in integration.items():
+        print(f"{name} = {value:.3f}")
     sys.stdout.write(trim.format_shares(shares))
     for number in trim.CODES:
         print(f"s21_code{number}_db = {20 * np.log10(abs(s21[number])):.3f}")

@@ -104,3 +104,54 @@ def input_capacitance(s11, frequency, z0=50.0, series=None):
     if series is not None:
         impedance = impedance - 1 / (1j * omega * series)
     return (1 / impedance).imag / omega
+
+
+def s12_db(s):
+    return 20 * np.log10(np.abs(np.asarray(s)[:, 0, 1]))
+
+
+def s22_db(s):
+    return 20 * np.log10(np.abs(np.asarray(s)[:, 1, 1]))
+
+
+def _sweep(frequency, values):
+    frequency = np.asarray(frequency, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != values.shape or len(frequency) < 1:
+        raise ValueError(f"need matching one-dimensional frequencies and values, got {frequency.shape} and "
+                         f"{values.shape}")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(values))):
+        raise ValueError("sweep holds a value that is not finite")
+    return frequency, values
+
+
+def band_max(frequency, values, band, rtol=1e-6):
+    """Greatest of `values` at the frequencies inside `band`, whose two edges the sweep must reach."""
+    frequency, values = _sweep(frequency, values)
+    low, high = band
+    if not (frequency.min() <= low * (1 + rtol) and frequency.max() >= high * (1 - rtol)):
+        raise ValueError(f"sweep from {frequency.min():g} to {frequency.max():g} Hz does not cover {low:g} to "
+                         f"{high:g} Hz")
+    inside = (frequency >= low * (1 - rtol)) & (frequency <= high * (1 + rtol))
+    return float(np.max(values[inside]))
+
+
+def supply_gain_db(frequency, load, supply, at, rtol=1e-6):
+    """Gain in dB from a small signal on the supply to the load, at each frequency of `at`, which the sweep must
+    hold. Positive means that the ripple reaches the load amplified."""
+    frequency = np.asarray(frequency, dtype=float)
+    load = np.asarray(load, dtype=complex)
+    supply = np.asarray(supply, dtype=complex)
+    if not (frequency.ndim == 1 and frequency.shape == load.shape == supply.shape):
+        raise ValueError(f"need matching frequencies, load and supply, got {frequency.shape}, {load.shape} and "
+                         f"{supply.shape}")
+    gains = []
+    for wanted in at:
+        found = np.nonzero(np.abs(frequency - wanted) <= rtol * wanted)[0]
+        if len(found) != 1:
+            raise ValueError(f"sweep holds {len(found)} points at {wanted:g} Hz, need one")
+        index = found[0]
+        if not (np.isfinite(load[index]) and np.isfinite(supply[index]) and abs(supply[index]) > 0):
+            raise ValueError(f"no usable supply signal or load voltage at {wanted:g} Hz")
+        gains.append(float(20 * np.log10(abs(load[index] / supply[index]))))
+    return gains
