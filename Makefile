@@ -11,6 +11,9 @@ CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot
 CROSSINGS_CONFIG = bench/crossings.toml
 CROSSINGS_RUNS = build/crossings
 CROSSINGS = python3 -m rioquell.crossings --config $(CROSSINGS_CONFIG) --benches op,startup,trim --runs $(CROSSINGS_RUNS)
+INTEGRATION_CONFIG = bench/integration.toml
+INTEGRATION_RUNS = build/integration
+INTEGRATION = python3 -m rioquell.integration --config $(INTEGRATION_CONFIG) --runs $(INTEGRATION_RUNS)
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)
@@ -28,6 +31,7 @@ $(error VIEW is sch or ext)
 endif
 
 .PHONY: venv tables size sim trim iip3 op selfbias crossings gds layout plot test model datasheet
+.PHONY: compression recovery twotone integration
 
 venv: $(VENV)/installed
 
@@ -67,6 +71,20 @@ crossings: venv
 $(CROSSINGS_RUNS)/%.log:
 	mkdir -p $(@D)
 	-signoff sim $(CROSSINGS_CONFIG) $(*D) --corner $(*F) -j 1 --schematic --samples 0 --out $(CROSSINGS_RUNS)/$* > $@ 2>&1
+
+compression recovery twotone: venv
+	signoff sim $(INTEGRATION_CONFIG) $@ --corner tt,ss_cold --samples 0 $(VIEW_FLAG)
+
+# run once outside CI, two runs at a time since the machine is shared
+integration: venv
+	rm -rf $(INTEGRATION_RUNS)
+	logs=$$($(INTEGRATION) runs) && $(MAKE) --no-print-directory -j 2 $$logs
+	$(INTEGRATION) write doc/integration.md
+
+# a run that fails keeps its log and leaves no figures, and the record writes it as failed
+$(INTEGRATION_RUNS)/%.log:
+	mkdir -p $(@D)
+	-signoff sim $(INTEGRATION_CONFIG) $(*D) --corner $(*F) -j 1 --schematic --samples 0 --out $(INTEGRATION_RUNS)/$* > $@ 2>&1
 
 gds:
 	mkdir -p build/layout
