@@ -17,7 +17,7 @@ import matplotlib.ticker
 import numpy as np
 import skrf
 
-from rioquell import rf, trim
+from rioquell import fixture, integration, rf, trim
 from rioquell.crossings import spec_row
 from rioquell.raw import RawFileError, plot_named, read_raw
 from rioquell.spice import TRIM_SUPPLY, TRIM_TEMP, SimulationError, s_matrix
@@ -29,6 +29,9 @@ OUT = "doc/datasheet.md"
 TOUCHSTONE = "build/datasheet"
 LAYOUT = "layout.png"
 GENERATOR = "rioquell/datasheet.py"
+RECORD = "doc/integration.md"
+LEF = "build/layout/lna.lef"
+GDS = "build/layout/lna.gds"
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = {"layout": "extracted", "schematic": "schematic", "configured": None}
@@ -45,10 +48,16 @@ PLOT_INCHES = (6.0, 4.0)
 PLOT_DPI = 100
 PLOT_BYTES = 60_000
 
+INTEGRATION_FIGURES = ["s12_max_db", "s22_max_db", "s11_pad_max_db", "nf_min_db", *fixture.RIPPLE_FIGURES]
 TRIM_FIGURES = ["code", "share_pct", "nf_max_db", "s21_min_db", "s11_max_db", "code_production",
-                "share_least_pct", "nf_least_db", "rin_mid_ohm", "null_production_units",
+                "share_least_pct", "nf_least_db", "rin_mid_ohm", "null_production_units", *INTEGRATION_FIGURES,
                 *(f"share_code{code}_pct" for code in trim.CODES), *(f"s21_code{code}_db" for code in trim.CODES)]
 MODEL_FIGURES = ["iip3_dbm", "gain_error_db", "code", "code_production", "gain_db"]
+# kT at 290 K in dBm/Hz
+THERMAL_DBM_HZ = -173.98
+NOISE_BANDWIDTH = 1e6
+SOURCE_RIPPLE = 1e-3
+EXAMPLE_RESISTANCE = 1.0
 
 
 class DatasheetError(RuntimeError):
@@ -613,6 +622,123 @@ def model_table(corners):
     return lines
 
 
+def port_table(corners):
+    lines = ["| Corner | S12, greatest | S22, greatest | S11 with the pad, greatest | " +
+             " | ".join(f"Supply to load, {quantity(frequency / 1e6, 'MHz')}"
+                        for frequency in fixture.RIPPLE_FREQUENCIES) + " |",
+             "|---|---|---|---|" + "---|" * len(fixture.RIPPLE_FREQUENCIES)]
+    for corner in corners:
+        figures = corner.trim
+        lines.append(f"| {corner.name} | {measured(figures['s12_max_db'], 'dB')} | "
+                     f"{measured(figures['s22_max_db'], 'dB')} | {measured(figures['s11_pad_max_db'], 'dB')} | "
+                     + " | ".join(measured(figures[name], 'dB') for name in fixture.RIPPLE_FIGURES) + " |")
+    return lines
+
+
+def noise_floor_dbm(corner):
+    """Output noise in the noise bandwidth, from the corner's least spot NF and least S21."""
+    figures = corner.trim
+    return THERMAL_DBM_HZ + figures["nf_min_db"] + figures["s21_min_db"] + 10 * math.log10(NOISE_BANDWIDTH)
+
+
+def peak_volts(power_dbm, resistance=50.0):
+    return math.sqrt(2 * resistance * 10 ** ((power_dbm - 30) / 10))
+
+
+def ripple_budget(corners):
+    """For each ripple frequency, the corner that tolerates the least ripple on vdd, that ripple in volts (a spur
+    at the load as large as the output noise in the noise bandwidth), and the first-order RC that brings the
+    assumed source ripple down to it."""
+    budget = []
+    for frequency, name in zip(fixture.RIPPLE_FREQUENCIES, fixture.RIPPLE_FIGURES):
+        tolerated = {corner.name: peak_volts(noise_floor_dbm(corner)) / 10 ** (corner.trim[name] / 20)
+                     for corner in corners}
+        worst = min(tolerated, key=tolerated.get)
+        attenuation = SOURCE_RIPPLE / tolerated[worst]
+        product = math.sqrt(max(attenuation**2 - 1, 0.0)) / (2 * math.pi * frequency)
+        budget.append((frequency, worst, tolerated[worst], 20 * math.log10(attenuation), product))
+    return budget
+
+
+def ripple_table(budget):
+    lines = ["| Ripple frequency | Binding corner | Ripple tolerated on vdd | Attenuation needed | RC of the filter |",
+             "|---|---|---|---|---|"]
+    for frequency, corner, tolerated, attenuation, product in budget:
+        lines.append(f"| {quantity(frequency / 1e6, 'MHz')} | {corner} | {quantity(tolerated * 1e6, 'µV', 2)} | "
+                     f"{measured(attenuation, 'dB')} | {quantity(product * 1e6, 'µs', 3)} |")
+    return lines
+
+
+def transient_table(record):
+    corners = list(dict.fromkeys(corner for bench in integration.BENCHES for corner in record[bench]))
+    columns = [("compression", "code_production", "", "Production code"),
+               ("compression", "gain_db", "dB", "Gain at −40 dBm"),
+               ("compression", "p1db_dbm", "dBm", "Input P1dB"),
+               ("recovery", "recovery_ns", "ns", "Recovery within 0.5 dB"),
+               ("recovery", "overshoot_db", "dB", "Overshoot after the burst"),
+               ("twotone", "iip3_30dbm_dbm", "dBm", "IIP3, −30 dBm per tone"),
+               ("twotone", "iip3_25dbm_dbm", "dBm", "IIP3, −25 dBm per tone")]
+    lines = ["| Corner | " + " | ".join(title for *_, title in columns) + " |",
+             "|---|" + "---|" * len(columns)]
+    for corner in corners:
+        cells = []
+        for bench, name, unit, _ in columns:
+            value = record[bench].get(corner, {}).get(name)
+            if corner not in record[bench]:
+                cells.append("not run")
+            elif value is None:
+                cells.append("failed")
+            elif unit == "ns":
+                cells.append(f"{value:.0f} ns")
+            else:
+                cells.append(measured(value, unit) if unit else f"{value:g}")
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def integration_section(corners, record, run):
+    budget = ripple_budget(corners)
+    binding = max(budget, key=lambda entry: entry[4])
+    ripple = quantity(SOURCE_RIPPLE * 1e3, "mV")
+    bandwidth = quantity(NOISE_BANDWIDTH / 1e6, "MHz")
+    return [
+        "## Integration", "",
+        "The in and out pins need DC blocks off the chip, 1 nF in the benches. The trim pins t0 to t2 take "
+        "static CMOS levels from vss to vdd and no clock, and the complements of the bits are made inside the IP. "
+        "The IP holds no logic or memory, so the chip that carries it must hold the code, for example in fuses "
+        "or a register, from power-up on.", "",
+        "### Ports and supply", "",
+        f"The trim bench of the run {run} gives each corner's figures at its production code and its own supply "
+        "and temperature. S12 and S22 come from its S-parameter run, and S11 with the pad from a second run with "
+        f"{quantity(fixture.PAD * 1e15, 'fF')} from in to ground, as a bond pad adds to the wiring. Each is the "
+        "greatest from 50 MHz to 1.2 GHz. The supply figures are the gain from a small signal on vdd to the load, "
+        "from an AC run with the RF source quiet and the source, DC blocks and load as above. A positive figure "
+        "means that ripple on vdd reaches the load amplified.", "",
+        *port_table(corners), "",
+        "### Supply ripple and decoupling", "",
+        "The gates of M2 and of the array's PMOS units follow in, not vdd, above their coupling corners, so the "
+        "LNA does not reject ripple on vdd in its band and passes it to the load with gain. A ripple is tolerated "
+        f"here while its spur at the load stays below the output noise in {bandwidth}, taken from the corner's "
+        "least spot NF and least S21. The table gives, at each frequency of the supply figures, the least ripple "
+        f"so tolerated over the corners, the attenuation that brings {ripple} of ripple on the supply feed down "
+        "to it, and the time constant of a first-order RC low-pass from the feed to vdd that gives that "
+        "attenuation. The criterion is kept at 1 MHz too, although a spur there lies below the band.", "",
+        *ripple_table(budget), "",
+        f"The binding case is {quantity(binding[0] / 1e6, 'MHz')} at {binding[1]}, which needs an RC of "
+        f"{quantity(binding[4] * 1e6, 'µs', 3)}, for example "
+        f"{quantity(binding[4] / EXAMPLE_RESISTANCE * 1e6, 'µF', 2)} behind "
+        f"{quantity(EXAMPLE_RESISTANCE, 'Ω')}, which is a capacitor off the chip. The IP therefore needs a "
+        "supply of its own, from a regulator that rejects the chip's ripple, with decoupling from vdd to vss next "
+        "to the IP, since the benches drive vdd from an ideal source.", "",
+        "### Large signals", "",
+        "Compression, blocker recovery and the two-tone intercept at higher levels are long transients, too "
+        "long for every sign-off run. They are run once by `make integration` on the schematic at tt and "
+        "ss_cold, at the production code, and are read here from the integration record that it writes "
+        "(Integration record), which gives how each was run. A failed run is written as failed.", "",
+        *transient_table(record),
+    ]
+
+
 DIAGRAM = r"""
                  R_F
         +-------/\/\/-------+
@@ -647,7 +773,7 @@ BLOCKS = [
 ]
 
 
-def render(config, corners, values, statuses, verdict, pending, run, folder, plots, files, rule):
+def render(config, corners, values, statuses, verdict, pending, run, folder, plots, files, rule, record):
     supplies = [corner["vdd"] for corner in config.corners]
     temperatures = [corner["temp"] for corner in config.corners]
     rule_units = trim.FIXED_UNITS
@@ -731,21 +857,20 @@ def render(config, corners, values, statuses, verdict, pending, run, folder, plo
         "code that it predicts. Its gain is compared with the simulated netlist at the same frequency, and its "
         "IIP3 is taken for two tones of the available power of the whole-LNA two-tone transient's first level.", "",
         *model_table(corners), "",
-        "## Integration", "",
-        "The in and out pins need DC blocks off the chip, 1 nF in the benches. The supply needs decoupling from "
-        "vdd to vss next to the IP, since the benches drive it from an ideal source. The trim pins t0 to t2 take "
-        "static CMOS levels from vss to vdd and no clock, and the complements of the bits are made inside the IP. "
-        "The IP holds no logic or memory, so the chip that carries it must hold the code, for example in fuses "
-        "or a register, from power-up on.", "",
+        *integration_section(corners, record, run), "",
         "## Files", "",
-        "The S-parameters at each corner's chosen code are written as Touchstone files by scikit-rf.", "",
-        "| Corner | File |", "|---|---|",
-        *(f"| {corner.name} | `{display(path)}` |" for corner, path in zip(corners, files)),
+        "The IP ships with the views below. The GDS and the LEF abstract are written by `make gds`, the figures "
+        "of the extracted netlist are the results above, and the S-parameters at each corner's chosen code are "
+        "written as Touchstone files by scikit-rf.", "",
+        "| View | File |", "|---|---|",
+        f"| Layout | `{GDS}` |",
+        f"| LEF abstract | `{LEF}` |",
+        *(f"| S-parameters, {corner.name} | `{display(path)}` |" for corner, path in zip(corners, files)),
     ]
     return "\n".join(lines) + "\n"
 
 
-def generate(config_path, build, pending_path, out, touchstone_folder):
+def generate(config_path, build, pending_path, out, touchstone_folder, record_path=RECORD):
     config = read_config(config_path)
     folder = Path(build) / config.name
     spec = folder / "spec"
@@ -762,6 +887,10 @@ def generate(config_path, build, pending_path, out, touchstone_folder):
             corners.append(read_corner(spec, corner["name"]))
         except DatasheetError as error:
             failures.append(str(error))
+    try:
+        record = integration.read_record(record_path)
+    except integration.IntegrationError as error:
+        failures.append(str(error))
     if failures:
         raise DatasheetError("\n".join(failures))
     out = Path(out)
@@ -772,7 +901,8 @@ def generate(config_path, build, pending_path, out, touchstone_folder):
     plots = {"sparameters": "datasheet_sparameters.png", "noise": "datasheet_noise_figure.png",
              "shares": "datasheet_shares.png"}
     files = [Path(touchstone_folder) / f"{touchstone_name(corner)}.s2p" for corner in corners]
-    text = render(config, corners, values, statuses, verdict, pending, run, display(folder), plots, files, rule)
+    text = render(config, corners, values, statuses, verdict, pending, run, display(folder), plots, files, rule,
+                  record)
 
     out.parent.mkdir(parents=True, exist_ok=True)
     plot_sparameters(config, corners, out.parent / plots["sparameters"])
@@ -792,10 +922,11 @@ def main(argv=None):
     parser.add_argument("--pending", default=PENDING)
     parser.add_argument("--out", default=OUT)
     parser.add_argument("--touchstone", default=TOUCHSTONE)
+    parser.add_argument("--record", default=RECORD, help="the integration record of the long transients")
     arguments = parser.parse_args(argv)
     try:
         _, files = generate(arguments.config, arguments.build, arguments.pending, arguments.out,
-                            arguments.touchstone)
+                            arguments.touchstone, arguments.record)
     except DatasheetError as error:
         sys.exit("\n".join(f"datasheet: {line}" for line in str(error).splitlines()))
     print(f"datasheet: wrote {arguments.out} and {len(files)} Touchstone files in {arguments.touchstone}")

@@ -12,7 +12,7 @@ from rioquell import crossings, datasheet, trim
 CASE = Path(__file__).resolve().parent / "cases" / "datasheet"
 RUN = Path("runs") / "case"
 ARGUMENTS = ["--config", "case.toml", "--build", "runs", "--pending", "pending", "--out", "doc/datasheet.md",
-             "--touchstone", "touchstone"]
+             "--touchstone", "touchstone", "--record", "integration.md"]
 TRIM_TT = RUN / "spec" / "trim" / "tt"
 PLOTS = ["datasheet_sparameters.png", "datasheet_noise_figure.png", "datasheet_shares.png"]
 
@@ -32,7 +32,7 @@ def case(tmp_path, monkeypatch):
 
 
 def generate():
-    return datasheet.generate("case.toml", "runs", "pending", "doc/datasheet.md", "touchstone")[0]
+    return datasheet.generate("case.toml", "runs", "pending", "doc/datasheet.md", "touchstone", "integration.md")[0]
 
 
 def result_line(text, row):
@@ -217,6 +217,12 @@ def test_unusable_rule_fails(case, monkeypatch, value):
     (lambda: replace_line(RUN / "report.json", '        {"name": "nf"', ""), "no status for spec row nf"),
     (lambda: replace_line("pending", "model", "model"), "gives no reason"),
     (lambda: replace_line("pending", "case:spec:iip3", "case:spec:gain  reason"), "spec row gain"),
+    (lambda: replace_line(TRIM_TT / "command.log", "psrr_10m_db", ""), "lacks psrr_10m_db"),
+    (lambda: replace_line(TRIM_TT / "command.log", "s11_pad_max_db", "s11_pad_max_db = -8.9x"), "not a number"),
+    (lambda: remove("integration.md"), "cannot read integration.md"),
+    (lambda: replace_line("integration.md", "| `recovery_ns` |", ""), "no recovery_ns for recovery"),
+    (lambda: replace_line("integration.md", "| `p1db_dbm` |", "| `p1db_dbm` | P1dB | dBm | −20.5 dBm | −18.5 |"),
+     "not a number"),
 ])
 def test_missing_or_garbled_input_fails(case, spoil, message):
     spoil()
@@ -236,3 +242,32 @@ def test_command_writes_the_datasheet(case, capsys):
     datasheet.main(ARGUMENTS)
     assert "wrote doc/datasheet.md and 2 Touchstone files" in capsys.readouterr().out
     assert Path("doc/datasheet.md").is_file()
+
+
+def test_integration_section_gives_ports_supply_and_large_signals(case):
+    text = generate()
+    assert ("| tt | −42.39 dB | −5.35 dB | −8.95 dB | −3.74 dB | 5.49 dB | 6.17 dB |") in text
+    assert ("| ss_cold | −41.21 dB | −4.36 dB | −7.63 dB | −4.50 dB | 3.65 dB | 4.19 dB |") in text
+    assert "| tt | 3 | 16.62 dB | −20.50 dBm | 398 ns | 3.31 dB | −11.40 dBm | −12.10 dBm |" in text
+    assert "| ss_cold | 5 | 15.10 dB | −18.50 dBm | 838 ns | 5.80 dB | failed | failed |" in text
+    assert "| Layout | `build/layout/lna.gds` |" in text and "| LEF abstract | `build/layout/lna.lef` |" in text
+    assert "| S-parameters, ss_cold | `touchstone/rioquell_ss_cold_code5.s2p` |" in text
+
+
+def test_ripple_budget_of_the_known_case(case):
+    # the case's pad reads 6.02 dB of NF at both corners, and S21 of -3.52 dB at tt and -6.02 dB at ss_cold, so the
+    # output noise in 1 MHz is -111.48 and -113.98 dBm, 0.843 and 0.632 uV at the peak on 50 ohm, and ss_cold
+    # tolerates the least ripple at every frequency; 1 mV is then 941.9 times too much at 1 MHz, and
+    # sqrt(941.9^2 - 1) / (2 pi 1 MHz) is 149.92 us
+    text = generate()
+    assert "| 1 MHz | ss_cold | 1.06 µV | 59.48 dB | 149.924 µs |" in text
+    assert "| 10 MHz | ss_cold | 0.42 µV | 67.63 dB | 38.297 µs |" in text
+    assert "| 100 MHz | ss_cold | 0.39 µV | 68.17 dB | 4.076 µs |" in text
+    assert "The binding case is 1 MHz at ss_cold, which needs an RC of 149.924 µs, for example 149.92 µF" in text
+
+
+@pytest.mark.parametrize("at_tt, at_ss_cold, corner", [("6.173", "4.189", "ss_cold"), ("9.000", "4.189", "tt")])
+def test_ripple_budget_takes_the_worse_corner_in_both_orders(case, at_tt, at_ss_cold, corner):
+    replace_line(TRIM_TT / "command.log", "psrr_100m_db", f"psrr_100m_db = {at_tt}")
+    replace_line(RUN / "spec" / "trim" / "ss_cold" / "command.log", "psrr_100m_db", f"psrr_100m_db = {at_ss_cold}")
+    assert f"| 100 MHz | {corner} |" in generate()
