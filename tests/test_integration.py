@@ -88,6 +88,7 @@ def test_two_netlists_are_named(case):
 
 @pytest.mark.parametrize("change, message", [
     (lambda text: text.replace("# Integration record", "# Record"), "not an integration record"),
+    (lambda text: text.replace("This file is generated", "This file was written"), "not an integration record"),
     (lambda text: text.replace("| −20.50 |", "| −20.5x |"), "is not a number"),
     (lambda text: text.replace("| `p1db_dbm` |", "| `p1db` |"), "no p1db_dbm for compression"),
     (lambda text: text.replace("## Two-tone intercept at 400 and 410 MHz", "## Two tones"), "unknown section"),
