@@ -696,7 +696,7 @@ def transient_table(record):
     return lines
 
 
-def integration_section(corners, record, run):
+def integration_section(corners, record):
     budget = ripple_budget(corners)
     binding = max(budget, key=lambda entry: entry[4])
     ripple = quantity(SOURCE_RIPPLE * 1e3, "mV")
@@ -708,16 +708,16 @@ def integration_section(corners, record, run):
         "The IP holds no logic or memory, so the chip that carries it must hold the code, for example in fuses "
         "or a register, from power-up on.", "",
         "### Ports and supply", "",
-        f"The trim bench of the run {run} gives each corner's figures at its production code and its own supply "
-        "and temperature. S12 and S22 come from its S-parameter run, and S11 with the pad from a second run with "
+        "The trim bench of the sign-off run above gives each corner's figures at its production code and its own "
+        "supply and temperature. S12 and S22 come from its S-parameter run, and S11 with the pad from a second run with "
         f"{quantity(fixture.PAD * 1e15, 'fF')} from in to ground, as a bond pad adds to the wiring. Each is the "
         "greatest from 50 MHz to 1.2 GHz. The supply figures are the gain from a small signal on vdd to the load, "
         "from an AC run with the RF source quiet and the source, DC blocks and load as above. A positive figure "
         "means that ripple on vdd reaches the load amplified.", "",
         *port_table(corners), "",
         "### Supply ripple and decoupling", "",
-        "The gates of M2 and of the array's PMOS units follow in, not vdd, above their coupling corners, so the "
-        "LNA does not reject ripple on vdd in its band and passes it to the load with gain. A ripple is tolerated "
+        "The gates of M2 and of the array's PMOS units follow in, not vdd, above their coupling corners, so ripple "
+        "on vdd is not rejected there and reaches the load amplified where the supply figures are positive. A ripple is tolerated "
         f"here while its spur at the load stays below the output noise in {bandwidth}, taken from the corner's "
         "least spot NF and least S21. The table gives, at each frequency of the supply figures, the least ripple "
         f"so tolerated over the corners, the attenuation that brings {ripple} of ripple on the supply feed down "
@@ -857,7 +857,7 @@ def render(config, corners, values, statuses, verdict, pending, run, folder, plo
         "code that it predicts. Its gain is compared with the simulated netlist at the same frequency, and its "
         "IIP3 is taken for two tones of the available power of the whole-LNA two-tone transient's first level.", "",
         *model_table(corners), "",
-        *integration_section(corners, record, run), "",
+        *integration_section(corners, record), "",
         "## Files", "",
         "The IP ships with the views below. The GDS and the LEF abstract are written by `make gds`, the figures "
         "of the extracted netlist are the results above, and the S-parameters at each corner's chosen code are "
