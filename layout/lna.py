@@ -357,6 +357,7 @@ UNIT_N = width_of("xcancel.xu0.xmn") + width_of("xcancel.xu0.xsn") + 2 * GAP
 P_RIGHT = 0.5 + 2 * (0.81 + GAP) + COLUMNS * UNIT_P - GAP
 NX = P_RIGHT + 1.0
 FX = RIGHT + 2.5
+S_X = FX + 0.5
 
 # follower, buffer and reference
 rail = Band(0.3, {"vss": (0.75, 1.5)})
@@ -411,7 +412,6 @@ r1_degen, r1_vss = resistor("xbias.xr1", FX + 9.6, tf5.y + 3.5, rotated=True)
 r2_tailref, r2_vss = resistor("xbias.xr2", FX + 15.8, tf5.y + 6.5, rotated=True)
 LX = RX + 12.4
 rt_t, rt_bn = resistor("xfollower.xrt", LX, f1.y + 0.5)
-rs_s, rs_sense = resistor("xbias.xrs", LX + 1.5, f1.y + 0.5)
 rg_g, rg_vg = resistor("xfollower.xrg", LX + 3.0, f1.y + 0.5)
 r4_tap, r4_bcp = resistor("xbias.xr4", LX + 4.5, f1.y + 0.5)
 for head, band in ((r7_vss, tf3), (r1_vss, tf5), (r2_vss, tf5)):
@@ -421,10 +421,12 @@ rect("m3", rd_out[0] + 2.8, f1.nets["out"][0], rd_out[0] + 3.2, rd_out[1])
 f1.at("out", rd_out[0] + 3.0)
 via(r7_tail[0] - 4.0, r7_tail[1], "m1", "m3")
 f3.at("tail", r7_tail[0] - 4.0)
+# the servo's sense resistor lies along the channel, so that its s head lands on the s trunk and only sense runs far
+rs_s, rs_sense = resistor("xbias.xrs", S_X + 0.28, tf5.y + 10.5, rotated=True)
+via(*rs_s, "m1", "m4")
+stub("sense", rs_sense, f4)
 stub("degen", r1_degen, f4)
 stub("tailref", r2_tailref, f5)
-stub("s", rs_s, f1)
-stub("sense", rs_sense, f4)
 stub("g", rg_g, f2)
 stub("vg", rg_vg, f4)
 stub("t", rt_t, f3)
@@ -435,7 +437,7 @@ via(*r4_bcp, "m1", "m4")
 
 # channel between mirrors and nmos rows
 CROSSING = ["pgate", "ngate", "bn", "r", "vg", "mirror", "tap", "wake", "vss"]
-chx = Band(max(B3_TOP + 0.5, tf5.y + 8.0) + 0.6, {net: (0.3 + 0.45 * k, 0.2) for k, net in enumerate(CROSSING)})
+chx = Band(max(B3_TOP + 0.5, tf5.y + 12.0) + 0.6, {net: (0.3 + 0.45 * k, 0.2) for k, net in enumerate(CROSSING)})
 P_SIDE = {"pgate": [b1, b2], "ngate": [b1], "bn": [b2], "r": [b2], "vg": [b3], "mirror": [b3], "tap": [b3],
           "wake": [b3], "vss": [b3]}
 N_SIDE = {"pgate": [f4, f5], "ngate": [f3, f4, f5], "bn": [f5], "r": [f1, f4], "vg": [f4], "mirror": [f4],
@@ -472,8 +474,8 @@ xpc = mos("xcancel.xpc", P_RIGHT - width_of("xcancel.xpc"), c0b, "s", "bcp", "dp
 # cancel array
 P_TRACKS = {"vdd": (0.55, 0.6), "vss": (1.2, 0.2), "off2": (1.65, 0.2), "off1": (2.1, 0.2),
             "off0": (2.55, 0.2), "pg": (3.0, 0.2), "dp": (3.65, 0.6)}
-N_TRACKS = {"in": (0.45, 0.2), "vss": (1.1, 0.6), "vdd": (1.75, 0.2), "on2": (2.2, 0.2),
-            "on1": (2.65, 0.2), "on0": (3.1, 0.2), "s": (3.75, 0.6)}
+N_TRACKS = {"in": (0.3, 0.2), "vss": (1.2, 0.6), "vdd": (1.9, 0.2), "on2": (2.4, 0.2),
+            "on1": (2.9, 0.2), "on0": (3.4, 0.2), "s": (4.6, 0.4)}
 t2p = Band(c0b.y + 6.0, {"vdd": (0.5, 0.6)})
 t2n = Band(t2p.y, {"vss": (0.5, 0.6)})
 N_RIGHT = NX + 2 * (0.81 + GAP) + COLUMNS * UNIT_N - GAP
@@ -537,6 +539,7 @@ rect("nwell", -0.6, c0a.y - 1.0, P_RIGHT + 0.31, t3p.y + 1.4)
 # metal4 trunks
 COLS_P = [0.5 + 0.81 + GAP + c * UNIT_P for c in range(COLUMNS)]
 COLS_N = [NX + 0.81 + GAP + c * UNIT_N for c in range(COLUMNS)]
+IN_X = COLS_N[-1] + 1.2
 SPX = width_of("xcancel.xu0.xmp") + GAP
 XRP_Y = ch.nets["on2"][0] + 1.35
 for x in COLS_P:
@@ -548,8 +551,7 @@ trunk("vss", COLS_P[0] + 4.0, [c0a] + prows)
 for k in range(3):
     trunk(f"off{k}", COLS_P[-1] + SPX + 4.5 + 2.0 * k, prows + [ch])
     trunk(f"on{k}", COLS_N[0] + 6.4 + 0.8 * k, nrows + [ch])
-for x in (FX + 0.5, FX + 24.7):
-    trunk("s", x, [f1, f2, f3, c0b], width=0.6)
+trunk("s", S_X, [f1, f2, f3, c0b], width=0.4)
 for x in (FX + 1.6, FX + 23.5):
     trunk("vss", x, [rail, tf1, f3, tf3, tf4, tf5, chx, c0a], ends=[rail.y + 0.3], width=0.6)
 for x in (FX + 10.0, FX + 16.0, FX + 28.5):
@@ -562,12 +564,10 @@ trunk("vdd", FX + 13.6, [f2, c0a], width=0.6)
 trunk("vdd", rd_vdd[0], [f2, c0a], ends=[rd_vdd[1]], width=0.6)
 trunk("servo", FX + 12.0, [f4, f5])
 trunk("bcp", r4_bcp[0], [c0a, c0b], ends=[r4_bcp[1]])
-for x in (COLS_N[0] - 0.2, COLS_N[-1] + 4.4):
-    trunk("s", x, [c0b] + nrows, width=0.6)
+trunk("s", COLS_N[0] - 0.2, [c0b] + nrows, width=0.6)
 for x in (COLS_N[0] + 3.8, COLS_N[-1] + 6.4):
     trunk("vss", x, [c0a, t2n, tmn] + nrows + [t3n, c5n], width=0.6)
 trunk("vdd", COLS_N[0] + 5.2, [c0a] + nrows, width=0.6)
-trunk("in", COLS_N[0] + 2.4, [c0a] + nrows)
 
 # pmos gate resistors
 pg_head, vbp_head = resistor("xcancel.xrp", COLS_P[0] + 1.18, XRP_Y - 0.25, rotated=True)
@@ -606,6 +606,8 @@ for path, corners in PLATES.items():
         pcell("cmim", {"w": f"{w:g}u", "l": f"{w:g}u"}, x + 0.6, y + 0.6)
     x, y = corners[0]
     plate[path] = (x, y, x + side[path], y + side[path])
+x, y = PLATES["xcancel.xcp"][1]
+plate["xcancel.xcp", 1] = (x, y, x + side["xcancel.xcp"], y + side["xcancel.xcp"])
 
 
 def island(net, x, y, owner, band=None):
@@ -634,7 +636,8 @@ def bottom(x, y, band=None, net=None):
 
 
 A, B = plate["xcancel.xcp"][2], side["xcancel.xcp"] + 2.0
-island("in", A + 1.0, A - 8.0, "xcancel.xcp", c0a)
+island("in", IN_X, A + 1.05, ("xcancel.xcp", 1))
+trunk("in", IN_X, [c0a] + nrows, ends=[A + 1.05], width=0.3)
 rect("tm1", A - 4.0, A - 8.82, B + 4.0, A - 7.18)
 rect("m5", A - 1.0, 20.0, B + 1.0, 22.0)
 rect("tm1", 29.18, A - 4.0, 30.82, row2 + 4.0)
@@ -662,7 +665,7 @@ for k in range(3):
     ch.at(f"t{k}", 0.5)
     label(f"t{k}", "m3", 0.5, ch.nets[f"t{k}"][0])
 label("out", "m3", rd_out[0] + 3.0, f1.nets["out"][0])
-label("in", "tm1", A + 1.0, A - 8.0)
+label("in", "tm1", IN_X, A + 1.05)
 label("vdd", "m4", COLS_P[0] + SPX + 2.0, b1.nets["vdd"][0])
 label("vss", "m3", r6_vss[0], rail.nets["vss"][0])
 
