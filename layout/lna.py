@@ -162,7 +162,8 @@ def width_of(path):
 
 class Mos:
     """A PCell transistor with its straps: even stripes meet a Metal1 bar below the active,
-    odd stripes are covered by Metal2, and the gates meet a contacted poly bar above it."""
+    odd stripes rise through one Via1 and Via2 each to their track, and the gates meet a contacted
+    poly bar above it."""
 
     def __init__(self, kind, w, l, ng, x, band):
         self.band, self.x, self.y = band, x, band.y
@@ -176,12 +177,6 @@ class Mos:
         for sx in self.lo:
             self.rect("m1", sx - 0.08, -0.63, sx + 0.08, 0)
         self.rect("m1", self.lo[0] - 0.08, -0.63, self.lo[-1] + 0.08, -0.33)
-        count = max(1, int((wf - 0.1) / 0.5))
-        for sx in self.hi:
-            self.rect("m1", sx - 0.125, 0, sx + 0.125, wf)
-            self.rect("m2", sx - 0.1, 0, sx + 0.1, wf)
-            for k in range(count):
-                self.cut("via1", sx, wf / 2 + (k - (count - 1) / 2) * 0.5)
         self.rect("poly", 0.07, wf + 0.14, self.width - 0.07, wf + 0.5)
         count = int((self.width - 0.08) / 0.36)
         for k in range(count):
@@ -201,8 +196,11 @@ class Mos:
     def hi_to(self, net, band=None):
         for sx in self.hi:
             y = self.local(band or self.band, net, sx)
-            if y > self.wf - 0.145:
-                self.rect("m2", sx - 0.1, self.wf, sx + 0.1, y + 0.145)
+            v = min(max(y, 0.25), self.wf - 0.25)
+            self.rect("m1", sx - 0.105, v - 0.145, sx + 0.105, v + 0.145)
+            self.cut("via1", sx, v)
+            low, high = min(v, y) - 0.145, max(v, y) + 0.145
+            self.rect("m2", sx - 0.1, low, sx + 0.1, max(high, low + 0.75))
             self.cut("via2", sx, y)
 
     def gate_to(self, net, k=0, band=None):
@@ -223,7 +221,7 @@ class Mos:
 
     def diode(self):
         for sx in self.hi:
-            self.rect("m1", sx - 0.125, self.wf, sx + 0.125, self.gate_y)
+            self.rect("m1", sx - 0.105, 0, sx + 0.105, self.gate_y)
 
     def tie(self):
         for sx in self.lo + self.hi:
@@ -448,9 +446,9 @@ for k, net in enumerate(CROSSING):
         trunk(net, FX + 3.7 + 0.7 * k, N_SIDE[net] + [chx])
 
 # matching pair and cascodes
-c0a = Band(chx.y + 4.9, {"vdd": (0.4, 0.36), "in": (0.95, 0.2), "vss": (1.5, 0.36), "diode": (2.05, 0.2),
-                         "drain": (2.5, 0.2), "x": (3.0, 0.3), "pg_m": (3.5, 0.2), "vbp": (3.95, 0.2),
-                         "bcp": (4.4, 0.2)})
+c0a = Band(chx.y + 4.9, {"vdd": (0.4, 0.36), "vss": (1.0, 0.36), "diode": (1.55, 0.2), "in": (2.05, 0.2),
+                         "drain": (2.5, 0.2), "x": (3.0, 0.3), "vbp": (3.5, 0.2), "bcp": (4.0, 0.2),
+                         "pg_m": (4.75, 0.2)})
 x = P_RIGHT - width_of("xmatch.xm2")
 xm2 = mos("xmatch.xm2", x, c0a, "drain", "pg_m", "vdd", lo_k=[4, 10, 16])
 x -= width_of("xmatch.xpm") + GAP
@@ -472,8 +470,8 @@ c0b = Band(c0a.y + 6.3, {"dp": (0.5, 0.6), "bcp": (1.3, 0.2), "s": (2.0, 0.5)})
 xpc = mos("xcancel.xpc", P_RIGHT - width_of("xcancel.xpc"), c0b, "s", "bcp", "dp", lo_k=[3, 8, 13, 18])
 
 # cancel array
-P_TRACKS = {"vdd": (0.55, 0.6), "vss": (1.2, 0.2), "off2": (1.65, 0.2), "off1": (2.1, 0.2),
-            "off0": (2.55, 0.2), "pg": (3.0, 0.2), "dp": (3.65, 0.6)}
+P_TRACKS = {"vdd": (0.45, 0.6), "vss": (1.1, 0.2), "off2": (1.55, 0.2), "off1": (2.0, 0.2),
+            "off0": (2.45, 0.2), "dp": (3.3, 0.6), "pg": (4.6, 0.2)}
 N_TRACKS = {"in": (0.3, 0.2), "vss": (1.2, 0.6), "vdd": (1.9, 0.2), "on2": (2.4, 0.2),
             "on1": (2.9, 0.2), "on0": (3.4, 0.2), "s": (4.6, 0.4)}
 t2p = Band(c0b.y + 6.0, {"vdd": (0.5, 0.6)})
