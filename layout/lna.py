@@ -1,4 +1,11 @@
+import os
+import sys
+
 import pya
+
+# KLayout's own Python reads no PYTHONPATH, and the script runs from the project's root
+sys.path.insert(0, os.getcwd())
+from layout import lef  # noqa: E402
 
 # cancel units by trim bit, and the array's columns
 FIXED = [0, 1, 2]
@@ -128,9 +135,11 @@ def via(x, y, lower, upper):
         rect(METALS[k], x - 0.145, y - 0.25, x + 0.145, y + 0.25)
 
 
-def label(net, metal, x, y):
+def label(net, metal, x, y, box):
+    """A port's text at x, y over its pin shape, which the LEF abstract takes as the pin."""
     layer = layout.layer(*PIN[metal])
-    top.shapes(layer).insert(pya.DBox(snap(x) - 0.1, snap(y) - 0.1, snap(x) + 0.1, snap(y) + 0.1))
+    x1, y1, x2, y2 = box
+    top.shapes(layer).insert(pya.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
     top.shapes(layer).insert(pya.DText(net, snap(x), snap(y)))
 
 
@@ -373,7 +382,7 @@ sheet(r6_degen[0] - 24.98, r6_degen[1] - 0.15, r6_degen[0] + 24.98, f1.y - 0.33)
 sheet(FX, rail.y, r6_vss[0] + 25.2, rail.y + 1.5)
 
 tf1 = Band(f1.y + max(xm6.wf, xn5.wf) + 0.9, {"vss": (0.5, 0.6)})
-f2 = Band(tf1.y + 2.0, {"vdd": (1.0, 0.8), "g": (2.4, 0.3), "s": (3.8, 0.6)})
+f2 = Band(tf1.y + 2.0, {"vdd": (1.0, 0.8), "g": (2.4, 0.3), "s": (3.8, 0.4)})
 xm5 = mos("xfollower.xm5", FX, f2, "s", "g", "vdd", lo_k=[2, 7, 12, 17])
 f3 = Band(f2.y + xm5.wf + 1.3, {"tail": (0.6, 0.6), "vss": (1.4, 0.4), "t": (2.1, 0.3), "ngate": (2.7, 0.3),
                                  "vbp": (3.3, 0.3), "s": (4.1, 0.4)})
@@ -466,7 +475,7 @@ via(*rf_x, "m1", "m2")
 rect("m2", rf_x[0] - 0.1, min(c0a.nets["x"][0], rf_x[1]) - 0.145, rf_x[0] + 0.1, max(c0a.nets["x"][0], rf_x[1]) + 0.145)
 cut("via2", rf_x[0], c0a.nets["x"][0])
 c0a.at("x", rf_x[0])
-c0b = Band(c0a.y + 6.3, {"dp": (0.5, 0.6), "bcp": (1.3, 0.2), "s": (2.0, 0.5)})
+c0b = Band(c0a.y + 6.3, {"dp": (0.5, 0.6), "bcp": (1.3, 0.2), "s": (2.6, 0.4)})
 xpc = mos("xcancel.xpc", P_RIGHT - width_of("xcancel.xpc"), c0b, "s", "bcp", "dp", lo_k=[3, 8, 13, 18])
 
 # cancel array
@@ -550,12 +559,11 @@ for k in range(3):
     trunk(f"off{k}", COLS_P[-1] + SPX + 4.5 + 2.0 * k, prows + [ch])
     trunk(f"on{k}", COLS_N[0] + 6.4 + 0.8 * k, nrows + [ch])
 trunk("s", S_X, [f1, f2, f3, c0b], width=0.4)
-for x in (FX + 1.6, FX + 23.5):
-    trunk("vss", x, [rail, tf1, f3, tf3, tf4, tf5, chx, c0a], ends=[rail.y + 0.3], width=0.6)
-for x in (FX + 10.0, FX + 16.0, FX + 28.5):
+trunk("vss", FX + 23.5, [rail, tf1, f3, tf3, tf4, tf5, chx, c0a], ends=[rail.y + 0.3], width=0.6)
+for x in (FX + 4.0, FX + 10.0, FX + 16.0, FX + 28.5):
     trunk("vss", x, [rail, tf1], ends=[rail.y + 0.3], width=0.6)
 # M6's 2.5 mA leaves the rail through three Via3 on each of five trunks
-for x in (FX + 1.6, FX + 10.0, FX + 16.0, FX + 23.5, FX + 28.5):
+for x in (FX + 4.0, FX + 10.0, FX + 16.0, FX + 23.5, FX + 28.5):
     for y in (rail.y + 0.3, rail.y + 1.2):
         cut("via3", x, y)
 trunk("vdd", FX + 13.6, [f2, c0a], width=0.6)
@@ -661,15 +669,58 @@ bottom(plate["xbias.xc1"][0] + 7.4, 0, t3n, "vss")
 # ports
 for k in range(3):
     ch.at(f"t{k}", 0.5)
-    label(f"t{k}", "m3", 0.5, ch.nets[f"t{k}"][0])
-label("out", "m3", rd_out[0] + 3.0, f1.nets["out"][0])
-label("in", "tm1", IN_X, A + 1.05)
-label("vdd", "m4", COLS_P[0] + SPX + 2.0, b1.nets["vdd"][0])
-label("vss", "m3", r6_vss[0], rail.nets["vss"][0])
+    y = ch.nets[f"t{k}"][0]
+    label(f"t{k}", "m3", 0.5, y, (0.1, y - 0.1, 1.5, y + 0.1))
+x, y = rd_out[0] + 3.0, f1.nets["out"][0]
+label("out", "m3", x, y, (x - 1.6, y - 0.5, x + 0.4, y + 0.5))
+label("in", "tm1", IN_X, A + 1.05, (IN_X - 0.82, A + 0.23, IN_X + 0.82, A + 1.87))
+x, y = COLS_P[0] + SPX + 2.0, b1.nets["vdd"][0]
+label("vdd", "m4", x, y, (x - 0.3, y - 0.3, x + 0.3, y + 3.7))
+label("vss", "m3", r6_vss[0], rail.nets["vss"][0], (FX, rail.y, r6_vss[0] + 25.2, rail.y + 1.5))
 
 # metal3 tracks
 for nets in tracks.values():
     for net, (y, width, xs) in nets.items():
         if xs:
             rect("m3", min(xs) - 0.4, y - width / 2, max(xs) + 0.4, y + width / 2)
+
+# the lower left corner at the origin, so that the LEF's ORIGIN reads the same in either convention
+corner = top.dbbox().p1
+top.transform(pya.DTrans(pya.DVector(-corner.x, -corner.y)))
 layout.write("build/layout/lna.gds")
+
+# lef abstract
+LEF_LAYER = {"m1": "Metal1", "m2": "Metal2", "m3": "Metal3", "m4": "Metal4", "m5": "Metal5", "tm1": "TopMetal1"}
+PORTS = {"in": ("INPUT", "SIGNAL"), "out": ("OUTPUT", "SIGNAL"), "t0": ("INPUT", "SIGNAL"),
+         "t1": ("INPUT", "SIGNAL"), "t2": ("INPUT", "SIGNAL"), "vdd": ("INOUT", "POWER"),
+         "vss": ("INOUT", "GROUND")}
+# gaps below this are closed in the obstructions, which keeps them to a few thousand rectangles
+CLOSE = 0.5
+
+
+def boxes(region):
+    return [(box.left * layout.dbu, box.bottom * layout.dbu, box.right * layout.dbu, box.top * layout.dbu)
+            for box in (polygon.bbox() for polygon in region.decompose_trapezoids_to_region().each())]
+
+
+pins = {}
+holes = {metal: pya.Region() for metal in LEF_LAYER}
+for metal, (number, purpose) in PIN.items():
+    shapes = top.shapes(layout.layer(number, purpose))
+    for text in shapes.each(pya.Shapes.STexts):
+        where = pya.DPoint(text.dtext.x, text.dtext.y)
+        found = pya.Region([shape.box for shape in shapes.each(pya.Shapes.SBoxes) if shape.dbox.contains(where)])
+        holes[metal] += found
+        pins.setdefault(text.dtext.string, {})[LEF_LAYER[metal]] = boxes(found)
+if sorted(pins) != sorted(PORTS):
+    raise ValueError(f"labelled pins {sorted(pins)} are not the ports {sorted(PORTS)}")
+obstructions = {}
+for metal, name in LEF_LAYER.items():
+    drawn = pya.Region(top.begin_shapes_rec(layout.layer(*LAYER[metal])))
+    step = round(CLOSE / layout.dbu)
+    obstructions[name] = boxes((drawn.sized(step) + drawn).sized(-step) - holes[metal])
+box = top.dbbox()
+text = lef.macro("lna", (box.left, box.bottom, box.right, box.top),
+                 {net: (*PORTS[net], pins[net]) for net in PORTS}, obstructions)
+with open("build/layout/lna.lef", "w") as file:
+    file.write(text)
