@@ -1,4 +1,11 @@
+import os
+import sys
+
 import pya
+
+# KLayout's own Python reads no PYTHONPATH, and the script runs from the project's root
+sys.path.insert(0, os.getcwd())
+from layout import lef  # noqa: E402
 
 # cancel units by trim bit, and the array's columns
 FIXED = [0, 1, 2]
@@ -128,9 +135,11 @@ def via(x, y, lower, upper):
         rect(METALS[k], x - 0.145, y - 0.25, x + 0.145, y + 0.25)
 
 
-def label(net, metal, x, y):
+def label(net, metal, x, y, box):
+    """A port's text at x, y over its pin shape, which the LEF abstract takes as the pin."""
     layer = layout.layer(*PIN[metal])
-    top.shapes(layer).insert(pya.DBox(snap(x) - 0.1, snap(y) - 0.1, snap(x) + 0.1, snap(y) + 0.1))
+    x1, y1, x2, y2 = box
+    top.shapes(layer).insert(pya.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
     top.shapes(layer).insert(pya.DText(net, snap(x), snap(y)))
 
 
@@ -162,7 +171,8 @@ def width_of(path):
 
 class Mos:
     """A PCell transistor with its straps: even stripes meet a Metal1 bar below the active,
-    odd stripes are covered by Metal2, and the gates meet a contacted poly bar above it."""
+    odd stripes rise through one Via1 and Via2 each to their track, and the gates meet a contacted
+    poly bar above it."""
 
     def __init__(self, kind, w, l, ng, x, band):
         self.band, self.x, self.y = band, x, band.y
@@ -176,12 +186,6 @@ class Mos:
         for sx in self.lo:
             self.rect("m1", sx - 0.08, -0.63, sx + 0.08, 0)
         self.rect("m1", self.lo[0] - 0.08, -0.63, self.lo[-1] + 0.08, -0.33)
-        count = max(1, int((wf - 0.1) / 0.5))
-        for sx in self.hi:
-            self.rect("m1", sx - 0.125, 0, sx + 0.125, wf)
-            self.rect("m2", sx - 0.1, 0, sx + 0.1, wf)
-            for k in range(count):
-                self.cut("via1", sx, wf / 2 + (k - (count - 1) / 2) * 0.5)
         self.rect("poly", 0.07, wf + 0.14, self.width - 0.07, wf + 0.5)
         count = int((self.width - 0.08) / 0.36)
         for k in range(count):
@@ -201,8 +205,11 @@ class Mos:
     def hi_to(self, net, band=None):
         for sx in self.hi:
             y = self.local(band or self.band, net, sx)
-            if y > self.wf - 0.145:
-                self.rect("m2", sx - 0.1, self.wf, sx + 0.1, y + 0.145)
+            v = min(max(y, 0.25), self.wf - 0.25)
+            self.rect("m1", sx - 0.105, v - 0.145, sx + 0.105, v + 0.145)
+            self.cut("via1", sx, v)
+            low, high = min(v, y) - 0.145, max(v, y) + 0.145
+            self.rect("m2", sx - 0.1, low, sx + 0.1, max(high, low + 0.75))
             self.cut("via2", sx, y)
 
     def gate_to(self, net, k=0, band=None):
@@ -223,7 +230,7 @@ class Mos:
 
     def diode(self):
         for sx in self.hi:
-            self.rect("m1", sx - 0.125, self.wf, sx + 0.125, self.gate_y)
+            self.rect("m1", sx - 0.105, 0, sx + 0.105, self.gate_y)
 
     def tie(self):
         for sx in self.lo + self.hi:
@@ -357,6 +364,7 @@ UNIT_N = width_of("xcancel.xu0.xmn") + width_of("xcancel.xu0.xsn") + 2 * GAP
 P_RIGHT = 0.5 + 2 * (0.81 + GAP) + COLUMNS * UNIT_P - GAP
 NX = P_RIGHT + 1.0
 FX = RIGHT + 2.5
+S_X = FX + 0.5
 
 # follower, buffer and reference
 rail = Band(0.3, {"vss": (0.75, 1.5)})
@@ -374,7 +382,7 @@ sheet(r6_degen[0] - 24.98, r6_degen[1] - 0.15, r6_degen[0] + 24.98, f1.y - 0.33)
 sheet(FX, rail.y, r6_vss[0] + 25.2, rail.y + 1.5)
 
 tf1 = Band(f1.y + max(xm6.wf, xn5.wf) + 0.9, {"vss": (0.5, 0.6)})
-f2 = Band(tf1.y + 2.0, {"vdd": (1.0, 0.8), "g": (2.4, 0.3), "s": (3.8, 0.6)})
+f2 = Band(tf1.y + 2.0, {"vdd": (1.0, 0.8), "g": (2.4, 0.3), "s": (3.8, 0.4)})
 xm5 = mos("xfollower.xm5", FX, f2, "s", "g", "vdd", lo_k=[2, 7, 12, 17])
 f3 = Band(f2.y + xm5.wf + 1.3, {"tail": (0.6, 0.6), "vss": (1.4, 0.4), "t": (2.1, 0.3), "ngate": (2.7, 0.3),
                                  "vbp": (3.3, 0.3), "s": (4.1, 0.4)})
@@ -411,7 +419,6 @@ r1_degen, r1_vss = resistor("xbias.xr1", FX + 9.6, tf5.y + 3.5, rotated=True)
 r2_tailref, r2_vss = resistor("xbias.xr2", FX + 15.8, tf5.y + 6.5, rotated=True)
 LX = RX + 12.4
 rt_t, rt_bn = resistor("xfollower.xrt", LX, f1.y + 0.5)
-rs_s, rs_sense = resistor("xbias.xrs", LX + 1.5, f1.y + 0.5)
 rg_g, rg_vg = resistor("xfollower.xrg", LX + 3.0, f1.y + 0.5)
 r4_tap, r4_bcp = resistor("xbias.xr4", LX + 4.5, f1.y + 0.5)
 for head, band in ((r7_vss, tf3), (r1_vss, tf5), (r2_vss, tf5)):
@@ -421,10 +428,12 @@ rect("m3", rd_out[0] + 2.8, f1.nets["out"][0], rd_out[0] + 3.2, rd_out[1])
 f1.at("out", rd_out[0] + 3.0)
 via(r7_tail[0] - 4.0, r7_tail[1], "m1", "m3")
 f3.at("tail", r7_tail[0] - 4.0)
+# the servo's sense resistor lies along the channel, so that its s head lands on the s trunk and only sense runs far
+rs_s, rs_sense = resistor("xbias.xrs", S_X + 0.28, tf5.y + 10.5, rotated=True)
+via(*rs_s, "m1", "m4")
+stub("sense", rs_sense, f4)
 stub("degen", r1_degen, f4)
 stub("tailref", r2_tailref, f5)
-stub("s", rs_s, f1)
-stub("sense", rs_sense, f4)
 stub("g", rg_g, f2)
 stub("vg", rg_vg, f4)
 stub("t", rt_t, f3)
@@ -435,7 +444,7 @@ via(*r4_bcp, "m1", "m4")
 
 # channel between mirrors and nmos rows
 CROSSING = ["pgate", "ngate", "bn", "r", "vg", "mirror", "tap", "wake", "vss"]
-chx = Band(max(B3_TOP + 0.5, tf5.y + 8.0) + 0.6, {net: (0.3 + 0.45 * k, 0.2) for k, net in enumerate(CROSSING)})
+chx = Band(max(B3_TOP + 0.5, tf5.y + 12.0) + 0.6, {net: (0.3 + 0.45 * k, 0.2) for k, net in enumerate(CROSSING)})
 P_SIDE = {"pgate": [b1, b2], "ngate": [b1], "bn": [b2], "r": [b2], "vg": [b3], "mirror": [b3], "tap": [b3],
           "wake": [b3], "vss": [b3]}
 N_SIDE = {"pgate": [f4, f5], "ngate": [f3, f4, f5], "bn": [f5], "r": [f1, f4], "vg": [f4], "mirror": [f4],
@@ -446,9 +455,9 @@ for k, net in enumerate(CROSSING):
         trunk(net, FX + 3.7 + 0.7 * k, N_SIDE[net] + [chx])
 
 # matching pair and cascodes
-c0a = Band(chx.y + 4.9, {"vdd": (0.4, 0.36), "in": (0.95, 0.2), "vss": (1.5, 0.36), "diode": (2.05, 0.2),
-                         "drain": (2.5, 0.2), "x": (3.0, 0.3), "pg_m": (3.5, 0.2), "vbp": (3.95, 0.2),
-                         "bcp": (4.4, 0.2)})
+c0a = Band(chx.y + 4.9, {"vdd": (0.4, 0.36), "vss": (1.0, 0.36), "diode": (1.55, 0.2), "in": (2.05, 0.2),
+                         "drain": (2.5, 0.2), "x": (3.0, 0.3), "vbp": (3.5, 0.2), "bcp": (4.0, 0.2),
+                         "pg_m": (4.75, 0.2)})
 x = P_RIGHT - width_of("xmatch.xm2")
 xm2 = mos("xmatch.xm2", x, c0a, "drain", "pg_m", "vdd", lo_k=[4, 10, 16])
 x -= width_of("xmatch.xpm") + GAP
@@ -466,14 +475,14 @@ via(*rf_x, "m1", "m2")
 rect("m2", rf_x[0] - 0.1, min(c0a.nets["x"][0], rf_x[1]) - 0.145, rf_x[0] + 0.1, max(c0a.nets["x"][0], rf_x[1]) + 0.145)
 cut("via2", rf_x[0], c0a.nets["x"][0])
 c0a.at("x", rf_x[0])
-c0b = Band(c0a.y + 6.3, {"dp": (0.5, 0.6), "bcp": (1.3, 0.2), "s": (2.0, 0.5)})
+c0b = Band(c0a.y + 6.3, {"dp": (0.5, 0.6), "bcp": (1.3, 0.2), "s": (2.6, 0.4)})
 xpc = mos("xcancel.xpc", P_RIGHT - width_of("xcancel.xpc"), c0b, "s", "bcp", "dp", lo_k=[3, 8, 13, 18])
 
 # cancel array
-P_TRACKS = {"vdd": (0.55, 0.6), "vss": (1.2, 0.2), "off2": (1.65, 0.2), "off1": (2.1, 0.2),
-            "off0": (2.55, 0.2), "pg": (3.0, 0.2), "dp": (3.65, 0.6)}
-N_TRACKS = {"in": (0.45, 0.2), "vss": (1.1, 0.6), "vdd": (1.75, 0.2), "on2": (2.2, 0.2),
-            "on1": (2.65, 0.2), "on0": (3.1, 0.2), "s": (3.75, 0.6)}
+P_TRACKS = {"vdd": (0.45, 0.6), "vss": (1.1, 0.2), "off2": (1.55, 0.2), "off1": (2.0, 0.2),
+            "off0": (2.45, 0.2), "dp": (3.3, 0.6), "pg": (4.6, 0.2)}
+N_TRACKS = {"in": (0.3, 0.2), "vss": (1.2, 0.6), "vdd": (1.9, 0.2), "on2": (2.4, 0.2),
+            "on1": (2.9, 0.2), "on0": (3.4, 0.2), "s": (4.6, 0.4)}
 t2p = Band(c0b.y + 6.0, {"vdd": (0.5, 0.6)})
 t2n = Band(t2p.y, {"vss": (0.5, 0.6)})
 N_RIGHT = NX + 2 * (0.81 + GAP) + COLUMNS * UNIT_N - GAP
@@ -537,6 +546,7 @@ rect("nwell", -0.6, c0a.y - 1.0, P_RIGHT + 0.31, t3p.y + 1.4)
 # metal4 trunks
 COLS_P = [0.5 + 0.81 + GAP + c * UNIT_P for c in range(COLUMNS)]
 COLS_N = [NX + 0.81 + GAP + c * UNIT_N for c in range(COLUMNS)]
+IN_X = COLS_N[-1] + 1.2
 SPX = width_of("xcancel.xu0.xmp") + GAP
 XRP_Y = ch.nets["on2"][0] + 1.35
 for x in COLS_P:
@@ -548,26 +558,22 @@ trunk("vss", COLS_P[0] + 4.0, [c0a] + prows)
 for k in range(3):
     trunk(f"off{k}", COLS_P[-1] + SPX + 4.5 + 2.0 * k, prows + [ch])
     trunk(f"on{k}", COLS_N[0] + 6.4 + 0.8 * k, nrows + [ch])
-for x in (FX + 0.5, FX + 24.7):
-    trunk("s", x, [f1, f2, f3, c0b], width=0.6)
-for x in (FX + 1.6, FX + 23.5):
-    trunk("vss", x, [rail, tf1, f3, tf3, tf4, tf5, chx, c0a], ends=[rail.y + 0.3], width=0.6)
-for x in (FX + 10.0, FX + 16.0, FX + 28.5):
+trunk("s", S_X, [f1, f2, f3, c0b], width=0.4)
+trunk("vss", FX + 23.5, [rail, tf1, f3, tf3, tf4, tf5, chx, c0a], ends=[rail.y + 0.3], width=0.6)
+for x in (FX + 4.0, FX + 10.0, FX + 16.0, FX + 28.5):
     trunk("vss", x, [rail, tf1], ends=[rail.y + 0.3], width=0.6)
 # M6's 2.5 mA leaves the rail through three Via3 on each of five trunks
-for x in (FX + 1.6, FX + 10.0, FX + 16.0, FX + 23.5, FX + 28.5):
+for x in (FX + 4.0, FX + 10.0, FX + 16.0, FX + 23.5, FX + 28.5):
     for y in (rail.y + 0.3, rail.y + 1.2):
         cut("via3", x, y)
 trunk("vdd", FX + 13.6, [f2, c0a], width=0.6)
 trunk("vdd", rd_vdd[0], [f2, c0a], ends=[rd_vdd[1]], width=0.6)
 trunk("servo", FX + 12.0, [f4, f5])
 trunk("bcp", r4_bcp[0], [c0a, c0b], ends=[r4_bcp[1]])
-for x in (COLS_N[0] - 0.2, COLS_N[-1] + 4.4):
-    trunk("s", x, [c0b] + nrows, width=0.6)
+trunk("s", COLS_N[0] - 0.2, [c0b] + nrows, width=0.6)
 for x in (COLS_N[0] + 3.8, COLS_N[-1] + 6.4):
     trunk("vss", x, [c0a, t2n, tmn] + nrows + [t3n, c5n], width=0.6)
 trunk("vdd", COLS_N[0] + 5.2, [c0a] + nrows, width=0.6)
-trunk("in", COLS_N[0] + 2.4, [c0a] + nrows)
 
 # pmos gate resistors
 pg_head, vbp_head = resistor("xcancel.xrp", COLS_P[0] + 1.18, XRP_Y - 0.25, rotated=True)
@@ -606,6 +612,8 @@ for path, corners in PLATES.items():
         pcell("cmim", {"w": f"{w:g}u", "l": f"{w:g}u"}, x + 0.6, y + 0.6)
     x, y = corners[0]
     plate[path] = (x, y, x + side[path], y + side[path])
+x, y = PLATES["xcancel.xcp"][1]
+plate["xcancel.xcp", 1] = (x, y, x + side["xcancel.xcp"], y + side["xcancel.xcp"])
 
 
 def island(net, x, y, owner, band=None):
@@ -634,7 +642,8 @@ def bottom(x, y, band=None, net=None):
 
 
 A, B = plate["xcancel.xcp"][2], side["xcancel.xcp"] + 2.0
-island("in", A + 1.0, A - 8.0, "xcancel.xcp", c0a)
+island("in", IN_X, A + 1.05, ("xcancel.xcp", 1))
+trunk("in", IN_X, [c0a] + nrows, ends=[A + 1.05], width=0.3)
 rect("tm1", A - 4.0, A - 8.82, B + 4.0, A - 7.18)
 rect("m5", A - 1.0, 20.0, B + 1.0, 22.0)
 rect("tm1", 29.18, A - 4.0, 30.82, row2 + 4.0)
@@ -660,15 +669,58 @@ bottom(plate["xbias.xc1"][0] + 7.4, 0, t3n, "vss")
 # ports
 for k in range(3):
     ch.at(f"t{k}", 0.5)
-    label(f"t{k}", "m3", 0.5, ch.nets[f"t{k}"][0])
-label("out", "m3", rd_out[0] + 3.0, f1.nets["out"][0])
-label("in", "tm1", A + 1.0, A - 8.0)
-label("vdd", "m4", COLS_P[0] + SPX + 2.0, b1.nets["vdd"][0])
-label("vss", "m3", r6_vss[0], rail.nets["vss"][0])
+    y = ch.nets[f"t{k}"][0]
+    label(f"t{k}", "m3", 0.5, y, (0.1, y - 0.1, 1.5, y + 0.1))
+x, y = rd_out[0] + 3.0, f1.nets["out"][0]
+label("out", "m3", x, y, (x - 1.6, y - 0.5, x + 0.4, y + 0.5))
+label("in", "tm1", IN_X, A + 1.05, (IN_X - 0.82, A + 0.23, IN_X + 0.82, A + 1.87))
+x, y = COLS_P[0] + SPX + 2.0, b1.nets["vdd"][0]
+label("vdd", "m4", x, y, (x - 0.3, y - 0.3, x + 0.3, y + 3.7))
+label("vss", "m3", r6_vss[0], rail.nets["vss"][0], (FX, rail.y, r6_vss[0] + 25.2, rail.y + 1.5))
 
 # metal3 tracks
 for nets in tracks.values():
     for net, (y, width, xs) in nets.items():
         if xs:
             rect("m3", min(xs) - 0.4, y - width / 2, max(xs) + 0.4, y + width / 2)
+
+# the lower left corner at the origin, so that the LEF's ORIGIN reads the same in either convention
+corner = top.dbbox().p1
+top.transform(pya.DTrans(pya.DVector(-corner.x, -corner.y)))
 layout.write("build/layout/lna.gds")
+
+# lef abstract
+LEF_LAYER = {"m1": "Metal1", "m2": "Metal2", "m3": "Metal3", "m4": "Metal4", "m5": "Metal5", "tm1": "TopMetal1"}
+PORTS = {"in": ("INPUT", "SIGNAL"), "out": ("OUTPUT", "SIGNAL"), "t0": ("INPUT", "SIGNAL"),
+         "t1": ("INPUT", "SIGNAL"), "t2": ("INPUT", "SIGNAL"), "vdd": ("INOUT", "POWER"),
+         "vss": ("INOUT", "GROUND")}
+# gaps below this are closed in the obstructions, which keeps them to a few thousand rectangles
+CLOSE = 0.5
+
+
+def boxes(region):
+    return [(box.left * layout.dbu, box.bottom * layout.dbu, box.right * layout.dbu, box.top * layout.dbu)
+            for box in (polygon.bbox() for polygon in region.decompose_trapezoids_to_region().each())]
+
+
+pins = {}
+holes = {metal: pya.Region() for metal in LEF_LAYER}
+for metal, (number, purpose) in PIN.items():
+    shapes = top.shapes(layout.layer(number, purpose))
+    for text in shapes.each(pya.Shapes.STexts):
+        where = pya.DPoint(text.dtext.x, text.dtext.y)
+        found = pya.Region([shape.box for shape in shapes.each(pya.Shapes.SBoxes) if shape.dbox.contains(where)])
+        holes[metal] += found
+        pins.setdefault(text.dtext.string, {})[LEF_LAYER[metal]] = boxes(found)
+if sorted(pins) != sorted(PORTS):
+    raise ValueError(f"labelled pins {sorted(pins)} are not the ports {sorted(PORTS)}")
+obstructions = {}
+for metal, name in LEF_LAYER.items():
+    drawn = pya.Region(top.begin_shapes_rec(layout.layer(*LAYER[metal])))
+    step = round(CLOSE / layout.dbu)
+    obstructions[name] = boxes((drawn.sized(step) + drawn).sized(-step) - holes[metal])
+box = top.dbbox()
+text = lef.macro("lna", (box.left, box.bottom, box.right, box.top),
+                 {net: (*PORTS[net], pins[net]) for net in PORTS}, obstructions)
+with open("build/layout/lna.lef", "w") as file:
+    file.write(text)
