@@ -8,15 +8,15 @@ XP1 pgate pgate vdd vdd sg13_lv_pmos w=400u l=1u ng=20 as=66p ad=60p ps=446.6u p
 XP2 ngate pgate vdd vdd sg13_lv_pmos w=400u l=1u ng=20 as=66p ad=60p ps=446.6u pd=406u ; same as XP1
 
 * tail mirror diode
-XP3 bn pgate vdd vdd sg13_lv_pmos w=400u l=1u ng=20 as=66p ad=60p ps=446.6u pd=406u ; 1:1 copy, 50 uA
-XN3 bn bn tailref vss sg13_lv_nmos w=4.5u l=0.5u ng=3 as=0.9p ad=0.68p ps=7.8u pd=4.5u ; tail density, 1:20
-XR2 tailref vss vss rppd w=1u l=7.4u b=0 ; 2 kOhm, 20 times the tail's 100 ohm degeneration
+XP3 bn pgate vdd vdd sg13_lv_pmos w=200u l=1u ng=10 as=36p ad=30p ps=227.2u pd=203u ; half of XP1, 25 uA
+XN3 bn bn tailref vss sg13_lv_nmos w=2.7u l=0.5u ng=1 as=0.81p ad=0.81p ps=6u pd=6u ; a 33rd of the tail's width at its length, 0.87 mA in the tail
+XR2 tailref vss vss rppd w=0.5u l=6.2u b=0 ; 3.4 kOhm, 33 times the tail's 100 ohm degeneration
 XC1 bn vss cap_cmim w=31.5u l=31.5u ; 1.5 pF
 
 * buffer replica
-XP4 r pgate vdd vdd sg13_lv_pmos w=600u l=1u ng=30 as=96p ad=90p ps=649.6u pd=609u ; 1.5 times XP1, 75 uA, which spends most of the power margin at tt on M6
-XN5 r r replica vss sg13_lv_nmos w=15u l=0.18u ng=1 as=4.5p ad=4.5p ps=30.6u pd=30.6u ; buffer at 1/33
-XR5 replica vss vss rppd w=1.5u l=0.5u b=0 ; 133 ohm, XR6 at 1/33 of its width and at its length, so V(s) carries R_S's drop at every corner
+XP4 r pgate vdd vdd sg13_lv_pmos w=340u l=1u ng=17 as=57.8p ad=51p ps=384.2u pd=345.1u ; 0.85 times XP1, 43 uA, which sets M6's 2.5 mA through the replica
+XN5 r r replica vss sg13_lv_nmos w=10u l=0.18u ng=1 as=3p ad=3p ps=20.6u pd=20.6u ; one finger of M6, buffer at 1/50
+XR5 replica vss vss rppd w=1u l=0.5u b=0 ; 200 ohm, XR6 at 1/50 of its width and at its length, so V(s) carries R_S's drop at every corner
 
 * follower gate servo
 * vg is driven so that V(s) equals the replica's V_GS6, since a replica of M5 stacked on it left M5's density, and so M6's current, to the tail mirror's error.
@@ -29,9 +29,9 @@ XP11 vg mirror vdd vdd sg13_lv_pmos w=16u l=4u ng=1 as=4.8p ad=4.8p ps=32.6u pd=
 XC2 vg vss cap_cmim w=36.5u l=36.5u ; 2 pF, the servo's dominant pole
 
 * pmos gate bias
-XN8 vbp ngate vss vss sg13_lv_nmos w=11.2u l=1u ng=2 as=2.24p ad=2.24p ps=14.9u pd=14.9u ; 1.12 times XN1, 63 uA
-XP6 diode vbp vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3p ad=3p ps=21.2u pd=21.2u ; two fingers of M2, so M2 carries 21 times its current
-XPB vbp bcp diode vdd sg13_lv_pmos w=3.4u l=0.13u ng=1 as=1p ad=1p ps=6.6u pd=6.6u ; cascode at the density of M2's, so XP6 sees M2's V_DS
+XN8 vbp ngate vss vss sg13_lv_nmos w=5.6u l=1u ng=1 as=1.68p ad=1.68p ps=11.8u pd=11.8u ; 0.56 times XN1, 31 uA
+XP6 diode vbp vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u ; one finger of M2, so M2 carries 42 times its current
+XPB vbp bcp diode vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; cascode near the density of M2's, so XP6 sees M2's V_DS, and the least width whose gate strap clears the diode track
 XC3 vbp vdd cap_cmim w=25.8u l=25.8u ; 1 pF to vdd, so the PMOS gates follow supply steps
 
 * cascode gate bias

@@ -45,13 +45,13 @@ SIZES = {
     "xbias.xr1": ("rppd", 2, 16, 0),
     "xbias.xp1": ("pmos", 400, 1, 20),
     "xbias.xp2": ("pmos", 400, 1, 20),
-    "xbias.xp3": ("pmos", 400, 1, 20),
-    "xbias.xn3": ("nmos", 4.5, 0.5, 3),
-    "xbias.xr2": ("rppd", 1, 7.4, 0),
+    "xbias.xp3": ("pmos", 200, 1, 10),
+    "xbias.xn3": ("nmos", 2.7, 0.5, 1),
+    "xbias.xr2": ("rppd", 0.5, 6.2, 0),
     "xbias.xc1": ("cmim", 31.5, 31.5),
-    "xbias.xp4": ("pmos", 600, 1, 30),
-    "xbias.xn5": ("nmos", 15, 0.18, 1),
-    "xbias.xr5": ("rppd", 1.5, 0.5, 0),
+    "xbias.xp4": ("pmos", 340, 1, 17),
+    "xbias.xn5": ("nmos", 10, 0.18, 1),
+    "xbias.xr5": ("rppd", 1, 0.5, 0),
     "xbias.xrs": ("rppd", 0.5, 38, 0),
     "xbias.xn15": ("nmos", 1, 1.5, 1),
     "xbias.xn13": ("nmos", 4, 2, 1),
@@ -59,9 +59,9 @@ SIZES = {
     "xbias.xp10": ("pmos", 16, 4, 1),
     "xbias.xp11": ("pmos", 16, 4, 1),
     "xbias.xc2": ("cmim", 36.5, 36.5),
-    "xbias.xn8": ("nmos", 11.2, 1, 2),
-    "xbias.xp6": ("pmos", 10, 0.13, 2),
-    "xbias.xpb": ("pmos", 3.4, 0.13, 1),
+    "xbias.xn8": ("nmos", 5.6, 1, 1),
+    "xbias.xp6": ("pmos", 5, 0.13, 1),
+    "xbias.xpb": ("pmos", 2, 0.13, 1),
     "xbias.xc3": ("cmim", 25.8, 25.8),
     "xbias.xn16": ("nmos", 4, 1, 1),
     "xbias.xp12": ("pmos", 0.5, 0.6, 1),
@@ -351,9 +351,10 @@ for x in (0.0, MID, RIGHT):
 for band in (ties1, ties2):
     taps("ntap1", MID + 1.7, band.y, RIGHT - MID - 2.4, 1.0, band, "vdd")
 x = P2 + xp2.width + 0.9
-taps("ntap1", x, 1.5, 1.0, b1.y + xp2.wf - 1.5)
-via(x + 0.5, b1.nets["vdd"][0], "m1", "m3")
-b1.at("vdd", x + 0.5)
+if x < RIGHT:
+    taps("ntap1", x, 1.5, 1.0, b1.y + xp2.wf - 1.5)
+    via(x + 0.5, b1.nets["vdd"][0], "m1", "m3")
+    b1.at("vdd", x + 0.5)
 for device, x in ((xp1, 0.5), (xp2, MID + 0.5), (xp3, 0.5), (xp4, MID + 0.5), (xp10, 0.5), (xp11, 0.5),
                   (xp5, MID + 0.5), (xp12, MID + 0.5)):
     device.bar_to(x)
@@ -363,7 +364,9 @@ UNIT_P = width_of("xcancel.xu0.xmp") + width_of("xcancel.xu0.xsp") + 2 * GAP
 UNIT_N = width_of("xcancel.xu0.xmn") + width_of("xcancel.xu0.xsn") + 2 * GAP
 P_RIGHT = 0.5 + 2 * (0.81 + GAP) + COLUMNS * UNIT_P - GAP
 NX = P_RIGHT + 1.0
-FX = RIGHT + 2.5
+# the follower block stays under the array's NMOS half, wherever the mirrors end, so that s runs short
+FX = NX - 2.76
+assert FX >= RIGHT + 2.5
 S_X = FX + 0.5
 
 # follower, buffer and reference
@@ -388,7 +391,7 @@ f3 = Band(f2.y + xm5.wf + 1.3, {"tail": (0.6, 0.6), "vss": (1.4, 0.4), "t": (2.1
                                  "vbp": (3.3, 0.3), "s": (4.1, 0.4)})
 xm7 = mos("xfollower.xm7", FX, f3, "s", "t", "tail", lo_k=[2, 5, 8])
 xn1 = mos("xbias.xn1", xm7.x + xm7.width + GAP, f3, "ngate", "ngate", "vss", lo_k=1)
-xn8 = mos("xbias.xn8", xn1.x + xn1.width + GAP, f3, "vbp", "ngate", "vss", lo_k=1)
+xn8 = mos("xbias.xn8", xn1.x + xn1.width + GAP, f3, "vbp", "ngate", "vss", lo_k=0)
 tf3 = Band(f3.y + max(xm7.wf, xn1.wf, xn8.wf) + 0.9, {"vss": (0.5, 0.6)})
 f4 = Band(tf3.y + 2.0, {"degen": (0.45, 0.2), "servo": (0.95, 0.2), "r": (1.75, 0.2), "sense": (2.2, 0.2),
                         "ngate": (2.65, 0.2), "pgate": (3.1, 0.2), "tap": (3.55, 0.2), "vg": (4.0, 0.2),
