@@ -161,7 +161,6 @@ def main():
     if offset:
         print(f"code_held = {code}")
     print(f"rin_mid_ohm = {resistance:.2f}")
-    print(f"null_production_units = {trim.production_null(resistance):.3f}")
     print(f"share_pct = {spot_share(chosen_plots, patterns):.3f}")
     print(f"share_least_pct = {spot_share(least_chosen, patterns):.3f}")
     print(f"share_mid_pct = {spot_share(mid_plots, patterns):.3f}")

@@ -50,7 +50,7 @@ PLOT_BYTES = 60_000
 
 INTEGRATION_FIGURES = ["s12_max_db", "s22_max_db", "s11_pad_max_db", "nf_min_db", *fixture.RIPPLE_FIGURES]
 TRIM_FIGURES = ["code", "share_pct", "nf_max_db", "s21_min_db", "s11_max_db", "code_production",
-                "share_least_pct", "nf_least_db", "rin_mid_ohm", "null_production_units", *INTEGRATION_FIGURES,
+                "share_least_pct", "nf_least_db", "rin_mid_ohm", *INTEGRATION_FIGURES,
                 *(f"share_code{code}_pct" for code in trim.CODES), *(f"s21_code{code}_db" for code in trim.CODES)]
 MODEL_FIGURES = ["iip3_dbm", "gain_error_db", "code", "code_production", "gain_db"]
 # kT at 290 K in dBm/Hz
@@ -359,15 +359,20 @@ def read_corner(spec, name):
 
 def production_rule():
     """The constants of the production trim, from the trim bench's module."""
-    names = ("NULL_UNITS", "NULL_RESISTANCE", "UNITS_PER_OHM", "FIXED_UNITS", "MID_CODE")
+    names = ("PROCESSES", "MID_CODE")
     missing = [name for name in names if not hasattr(trim, name)]
     if missing:
         raise DatasheetError(f"rioquell.trim defines no {', '.join(missing)}, which the production trim needs")
     rule = {name: getattr(trim, name) for name in names}
-    for name in ("NULL_UNITS", "NULL_RESISTANCE", "UNITS_PER_OHM"):
-        value = rule[name]
-        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
-            raise DatasheetError(f"rioquell.trim.{name} = {value!r} is not a positive number")
+    for entry in rule["PROCESSES"]:
+        try:
+            name, reading, code = entry
+        except (TypeError, ValueError):
+            raise DatasheetError(f"rioquell.trim.PROCESSES holds {entry!r}, not a process, a reading and a code")
+        if not (isinstance(reading, (int, float)) and math.isfinite(reading) and reading > 0):
+            raise DatasheetError(f"rioquell.trim.PROCESSES gives {name} a reading of {reading!r}")
+        if code not in trim.CODES:
+            raise DatasheetError(f"rioquell.trim.PROCESSES gives {name} code {code!r}")
     return rule
 
 
@@ -589,6 +594,13 @@ def corner_lines(config):
     return lines
 
 
+def process_table(rule):
+    lines = ["| Process | Input resistance at mid-code | Code |", "|---|---|---|"]
+    for name, reading, code in rule["PROCESSES"]:
+        lines.append(f"| {name} | {quantity(reading, 'Ω')} | {code} |")
+    return lines
+
+
 def trim_table(corners):
     lines = ["| Corner | Input resistance at code 4 | Production code | Share | NF | Least-share code | "
              "Share, least | NF, least | Model's codes |",
@@ -776,7 +788,6 @@ BLOCKS = [
 def render(config, corners, values, statuses, verdict, pending, run, folder, plots, files, rule, record):
     supplies = [corner["vdd"] for corner in config.corners]
     temperatures = [corner["temp"] for corner in config.corners]
-    rule_units = trim.FIXED_UNITS
     middle = trim.MID_CODE
     frequency = quantity(PRODUCTION_FREQUENCY / 1e6, "MHz")
     conditions = f"{quantity(TRIM_SUPPLY, 'V')} and {quantity(TRIM_TEMP, '°C')}"
@@ -833,17 +844,18 @@ def render(config, corners, values, statuses, verdict, pending, run, folder, plo
         "while the ratio of the two signal paths in S21 hardly moves and cannot show it.", "",
         f"1. Power the part at {conditions}, the supply forced and sensed at the part, with the source and load "
         "of the operating conditions.",
-        f"2. Set code {middle} and measure S11 at {frequency}, calibrated at the input pin. One code is about "
-        f"{1 / rule['UNITS_PER_OHM']:.1f} Ω of input resistance, and the reading moves by about −21 Ω/V with "
-        "the supply at tt (design review, V2).",
+        f"2. Set code {middle} and measure S11 at {frequency}, calibrated at the input pin. The reading moves by "
+        "about −21 Ω/V with the supply at tt (design review, V2).",
         "3. Compute the input resistance R = Re(50 Ω·(1 + S11)/(1 − S11)).",
-        f"4. Compute the null n0 = {number(rule['NULL_UNITS'])} + {number(rule['UNITS_PER_OHM'])}/Ω·"
-        f"(R − {quantity(rule['NULL_RESISTANCE'], 'Ω')}) in units.",
-        f"5. Take the code nearest n0 − {rule_units}, clipped to 0 to 7. A null halfway between two codes takes the "
-        f"one nearer code {middle}.",
-        "6. Hold that code on t0 to t2 for the life of the part.", "",
-        "The rule corrects the process, which moves the null by about three units, and not the mismatch of a "
-        "part, which moves its input resistance by under 2 Ω and its null by about a unit either way.", "",
+        "4. Find the process whose reading in the table below lies nearest R, and take its code. A resistance "
+        f"halfway between two readings takes the code nearer code {middle}.",
+        "5. Hold that code on t0 to t2 for the life of the part.", "",
+        *process_table(rule), "",
+        "Each code is the highest, and so of least NF, whose S11 at 1.2 GHz stays at or below −8.5 dB at its "
+        "process's corners, and at tt the one whose supply power stays at or below 11.25 mW, so that a part read "
+        "one code high still meets the power limit. The share of the matching pair's noise stays far inside its "
+        "limit at every code and does not steer the code. The rule corrects the process, and not the mismatch of a "
+        "part, which moves its input resistance by under 2 Ω.", "",
         "The results above are taken at the production code from the simulated S11. The table gives it with "
         "the code of least simulated share at the same supply and temperature, each with the share and the "
         "greatest spot NF at the corner's own supply and temperature, and the model's production and "

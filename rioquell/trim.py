@@ -5,15 +5,12 @@ CODES = range(8)
 MID_CODE = 4
 FIXED_UNITS = 3
 
-# The null of the matching pair's noise moves with the process, and so does the input resistance, through the
-# matching pair's transconductance, while the ratio of the two signal paths in S21 hardly moves. The three
-# constants are the least-squares line through the model bench's null_units against the trim bench's
-# rin_mid_ohm at tt, ss and ff, both on the extracted netlist (`signoff run signoff/rioquell.toml`, design
-# notes, Production trim procedure). On the extracted netlist the model's own input resistance reads about 0.8 ohm
-# below the trim bench's, since its blocks are schematics, so the line is fitted to what the tester reads.
-NULL_UNITS = 6.641
-NULL_RESISTANCE = 46.04
-UNITS_PER_OHM = 0.314
+# The code is aimed at the least NF that leaves room on S11 and power, and not at the least share, which holds at
+# every code. A tester tells the process from the input resistance at mid-code, which the matching pair's
+# transconductance sets. Each reading is the trim bench's rin_mid_ohm on the extracted netlist at the trim supply
+# and temperature on that process, and each code the highest whose S11 at 1.2 GHz stays at or below -8.5 dB at the
+# process's corners, with the power at tt held at or below 11.25 mW (design notes, Production trim procedure).
+PROCESSES = (("ff", 41.31, 6), ("tt", 46.51, 4), ("ss", 51.78, 5))
 # a reading outside this range is not a working part on a matched fixture
 RESISTANCE_RANGE = (25.0, 100.0)
 
@@ -56,31 +53,18 @@ def input_resistance(s11, reference=50.0):
     return (reference * (1 + s11) / (1 - s11)).real
 
 
-def production_null(resistance):
-    """Units at the noise null, predicted from the input resistance at mid-code."""
+def production_process(resistance):
+    """The process whose reading at mid-code lies nearest the input resistance, as (name, reading, code). A
+    resistance halfway between two readings goes to the process whose code is nearer mid-code."""
     low, high = RESISTANCE_RANGE
     if not (math.isfinite(resistance) and low <= resistance <= high):
         raise ValueError(f"input resistance of {resistance:.4g} ohm lies outside {low} to {high} ohm")
-    return NULL_UNITS + UNITS_PER_OHM * (resistance - NULL_RESISTANCE)
-
-
-def nearest_code(null):
-    """Code nearest the null in units, clipped to 0 to 7. A null halfway between two codes goes to the one
-    nearer mid-code 4."""
-    position = null - FIXED_UNITS
-    if not math.isfinite(position):
-        raise ValueError(f"null at {null} units")
-    lower = math.floor(position)
-    if position - lower == 0.5:
-        code = min(lower, lower + 1, key=lambda candidate: abs(candidate - MID_CODE))
-    else:
-        code = round(position)
-    return min(max(code, CODES[0]), CODES[-1])
+    return min(PROCESSES, key=lambda process: (abs(resistance - process[1]), abs(process[2] - MID_CODE)))
 
 
 def production_code(s11):
     """Code for a part from its S11 at 400 MHz at mid-code."""
-    return nearest_code(production_null(input_resistance(s11)))
+    return production_process(input_resistance(s11))[2]
 
 
 def offset_code(code, offset):

@@ -25,9 +25,7 @@ def case(tmp_path, monkeypatch):
     (folder / "doc").mkdir()
     (folder / "doc" / "layout.png").write_bytes(b"")
     monkeypatch.chdir(folder)
-    monkeypatch.setattr(trim, "NULL_UNITS", 6.5)
-    monkeypatch.setattr(trim, "NULL_RESISTANCE", 45.0)
-    monkeypatch.setattr(trim, "UNITS_PER_OHM", 0.25)
+    monkeypatch.setattr(trim, "PROCESSES", (("ff", 42.0, 5), ("tt", 46.0, 4), ("ss", 50.0, 4)))
     return folder
 
 
@@ -170,22 +168,28 @@ def test_plots_are_small(case):
 
 def test_production_trim_takes_its_rule_from_the_trim_module(case):
     text = generate()
-    assert "n0 = 6.5 + 0.25/Ω·(R − 45 Ω)" in text
+    assert "| ff | 42 Ω | 5 |" in text
+    assert "| ss | 50 Ω | 4 |" in text
     assert "| tt | 46.2 Ω | 4 | 1.43 % | 6.02 dB | 3 | 1.60 % | 6.05 dB | 4, 3 |" in text
     assert "| 4 | 14.90 dB | 13.00 dB |" in text
     assert "| ss_cold | 15.00 dB | 0.35 dB | −14.80 dBm |" in text
 
 
 def test_missing_rule_fails(case, monkeypatch):
-    monkeypatch.delattr(trim, "UNITS_PER_OHM")
-    with pytest.raises(datasheet.DatasheetError, match="rioquell.trim defines no UNITS_PER_OHM"):
+    monkeypatch.delattr(trim, "PROCESSES")
+    with pytest.raises(datasheet.DatasheetError, match="rioquell.trim defines no PROCESSES"):
         generate()
 
 
-@pytest.mark.parametrize("value", [0.0, -0.25, float("nan")])
-def test_unusable_rule_fails(case, monkeypatch, value):
-    monkeypatch.setattr(trim, "UNITS_PER_OHM", value)
-    with pytest.raises(datasheet.DatasheetError, match="not a positive number"):
+@pytest.mark.parametrize("processes, message", [
+    ((("tt", 0.0, 4),), "a reading of 0.0"),
+    ((("tt", float("nan"), 4),), "a reading of nan"),
+    ((("tt", 46.0, 8),), "code 8"),
+    ((("tt", 46.0),), "not a process, a reading and a code"),
+])
+def test_unusable_rule_fails(case, monkeypatch, processes, message):
+    monkeypatch.setattr(trim, "PROCESSES", processes)
+    with pytest.raises(datasheet.DatasheetError, match=message):
         generate()
 
 

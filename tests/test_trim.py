@@ -1,4 +1,3 @@
-import cmath
 import math
 
 import pytest
@@ -62,25 +61,6 @@ def test_format_shares():
     )
 
 
-MATCHING = 0.62 * cmath.exp(-2.2j)
-UNIT = 0.089 * cmath.exp(-2.25j)
-
-
-@pytest.mark.parametrize(
-    "null, code",
-    [
-        (7.0, 4), (7.49, 4), (7.51, 5), (6.51, 4), (6.49, 3),
-        (6.5, 4), (7.5, 4), (4.5, 2), (9.5, 6), (3.5, 1), (10.5, 7),
-        (3.0, 0), (1.2, 0), (10.0, 7), (14.0, 7),
-    ],
-)
-def test_nearest_code(null, code):
-    assert trim.nearest_code(null) == code
-
-
-def test_production_code_refuses_a_null_of_no_number():
-    with pytest.raises(ValueError):
-        trim.nearest_code(math.nan)
 
 
 def reflection(resistance, reactance=0.0):
@@ -94,20 +74,24 @@ def test_input_resistance_from_s11(resistance):
     assert trim.input_resistance(reflection(resistance, 12.0)) == pytest.approx(resistance, rel=1e-12)
 
 
-def test_production_null_follows_the_input_resistance():
-    at_reference = trim.production_null(trim.NULL_RESISTANCE)
-    assert at_reference == pytest.approx(trim.NULL_UNITS)
-    assert trim.production_null(trim.NULL_RESISTANCE + 10) - at_reference == pytest.approx(10 * trim.UNITS_PER_OHM)
-    assert trim.production_null(trim.NULL_RESISTANCE - 10) < at_reference
+@pytest.mark.parametrize("name, reading, code", trim.PROCESSES)
+def test_production_code_at_each_process_reading(name, reading, code):
+    assert trim.production_process(reading)[0] == name
+    assert trim.production_code(reflection(reading, -20.0)) == code
 
 
 def test_production_code_on_each_side_of_a_boundary():
-    # the resistance at which the null sits half-way between the codes either side of the reference
-    boundary = trim.NULL_RESISTANCE + (round(trim.NULL_UNITS) + 0.5 - trim.NULL_UNITS) / trim.UNITS_PER_OHM
-    below = trim.production_code(reflection(boundary - 0.2))
-    above = trim.production_code(reflection(boundary + 0.2))
-    assert above == below + 1
-    assert trim.production_code(reflection(boundary + 0.2, 30.0)) == above
+    readings = sorted(trim.PROCESSES, key=lambda process: process[1])
+    for lower, upper in zip(readings, readings[1:]):
+        boundary = (lower[1] + upper[1]) / 2
+        assert trim.production_code(reflection(boundary - 0.1)) == lower[2]
+        assert trim.production_code(reflection(boundary + 0.1)) == upper[2]
+
+
+def test_production_codes_leave_a_code_either_side():
+    # the codes either side of each production code must exist for a part read one code off
+    for name, reading, code in trim.PROCESSES:
+        assert code - 1 in trim.CODES and code + 1 in trim.CODES, name
 
 
 @pytest.mark.parametrize("s11", [complex(math.nan, 0), 1.0, complex(0.8, 0.7), reflection(5.0), reflection(400.0)])

@@ -143,15 +143,15 @@ The model (`bench/model.py`, `rioquell/model.py`) holds each block at the whole 
 
 ## Production trim procedure
 
-A tester has in, out, the supply and the trim pins. The least simulated share cannot be measured, and one unit away from the null changes F by about 0.002, so the NF does not show it either. The rule reads the input resistance R from S11 at 400 MHz at code 4, at 1.2 V and 27 °C, and puts the null at n0 = 6.641 + 0.314/Ω·(R − 46.04 Ω) units, then takes the nearest code, n0 − 3. The line is the least-squares fit through the model's null against the trim bench's input resistance at the three processes, at the trim supply and temperature, both on the extracted netlist (`signoff run signoff/rioquell.toml`):
+A tester has in, out, the supply and the trim pins. The share of the matching pair's noise, which an earlier rule aimed the code at, stays far inside its limit at every code and process on the extracted netlist, while each code up lowers the NF by about 0.2 dB, raises S11 at 1.2 GHz by about 0.3 to 0.5 dB and adds about 0.75 mW. So the code is aimed at the least NF that leaves room on S11 and power. The tester reads the input resistance R from S11 at 400 MHz at code 4, at 1.2 V and 27 °C, which tells the process through the matching pair's transconductance, and takes the code of the process whose reading lies nearest R. Each code is the highest whose S11 at 1.2 GHz stays at or below −8.5 dB at its process's corners, and at tt the highest whose supply power stays at or below 11.25 mW, so that a part read one code high stays under the 12 mW limit.
 
-| Process | Input resistance | Null | Production code | Least-share code |
-|---|---|---|---|---|
-| tt | 46.03 Ω | 6.55 units | 4 | 3 |
-| ss | 51.12 Ω | 8.28 units | 5 | 5 |
-| ff | 40.98 Ω | 5.09 units | 2 | 2 |
+| Process | Input resistance at code 4 | S11 at 1.2 GHz, codes 4 to 7, slow or hot corner | Code |
+|---|---|---|---|
+| ff | 41.31 Ω | −10.36, −9.77, −9.27, −8.83 dB (ff_hot) | 6 |
+| tt | 46.51 Ω | −10.07, −9.55, −9.10, −8.69 dB | 4 |
+| ss | 51.78 Ω | −8.87, −8.54, −8.23, −7.93 dB (ss_cold) | 5 |
 
-The null moves with the matching pair's transconductance, which the constant-gm reference holds only to the accuracy of its mirrors and which also sets the input resistance. The rows of the specification are taken at the production code, which a part actually gets, and the trim bench prints the code of least share beside it with its share and NF. The rule corrects the process and not a part's mismatch: over the ten mismatch samples on the schematic the production code is 4 in every sample, since the input resistance moves by under 2 Ω with mismatch, and the least-share code is 2, 3 or 4 (`signoff sim trim` with the mismatch options). The model predicts the production code from its own input resistance, which on the extracted netlist reads about 0.8 Ω below the trim bench's, since its blocks are schematics, and gives 3 at tt where the trim bench gives 4.
+The readings are the trim bench's rin_mid_ohm and the S11 the sp bench's s11_1g2_codeN_db, both on the extracted netlist (`signoff sim signoff/rioquell.toml trim --corner tt,ss_cold,ff_cold --samples 0` and `signoff sim signoff/rioquell.toml sp --corner tt,ss_cold,ff_hot --samples 0`). At tt code 4 draws 11.11 mW and code 5 11.85 mW (`signoff sim signoff/rioquell.toml power --corner tt --samples 0`). Code 7 at ff would leave S11 room too, but the crossings need a code either side of the production code. The rule corrects the process and not a part's mismatch, which moves the input resistance by under 2 Ω against 2.6 Ω from the tt reading to the nearest boundary.
 
 ## Trim over corners and mismatch
 
