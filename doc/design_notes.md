@@ -153,6 +153,20 @@ A tester has in, out, the supply and the trim pins. The share of the matching pa
 
 The readings are the trim bench's rin_mid_ohm and the S11 the sp bench's s11_1g2_codeN_db, both on the extracted netlist (`signoff sim signoff/rioquell.toml trim --corner tt,ss_cold,ff_cold --samples 0` and `signoff sim signoff/rioquell.toml sp --corner tt,ss_cold,ff_hot --samples 0`). At tt code 4 draws 11.11 mW and code 5 11.85 mW (`signoff sim signoff/rioquell.toml power --corner tt --samples 0`). Code 7 at ff would leave S11 room too, but the crossings need a code either side of the production code. The rule corrects the process and not a part's mismatch, which moves the input resistance by under 2 Ω against 2.6 Ω from the tt reading to the nearest boundary.
 
+### Codes either side of the production code
+
+A part read one code off its process's reading still meets every row of the specification. Each column below holds the code one step from the production code at each corner on the extracted netlist (`make trim CORNER=corner OFFSET=-1 VIEW=ext` and `OFFSET=1`), and the power bench gives 11.85 mW at tt one code above (`power_above` row).
+
+| Corner | Codes | NF max | S21 min | S11 max | S11 with the 150 fF pad |
+|---|---|---|---|---|---|
+| tt | 3, 5 | 3.29, 2.93 dB | 14.05, 15.02 dB | −10.76, −9.65 dB | −9.96, −8.97 dB |
+| ss_cold | 4, 6 | 2.96, 2.62 dB | 12.44, 13.21 dB | −8.96, −8.31 dB | −8.31, −7.72 dB |
+| ss_hot | 4, 6 | 3.65, 3.27 dB | 12.78, 13.53 dB | −9.22, −8.49 dB | −8.54, −7.89 dB |
+| ff_cold | 5, 7 | 2.68, 2.46 dB | 16.45, 17.05 dB | −9.91, −8.99 dB | −9.28, −8.44 dB |
+| ff_hot | 5, 7 | 3.71, 3.47 dB | 16.18, 16.79 dB | −9.85, −8.91 dB | −9.24, −8.38 dB |
+
+The pad row is held at the production code only. An ss part read one code high misses it, at −7.72 dB at ss_cold, and meets the specification's S11 without the pad.
+
 ## Trim over corners and mismatch
 
 From `signoff sim trim` at each corner on the schematic, and the mismatch run. The figures are taken at the production code, and the least-share code is given beside it.
