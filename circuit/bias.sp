@@ -21,12 +21,12 @@ XR5 replica vss vss rppd w=1u l=0.5u b=0 ; 200 ohm, XR6 at 1/50 of its width and
 * follower gate servo
 * vg is driven so that V(s) equals the replica's V_GS6, since a replica of M5 stacked on it left M5's density, and so M6's current, to the tail mirror's error.
 XRS s sense vss rppd w=0.5u l=38u b=0 ; 20 kohm with XN13's gate keeps the signal at s off the servo
-XN15 servo ngate vss vss sg13_lv_nmos w=1u l=1.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; about 3 uA, so vg slews near 1.5 V/us at start-up
+XN15 servo ngate vss vss sg13_lv_nmos w=1u l=1.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; about 3 uA, so vg slews near 3 V/us through XC2 at start-up
 XN13 vg sense servo vss sg13_lv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; moderate inversion, works with its inputs near 0.4 V
 XN14 mirror r servo vss sg13_lv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; same as XN13
 XP10 mirror mirror vdd vdd sg13_lv_pmos w=16u l=4u ng=1 as=4.8p ad=4.8p ps=32.6u pd=32.6u ; weak inversion, so XP11 drives vg to within 0.1 V of vdd
 XP11 vg mirror vdd vdd sg13_lv_pmos w=16u l=4u ng=1 as=4.8p ad=4.8p ps=32.6u pd=32.6u ; same as XP10
-XC2 vg vss cap_cmim w=36.5u l=36.5u ; 2 pF, the servo's dominant pole
+XC2 vg vss cap_cmim w=25.8u l=25.8u ; 1 pF, the servo's dominant pole, small so that the servo's 3 uA also charges C_c quickly at start-up
 
 * pmos gate bias
 XN8 vbp ngate vss vss sg13_lv_nmos w=5.6u l=1u ng=1 as=1.68p ad=1.68p ps=11.8u pd=11.8u ; 0.56 times XN1, 31 uA

@@ -30,7 +30,7 @@ SIZES = {
     **{f"xcancel.xu{k}.xmp": ("pmos", 96.48, 0.13, 18) for k in UNITS},
     **{f"xcancel.xu{k}.xsn": ("nmos", 76.32, 0.13, 12) for k in UNITS},
     **{f"xcancel.xu{k}.xsp": ("pmos", 348.3, 0.13, 54) for k in UNITS},
-    "xfollower.xcc": ("cmim", 36.5, 36.5),
+    "xfollower.xcc": ("cmim", 51.6, 51.6),
     "xfollower.xrg": ("rppd", 0.5, 38, 0),
     "xfollower.xm5": ("nmos", 200, 0.25, 40),
     "xfollower.xct": ("cmim", 36.5, 36.5),
@@ -58,7 +58,7 @@ SIZES = {
     "xbias.xn14": ("nmos", 4, 2, 1),
     "xbias.xp10": ("pmos", 16, 4, 1),
     "xbias.xp11": ("pmos", 16, 4, 1),
-    "xbias.xc2": ("cmim", 36.5, 36.5),
+    "xbias.xc2": ("cmim", 25.8, 25.8),
     "xbias.xn8": ("nmos", 5.6, 1, 1),
     "xbias.xp6": ("pmos", 5, 0.13, 1),
     "xbias.xpb": ("pmos", 2, 0.13, 1),
@@ -667,7 +667,7 @@ trunk("t", xct_plate[0] + 2.4, [f3], ends=[row2 + 28.0])
 bottom(xct_plate[0] + 2.4, row2 + 28.0)
 bottom(c3[0] + 7.2, 0, f2, "vdd")
 bottom(COLS_N[0] + 3.8, row3 + 2.4)
-bottom(plate["xbias.xc1"][0] + 7.4, 0, t3n, "vss")
+bottom(plate["xbias.xc1"][0] + 8.4, 0, t3n, "vss")
 
 # ports
 for k in range(3):
