@@ -219,3 +219,48 @@ The degenerated buffer, the production trim and the model were read against the 
      - None. The share stays at or below 2.3 % and the procedure says that it corrects the process.
      - share_mismatch row
 
+
+Review of the room on each row
+------------------------------
+
+The signed-off LNA was read for the room it leaves on each row, on the extracted netlist at the five corners, with the trim bench's search over the codes, a pad at the input, the two-tone transient at three levels, and the supply, compression, blocker and reverse figures on the schematic. Each case below was found in those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 14 24 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The share of the matching pair's noise meets its limit at every code and process, from 1.42 % to 7.36 %, while each code up lowers NF by about 0.2 dB, raises S11 at 1.2 GHz and adds 0.75 mW. The production rule aimed the code at the least share, which does not bind, and left ff at code 2, where NF at ff_hot kept 0.01 dB.
+     - NF margin at ff
+     - Fixed. The rule reads the process from the input resistance at mid-code and gives each process the highest code that keeps S11 at 1.2 GHz at −8.5 dB or below at its corners and tt's power at 11.25 mW or below: 6 at ff, 4 at tt and 5 at ss.
+     - tests of the rule; trim bench at the five corners; datasheet, Production trim
+   * - R2
+     - S21 and S11 kept 0.23 dB and 0.22 dB at ss_cold on the extracted netlist, NF 0.01 dB at ff_hot, and the power 11.58 mW at tt left 0.42 mW, so a part read one code high drew 12.33 mW.
+     - margin on four rows
+     - Fixed. Shorter wiring on in and s, half the current in the PMOS gate bias and the tail mirror's diode, a replica of one finger of M6, and the tail at 0.87 mA, with the rule of R1.
+     - trim, power and power_above rows; design notes, Codes either side of the production code
+   * - R3
+     - A pad of 150 fF at in raised S11 at 1.2 GHz by about 0.6 dB, which the extracted ss_cold did not have.
+     - S11 with a real pad
+     - Fixed. The trim bench reads S11 with the pad at the production code at every corner, as an own row at the specification's −8 dB.
+     - s11_pad row
+   * - R4
+     - The two-tone intercept at ss_cold falls from −10.19 dBm at −35 dBm per tone to −12.08 dBm at −25 dBm, and the locked row reads only the lowest level.
+     - IIP3 at the levels a tester may use
+     - Measured. The two-tone bench runs at −35, −30 and −25 dBm per tone at tt and ss_cold on the schematic.
+     - integration record; datasheet, Integration
+   * - R5
+     - Supply ripple reaches the load amplified, by 5.5 dB at 10 MHz and 6.3 dB at 100 MHz at tt, since M2's and the array's PMOS gates are held to in above their coupling corners. Input P1dB, blocker recovery, S12 and S22 were not stated anywhere.
+     - integration
+     - Stated. The trim bench gives the supply rejection at 1, 10 and 100 MHz, S12 and S22 at every corner, and the datasheet works out the ripple budget and the decoupling from them. Compression and recovery run at tt and ss_cold.
+     - trim bench; integration record; datasheet, Integration
+   * - R6
+     - At tt the array makes 0.51 of F − 1 = 0.96, R_F 0.20, the follower 0.13, the buffer 0.09 and the matching pair 0.03, and NF at tt read 3.04 dB against the stretch goal of 2.8 dB.
+     - stretch goal
+     - Open. The code at tt is held to 4 by the power, and NF at tt stays above the goal.
+     - nf_typical goal

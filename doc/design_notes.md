@@ -82,6 +82,16 @@ The tail_mirror fault's `make gds` failed once in a whole `.ci/run`, with the ki
 
 The crossings run reads NF at 4.10 dB at ff, 85 °C and 1.08 V (Crossings record), against 3.89 dB at ff_hot at 1.32 V, at code 2, which both the production rule and the least share give there. The array's own noise is the largest part, near 30 % of the output noise at 100 MHz, and the noise of its short PMOS units includes about 16 % of flicker noise there. Three attempts are recorded. A tail of 1:22 read 4.02 dB and lowered S11 at ss_cold to −8.62 dB, and was not taken. A production rule that puts the code one unit above the predicted null reads 3.87 dB at this crossing with a share of 1.70 %, and 3.33 dB at sf, 85 °C and 1.08 V (`signoff sim bench/crossings.toml trim --corner ff_hot_low_supply,sf_hot --schematic` with the rule's null moved by one unit), since more canceling units lower the NF at the band's ends at a small cost in share. The same rule moves ss to code 6, where S11 reads −8.89 dB on the schematic at ss_cold (`signoff sim trim ss_cold`, code 6), and the extracted netlist has read about 1.1 dB worse than the schematic there, so it was not taken either. The NF there is greatest at 100 MHz, where the source makes 39 % of the output noise, R_F 9 %, M5 6 % and each of the five PMOS units that are on about 4 %. A third attempt put the array's PMOS units at 0.16 µm with their width raised to keep W/L, to lower their flicker noise. It read 4.14 dB at this crossing, and at ss_cold the least share moved to code 1, since the units no longer mirror M2 at its length, so that the rule's code 4 left a share of 24 % (`signoff sim bench/crossings.toml trim --corner ff_hot_low_supply --schematic` and `signoff sim trim ss_cold`). It was not taken. The case stands in the pending list with its best figure, 4.10 dB.
 
+### Power at tt left no room for a code up
+
+At code 4 the LNA drew 11.58 mW at tt, and a part read one code high drew 12.33 mW, over the 12 mW limit. The bias block alone drew 0.31 mA, of which the PMOS gate bias took 64 µA, the replica 77 µA and the tail mirror's diode 51 µA, and the follower 1.27 mA (operating point of the tt schematic, code 4). The PMOS gate bias and the tail mirror's diode went to half their current with M2's and the tail's ratios kept, the replica to one finger of M6, and the tail to 0.87 mA. A replica of 7.5 µm at half the current read M6 at 2.90 mA against 2.53 mA, since a narrow single finger does not scale with M6's 10 µm fingers, so the replica is one finger of M6 and its current was set by XP4 to hold M6 near 2.5 mA. The LNA now draws 11.11 mW at code 4 and 11.85 mW at code 5 (`signoff sim signoff/rioquell.toml power --corner tt --samples 0`). The lower tail raised NF at ff_hot at code 2 from 3.99 to 4.20 dB, which the production rule's code 6 at ff more than wins back.
+
+When XP4 narrowed, the follower block, which the layout placed beside the widest mirror, moved 14 µm left, lengthening s and putting a vss trunk onto the array's vdd trunk. The block is now placed from the array's NMOS half.
+
+### NF at tt above the stretch goal (open)
+
+At tt and code 4 the greatest spot NF sat at 100 MHz, where the array made 0.54 of F − 1 = 1.01, of which about 0.07 was flicker noise, R_F 0.16, M5 0.08, M6 0.05 and R_G 0.034, which falls to 0.002 at 400 MHz (ngspice `.noise` contributions on the schematic). The follower's coupling C_c with R_G left g loosely tied to x at the low end. With C_c at 4 pF the NF at tt and code 4 fell from 3.03 to 2.90 dB on the schematic at the same 11.11 mW, and the greatest NF moved to 1 GHz, where R_F, the array and the matching pair's leftover noise under the input capacitance set it (`TRIM_OFFSET=1 signoff sim signoff/rioquell.toml trim --corner tt --samples 0 --schematic`, held at code 4). Alone it slowed start-up at ss_cold from 3.85 to 4.57 µs, since the servo's 3 µA charges C_c, so the servo's own capacitor XC2 went to 1 pF, which brought start-up back to 4.22 µs with the servo's phase margin at 81° (`signoff sim signoff/rioquell.toml startup,loop`). This was taken. Recorded attempts that were not taken, each at tt and code 4 on the schematic: C_c at 3 pF read 2.92 dB and weakened ff_hot, C_c at 6 or 8 pF gained under 0.05 dB for its area, R_G at 10 or 40 kΩ moved the NF by under 0.02 dB, the servo tail XN15 at 2 µm sped start-up to 2.94 µs but moved V(s) and cost S21 at ss_cold, C_T at 1 to 4 pF or to vss moved the null off the production rule or raised the NF, and the array's PMOS units, M2 and XP6 at 0.15 µm, or the tail at 0.25 µm, gave nothing at 1 GHz and cost S11. NF at tt stays above the stretch goal of 2.8 dB. The code at tt is held to 4 by the power, and code 5 would read about 0.16 dB less.
+
 ## Matching stage bias
 
 M2's gate is coupled to in through 5 pF and biased from a PMOS diode of the reference, and the array's PMOS gates likewise through 10 pF. The `selfbias` bench (`signoff sim selfbias`, each corner) gives the reason. At ss_cold the thresholds of M1 and M2 add up to 0.927 V (100 nA per square at half the supply), which leaves 0.153 V of overdrive for both devices at 1.08 V. A self-biased pair of the present M1 and M2 would draw 0.37 mA at ss_cold, 2.22 mA at tt and 5.79 mA at ff_hot, where the mirrored pair draws 0.82, 1.35 and 2.21 mA.
