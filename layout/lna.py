@@ -371,9 +371,13 @@ S_X = FX + 0.5
 
 # follower, buffer and reference
 rail = Band(0.3, {"vss": (0.75, 1.5)})
-f1 = Band(5.0, {"s": (4.0, 0.4), "out": (7.5, 1.0), "r": (9.5, 0.3)})
+f1 = Band(5.0, {"out": (7.5, 1.0), "r": (9.5, 0.3)})
 xn5 = mos("xbias.xn5", FX + 0.5, f1, "r", "r")
-xm6 = mos("xbuffer.xm6", FX + 2.8, f1, "out", "s")
+xm6 = mos("xbuffer.xm6", FX + 2.8, f1, "out")
+
+# M6's gate bar meets the s trunk along its own line, with no riser across the active
+g6 = Band(f1.y + xm6.gate_y, {"s": (0, 0.3)})
+xm6.gate_to("s", 0, g6)
 
 # source resistors and vss rail
 # Each top head meets its source bar in Metal1 with no via between, since any wiring adds to R_S. XR6 is
@@ -385,10 +389,10 @@ sheet(r6_degen[0] - 24.98, r6_degen[1] - 0.15, r6_degen[0] + 24.98, f1.y - 0.33)
 sheet(FX, rail.y, r6_vss[0] + 25.2, rail.y + 1.5)
 
 tf1 = Band(f1.y + max(xm6.wf, xn5.wf) + 0.9, {"vss": (0.5, 0.6)})
-f2 = Band(tf1.y + 2.0, {"vdd": (1.0, 0.8), "g": (2.4, 0.3), "s": (3.8, 0.4)})
+f2 = Band(tf1.y + 2.0, {"vdd": (1.0, 0.8), "g": (2.4, 0.3), "s": (4.5, 0.4)})
 xm5 = mos("xfollower.xm5", FX, f2, "s", "g", "vdd", lo_k=[2, 7, 12, 17])
 f3 = Band(f2.y + xm5.wf + 1.3, {"tail": (0.6, 0.6), "vss": (1.4, 0.4), "t": (2.1, 0.3), "ngate": (2.7, 0.3),
-                                 "vbp": (3.3, 0.3), "s": (4.1, 0.4)})
+                                 "vbp": (3.3, 0.3), "s": (4.6, 0.4)})
 xm7 = mos("xfollower.xm7", FX, f3, "s", "t", "tail", lo_k=[2, 5, 8])
 xn1 = mos("xbias.xn1", xm7.x + xm7.width + GAP, f3, "ngate", "ngate", "vss", lo_k=1)
 xn8 = mos("xbias.xn8", xn1.x + xn1.width + GAP, f3, "vbp", "ngate", "vss", lo_k=0)
@@ -458,7 +462,7 @@ for k, net in enumerate(CROSSING):
         trunk(net, FX + 3.7 + 0.7 * k, N_SIDE[net] + [chx])
 
 # matching pair and cascodes
-c0a = Band(chx.y + 4.9, {"vdd": (0.4, 0.36), "vss": (1.0, 0.36), "diode": (1.55, 0.2), "in": (2.05, 0.2),
+c0a = Band(chx.y + 4.9, {"vdd": (0.4, 0.36), "vss": (1.0, 0.36), "diode": (1.55, 0.2), "in": (5.32, 0.2),
                          "drain": (2.5, 0.2), "x": (3.0, 0.3), "vbp": (3.5, 0.2), "bcp": (4.0, 0.2),
                          "pg_m": (4.75, 0.2)})
 x = P_RIGHT - width_of("xmatch.xm2")
@@ -478,13 +482,13 @@ via(*rf_x, "m1", "m2")
 rect("m2", rf_x[0] - 0.1, min(c0a.nets["x"][0], rf_x[1]) - 0.145, rf_x[0] + 0.1, max(c0a.nets["x"][0], rf_x[1]) + 0.145)
 cut("via2", rf_x[0], c0a.nets["x"][0])
 c0a.at("x", rf_x[0])
-c0b = Band(c0a.y + 6.3, {"dp": (0.5, 0.6), "bcp": (1.3, 0.2), "s": (2.6, 0.4)})
+c0b = Band(c0a.y + 6.3, {"dp": (0.5, 0.6), "bcp": (1.3, 0.2), "s": (4.0, 0.4)})
 xpc = mos("xcancel.xpc", P_RIGHT - width_of("xcancel.xpc"), c0b, "s", "bcp", "dp", lo_k=[3, 8, 13, 18])
 
 # cancel array
 P_TRACKS = {"vdd": (0.45, 0.6), "vss": (1.1, 0.2), "off2": (1.55, 0.2), "off1": (2.0, 0.2),
             "off0": (2.45, 0.2), "dp": (3.3, 0.6), "pg": (4.6, 0.2)}
-N_TRACKS = {"in": (0.3, 0.2), "vss": (1.2, 0.6), "vdd": (1.9, 0.2), "on2": (2.4, 0.2),
+N_TRACKS = {"in": (6.6, 0.2), "vss": (1.2, 0.6), "vdd": (1.9, 0.2), "on2": (2.4, 0.2),
             "on1": (2.9, 0.2), "on0": (3.4, 0.2), "s": (4.6, 0.4)}
 t2p = Band(c0b.y + 6.0, {"vdd": (0.5, 0.6)})
 t2n = Band(t2p.y, {"vss": (0.5, 0.6)})
@@ -561,7 +565,7 @@ trunk("vss", COLS_P[0] + 4.0, [c0a] + prows)
 for k in range(3):
     trunk(f"off{k}", COLS_P[-1] + SPX + 4.5 + 2.0 * k, prows + [ch])
     trunk(f"on{k}", COLS_N[0] + 6.4 + 0.8 * k, nrows + [ch])
-trunk("s", S_X, [f1, f2, f3, c0b], width=0.4)
+trunk("s", S_X, [g6, f2, f3, c0b], width=0.4)
 trunk("vss", FX + 23.5, [rail, tf1, f3, tf3, tf4, tf5, chx, c0a], ends=[rail.y + 0.3], width=0.6)
 for x in (FX + 4.0, FX + 10.0, FX + 16.0, FX + 28.5):
     trunk("vss", x, [rail, tf1], ends=[rail.y + 0.3], width=0.6)
@@ -573,7 +577,7 @@ trunk("vdd", FX + 13.6, [f2, c0a], width=0.6)
 trunk("vdd", rd_vdd[0], [f2, c0a], ends=[rd_vdd[1]], width=0.6)
 trunk("servo", FX + 12.0, [f4, f5])
 trunk("bcp", r4_bcp[0], [c0a, c0b], ends=[r4_bcp[1]])
-trunk("s", COLS_N[0] - 0.2, [c0b] + nrows, width=0.6)
+trunk("s", COLS_N[0] - 0.2, [c0b] + nrows, width=0.4)
 for x in (COLS_N[0] + 3.8, COLS_N[-1] + 6.4):
     trunk("vss", x, [c0a, t2n, tmn] + nrows + [t3n, c5n], width=0.6)
 trunk("vdd", COLS_N[0] + 5.2, [c0a] + nrows, width=0.6)
@@ -584,7 +588,7 @@ vbp_head2, pgm_head = resistor("xmatch.xrp", vbp_head[0] + 1.8, XRP_Y - 0.25, ro
 via(*pg_head, "m1", "m4")
 rect("m1", vbp_head[0], XRP_Y - 0.15, vbp_head2[0], XRP_Y + 0.15)
 trunk("vbp", FX + 10.5, [f3, c0a])
-for net, head, x in (("vbp", vbp_head, COLS_P[0] + SPX + 5.0), ("pg_m", pgm_head, P_RIGHT + 0.5)):
+for net, head, x in (("vbp", vbp_head, COLS_P[0] + SPX + 5.0), ("pg_m", pgm_head, P_RIGHT - 3.0)):
     via(*head, "m1", "m3")
     rect("m3", min(x, head[0]) - 0.3, XRP_Y - 0.1, max(x, head[0]) + 0.3, XRP_Y + 0.1)
     cut("via3", x, XRP_Y)
@@ -646,7 +650,7 @@ def bottom(x, y, band=None, net=None):
 
 A, B = plate["xcancel.xcp"][2], side["xcancel.xcp"] + 2.0
 island("in", IN_X, A + 1.05, ("xcancel.xcp", 1))
-trunk("in", IN_X, [c0a] + nrows, ends=[A + 1.05], width=0.3)
+trunk("in", IN_X, [c0a] + nrows, ends=[A + 1.05], width=0.2)
 rect("tm1", A - 4.0, A - 8.82, B + 4.0, A - 7.18)
 rect("m5", A - 1.0, 20.0, B + 1.0, 22.0)
 rect("tm1", 29.18, A - 4.0, 30.82, row2 + 4.0)
