@@ -603,7 +603,7 @@ row2 = max(side["xcancel.xcp"], side["xbias.xc3"] + 3.0 + side["xbias.xc4"]) + 3
 row3 = row2 + max(side["xfollower.xcc"], side["xfollower.xct"]) + 3.0
 xcc = side["xmatch.xcp"] + 3.0
 PLATES = {
-    "xcancel.xcp": [(0, 0), (side["xcancel.xcp"] + 2.0, 0)],
+    "xcancel.xcp": [(0, 0), (side["xcancel.xcp"], 0)],
     "xbias.xc3": [(2 * side["xcancel.xcp"] + 5.0, 0)],
     "xbias.xc4": [(2 * side["xcancel.xcp"] + 5.0, side["xbias.xc3"] + 3.0)],
     "xmatch.xcp": [(0, row2)],
@@ -648,7 +648,7 @@ def bottom(x, y, band=None, net=None):
     rect("m4", x - 0.145, y - 0.25, x + 0.145, y + 0.25)
 
 
-A, B = plate["xcancel.xcp"][2], side["xcancel.xcp"] + 2.0
+A, B = plate["xcancel.xcp"][2], side["xcancel.xcp"]
 island("in", IN_X, A + 1.05, ("xcancel.xcp", 1))
 trunk("in", IN_X, [c0a] + nrows, ends=[A + 1.05], width=0.2)
 rect("tm1", A - 4.0, A - 8.82, B + 4.0, A - 7.18)
