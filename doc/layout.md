@@ -22,7 +22,9 @@ The 10 pF array coupling capacitor is drawn as two 5 pF halves in parallel, sinc
 
 ## Wiring
 
-Each transistor has its even diffusion stripes joined by a Metal1 bar below the active and its odd stripes covered by Metal2. Its gates meet a contacted poly bar above the active. Each band of rows has its own Metal3 tracks, which run over the actives and take the stripes and the gate bars through vias. Metal4 trunks join the bands. Metal5 carries only the bottom plates of the capacitors and the landings of their top plates, and TopMetal1 the top plates.
+Each transistor has its even diffusion stripes joined by a Metal1 bar below the active, and its odd stripes rise through one Via1 and Via2 each to their track. Its gates meet a contacted poly bar above the active. Each band of rows has its own Metal3 tracks, which run over the actives and take the stripes and the gate bars through vias. Metal4 trunks join the bands. Metal5 carries only the bottom plates of the capacitors and the landings of their top plates, and TopMetal1 the top plates.
+
+The in tracks of the array's NMOS rows and of M1 run along the gate bars, so that each gate meets its track through stacked vias with no Metal2 across the active, and they stand clear of the vss tracks. M6's gate bar meets the s trunk along its own line in the same way. The s tracks of the follower, the tail and the cascode XPC lie in the upper part of their bands, away from the g, vbp and bcp tracks, and the pg_m trunk runs over the PMOS half rather than beside the s trunk. The two halves of the array coupling capacitor abut, which leaves 5 µm between the in plate and the vdd plates of the bias capacitors.
 
 M6's source bar meets the top head of XR6 in Metal1 with no via on the path, since any wiring resistance adds to the 4 Ω of degeneration. XR6 lies just below M6, and the Metal1 between them is a sheet as long as its 50 µm head, with Metal2 and Metal3 stitched over it on a 0.5 µm pitch to carry the current along the head beyond M6's 28 µm. XN5 and XR5 are joined the same way beside it. The bottom heads of both resistors sit on a vss rail of Metal1 to Metal3 along the cell's lower edge, which holds the vss port label and meets five Metal4 trunks through three Via3 each, so M6's 2.5 mA reaches the port without a narrow wire or a single via.
 
@@ -36,18 +38,18 @@ M6's source bar meets the top head of XR6 in Metal1 with no via on the path, sin
 
 ## Results
 
-Each figure below is from one run of `signoff run signoff/lna.toml -j 2` with signoff 1.6c on the layout with XR6 and XR5, which ended SIGNOFF PASS: the area from the lvs check, the wiring capacitance from the pex check and the transient gain from the tran bench on the extracted netlist.
+Each figure below is from one run of `signoff run signoff/lna.toml -j 2 --out build/signoff_layout` with signoff 1.6c, which ended SIGNOFF PASS: the area from the lvs check, the wiring capacitance from the pex check and the transient gain from the tran bench on the extracted netlist. The wiring capacitance of a net is the sum of every capacitor of the extracted netlist that names it.
 
 | Figure | Value |
 |---|---|
 | Cell area | 21 101 µm² |
-| Transient gain at 400 MHz, code 4 | 16.73 dB at tt, 14.81 dB at ss_cold, 15.25 dB at ss_hot, 17.89 dB at ff_cold, 17.61 dB at ff_hot |
-| Wiring capacitance of in, s, x and out | 114 fF, 239 fF, 57 fF and 77 fF |
-| Wiring capacitance of degen, M6's source | 91 fF, of which 56 fF to out |
-| Wiring capacitance in all | 3.07 pF |
+| Transient gain at 400 MHz, code 4 | 17.09 dB at tt, 15.35 dB at ss_cold, 15.65 dB at ss_hot, 18.23 dB at ff_cold, 17.91 dB at ff_hot |
+| Wiring capacitance of in, s, x and out | 78 fF, 148 fF, 51 fF and 61 fF |
+| Wiring capacitance of degen, M6's source | 81 fF, of which 47 fF to out |
+| Wiring capacitance in all | 2.61 pF |
 
-The extraction carries capacitance only, so the resistance that the source wiring adds to R_S is not in the extracted netlist. The 91 fF on degen is mostly the coupling between M6's source and drain stripes, and at 400 MHz its reactance is some thousand times XR6's resistance.
+The extraction carries capacitance only, so the resistance that the source wiring adds to R_S is not in the extracted netlist. The capacitance on degen is mostly the coupling between M6's source and drain stripes, and at 400 MHz its reactance is some thousand times XR6's resistance.
 
-Much of the wiring capacitance on s is the 50-finger gate bar of M6 and the drain stripes of the cascode XPC, and s runs about 110 µm from M6 up to the array.
+Most of what the extraction puts on in and s is not routing. It counts the gate poly over the active as capacitance to the substrate and couples the Metal1 of the diffusion stripes to their neighbours and to the gate fingers, so M6's gate, the array's NMOS gates and drains, and the stripes of M5 and the cascode XPC carry it whatever the routing. On in, the three top plates of the coupling capacitors add their fringe to the substrate and to their bottom plates. Of the routing, the s trunk of about 70 µm from M6 up to the cascode and the in and s trunks through the array, all in Metal4 under the bottom plates of the capacitors, are the largest parts left.
 
 The planted fault `array_bit_line` leaves the bottom row of the array off the trunks of the on lines, and LVS fails on it.
