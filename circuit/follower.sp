@@ -1,7 +1,7 @@
 .subckt follower x s vg bn vdd vss
 
 * ac coupling to the follower gate
-XCC x g cap_cmim w=44.7u l=44.7u ; 3 pF, with R_G puts the high-pass corner near 2.7 MHz and holds g firmly to x, which lowers the NF across the band and quarters R_G's noise at g
+XCC x g cap_cmim w=44.7u l=44.7u ; 3 pF, with R_G puts the high-pass corner near 2.7 MHz and holds g firmly to x, which lowers the NF across the band and R_G's noise at g
 XRG vg g vss rppd w=0.5u l=38u b=0 ; 20 kohm, high against the 3 pF at 100 MHz, with the servo loop's pole at g near 2.7 MHz
 
 * follower
