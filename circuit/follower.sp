@@ -1,8 +1,8 @@
 .subckt follower x s vg bn vdd vss
 
 * ac coupling to the follower gate
-XCC x g cap_cmim w=44.7u l=44.7u ; 3 pF, with R_G puts the high-pass corner near 2.7 MHz and holds g firmly to x, which lowers the NF across the band and R_G's noise at g
-XRG vg g vss rppd w=0.5u l=38u b=0 ; 20 kohm, high against the 3 pF at 100 MHz, with the servo loop's pole at g near 2.7 MHz
+XCC x g cap_cmim w=41.6u l=41.6u ; 2.6 pF, with R_G puts the high-pass corner near 3 MHz and holds g firmly to x, which lowers the NF across the band and R_G's noise at g
+XRG vg g vss rppd w=0.5u l=38u b=0 ; 20 kohm, high against the 2.6 pF at 100 MHz, with the servo loop's pole at g near 3 MHz
 
 * follower
 XM5 vdd g s vss sg13_lv_nmos w=200u l=0.25u ng=40 as=31.5p ad=30p ps=22.6u pd=12u ; gm5 near 16 mS at 1.07 mA, moderate inversion keeps V_GS5 low for the 1.08 V headroom

@@ -30,7 +30,7 @@ SIZES = {
     **{f"xcancel.xu{k}.xmp": ("pmos", 96.48, 0.13, 18) for k in UNITS},
     **{f"xcancel.xu{k}.xsn": ("nmos", 76.32, 0.13, 12) for k in UNITS},
     **{f"xcancel.xu{k}.xsp": ("pmos", 348.3, 0.13, 54) for k in UNITS},
-    "xfollower.xcc": ("cmim", 44.7, 44.7),
+    "xfollower.xcc": ("cmim", 41.6, 41.6),
     "xfollower.xrg": ("rppd", 0.5, 38, 0),
     "xfollower.xm5": ("nmos", 200, 0.25, 40),
     "xfollower.xct": ("cmim", 36.5, 36.5),

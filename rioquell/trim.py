@@ -10,7 +10,7 @@ FIXED_UNITS = 3
 # transconductance sets. Each reading is the trim bench's rin_mid_ohm on the extracted netlist at the trim supply
 # and temperature on that process, and each code the highest whose S11 at 1.2 GHz stays at or below -8.5 dB at the
 # process's corners, with the power at tt held at or below 11.25 mW (design notes, Production trim procedure).
-PROCESSES = (("ff", 41.61, 6), ("tt", 46.92, 4), ("ss", 52.31, 5))
+PROCESSES = (("ff", 41.53, 6), ("tt", 46.82, 4), ("ss", 52.18, 5))
 # a reading outside this range is not a working part on a matched fixture
 RESISTANCE_RANGE = (25.0, 100.0)
 
