@@ -6,9 +6,9 @@ The crossings are corners inside the specification's ranges of process, supply, 
 
 | Runs | Failed | Misses | Netlists |
 |---|---|---|---|
-| 21 | 0 | 1 | 1 |
+| 21 | 0 | 0 | 1 |
 
-Every run that left a copy of its netlist simulated the same one, whose SHA-256 begins 431cea0976c6.
+Every run that left a copy of its netlist simulated the same one, whose SHA-256 begins 8ad7abf79f8b.
 
 ## Corners
 
@@ -26,16 +26,16 @@ Every run that left a copy of its netlist simulated the same one, whose SHA-256 
 
 | Figure | Unit | Limit | sf_cold | sf_hot | fs_cold | fs_hot | ff_hot_low_supply | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|---|---|---|---|
-| least saturation margin of the amplifying devices, code 0 | V | none | 0.0029 | −0.13 | −0.0101 | −0.1453 | −0.1479 | −0.0433 | −0.2286 |
-| least saturation margin of the amplifying devices, code 4 | V | none | 0.0028 | −0.1363 | −0.0101 | −0.1453 | −0.1479 | −0.0433 | −0.2286 |
-| least saturation margin of the amplifying devices, code 7 | V | none | 0.0027 | −0.13 | −0.0101 | −0.1453 | −0.1479 | −0.0458 | −0.2286 |
-| supply current, code 0 | mA | none | 5.4294 | 7.8615 | 5.4102 | 7.7911 | 9.4754 | 5.5946 | 8.8513 |
-| supply current, code 4 | mA | none | 7.3698 | 10.6275 | 7.2917 | 10.4641 | 12.768 | 7.5476 | 11.9554 |
-| supply current, code 7 | mA | none | 8.8204 | 12.6946 | 8.6997 | 12.4613 | 15.2288 | 8.9762 | 14.2772 |
-| buffer current I(M6), code 4 | mA | none | 1.8113 | 2.6317 | 1.9029 | 2.7279 | 3.2907 | 1.7873 | 3.234 |
-| I(M5)/I(M7), code 4 |  | none | 1.2075 | 1.0619 | 1.2252 | 1.0944 | 1.0066 | 1.224 | 1.0704 |
-| V(s), code 4 | V | none | 0.4481 | 0.4171 | 0.3987 | 0.3665 | 0.3591 | 0.4718 | 0.3525 |
-| V(out), code 4 | V | none | 0.6558 | 0.4544 | 0.6343 | 0.4316 | 0.3738 | 0.7019 | 0.4765 |
+| least saturation margin of the amplifying devices, code 0 | V | none | 0.0029 | −0.13 | −0.0104 | −0.1453 | −0.1479 | −0.0433 | −0.2339 |
+| least saturation margin of the amplifying devices, code 4 | V | none | 0.0029 | −0.1356 | −0.0104 | −0.1453 | −0.1479 | −0.0433 | −0.2339 |
+| least saturation margin of the amplifying devices, code 7 | V | none | 0.0028 | −0.13 | −0.0104 | −0.1453 | −0.1479 | −0.0433 | −0.2339 |
+| supply current, code 0 | mA | none | 5.1664 | 7.4265 | 5.151 | 7.3615 | 8.963 | 5.32 | 8.4311 |
+| supply current, code 4 | mA | none | 7.0806 | 10.1519 | 7.0057 | 9.9888 | 12.2043 | 7.2529 | 11.4992 |
+| supply current, code 7 | mA | none | 8.5119 | 12.1883 | 8.3934 | 11.9514 | 14.626 | 8.671 | 13.7935 |
+| buffer current I(M6), code 4 | mA | none | 1.8188 | 2.5767 | 1.9003 | 2.6653 | 3.2013 | 1.819 | 3.1615 |
+| I(M5)/I(M7), code 4 |  | none | 1.2581 | 1.0721 | 1.2753 | 1.1085 | 1.0012 | 1.2817 | 1.0754 |
+| V(s), code 4 | V | none | 0.4485 | 0.4145 | 0.3986 | 0.3636 | 0.3552 | 0.4731 | 0.3492 |
+| V(out), code 4 | V | none | 0.654 | 0.4675 | 0.6349 | 0.4464 | 0.393 | 0.6952 | 0.4954 |
 
 No figure misses a limit.
 
@@ -45,12 +45,12 @@ Every run gave all its figures.
 
 | Figure | Unit | Limit | sf_cold | sf_hot | fs_cold | fs_hot | ff_hot_low_supply | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|---|---|---|---|
-| from the end of a 1 us supply ramp until the summing node and output stay within 10 mV of their final values | µs | ≤ 5 | 2.755 | 2.581 | 2.594 | 2.642 | 2.076 | 2.54 | 3.019 |
-| settling after a 1 us supply ramp | µs | none | 2.755 | 2.119 | 2.498 | 1.991 | 1.646 | 2.54 | 2.504 |
+| from the end of a 1 us supply ramp until the summing node and output stay within 10 mV of their final values | µs | ≤ 5 | 2.831 | 2.756 | 2.93 | 2.819 | 2.203 | 2.384 | 3.185 |
+| settling after a 1 us supply ramp | µs | none | 2.541 | 1.986 | 2.316 | 1.869 | 1.61 | 2.384 | 2.55 |
 | settling after a 1 ms supply ramp | µs | none | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| settling after a release from the zero-current state | µs | none | 2.189 | 2.581 | 2.594 | 2.642 | 2.076 | 2.122 | 3.019 |
+| settling after a release from the zero-current state | µs | none | 2.831 | 2.756 | 2.93 | 2.819 | 2.203 | 2.105 | 3.185 |
 | runs that never reach the active point |  | none | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| reference current at the active point | µA | none | 39.584 | 59.997 | 38.918 | 58.879 | 70.405 | 43.796 | 57.475 |
+| reference current at the active point | µA | none | 39.585 | 59.998 | 38.918 | 58.879 | 70.405 | 43.796 | 57.475 |
 
 No figure misses a limit.
 
@@ -60,13 +60,14 @@ Every run gave all its figures.
 
 | Figure | Unit | Limit | sf_cold | sf_hot | fs_cold | fs_hot | ff_hot_low_supply | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|---|---|---|---|
-| S21, 50 MHz to 1.2 GHz, chosen code | dB | ≥ 12 | 13.947 | 14.183 | 13.966 | 14.071 | 13.643 | 13.315 | 16.143 |
-| spot NF from .noise, 100 MHz to 1 GHz, chosen code | dB | ≤ 4 | 2.763 | 3.496 | 2.789 | 3.532 | 4.098, missed | 2.988 | 3.11 |
-| S11, 50 MHz to 1.2 GHz, chosen code | dB | ≤ −8 | −10.184 | −10.164 | −10.282 | −10.394 | −11.821 | −10.35 | −10.653 |
-| matching pair's share of output noise at 400 MHz, chosen code | % | ≤ 15 | 1.205 | 1.509 | 1.21 | 1.418 | 1.267 | 1.126 | 1.686 |
-| matching pair's share of output noise at 400 MHz, untrimmed mid-code 4 | % | none | 1.205 | 1.509 | 1.21 | 1.418 | 2.387 | 1.126 | 1.686 |
-| trim code chosen by the eight-code sweep |  | 1 to 6 | 3 | 3 | 3 | 3 | 2 | 3 | 4 |
+| S21, 50 MHz to 1.2 GHz, chosen code | dB | ≥ 12 | 14.185 | 14.326 | 14.17 | 14.197 | 15.429 | 13.63 | 16.244 |
+| spot NF from .noise, 100 MHz to 1 GHz, chosen code | dB | ≤ 4 | 2.749 | 3.535 | 2.774 | 3.555 | 3.447 | 2.93 | 3.177 |
+| S11, 50 MHz to 1.2 GHz, chosen code | dB | ≤ −8 | −10.238 | −10.209 | −10.333 | −10.429 | −9.069 | −10.4 | −10.662 |
+| matching pair's share of output noise at 400 MHz, chosen code | % | ≤ 15 | 1.249 | 2.0 | 1.215 | 1.697 | 4.745 | 1.195 | 2.151 |
+| matching pair's share of output noise at 400 MHz, untrimmed mid-code 4 | % | none | 1.249 | 2.0 | 1.215 | 1.697 | 3.284 | 1.195 | 2.151 |
+| trim code chosen by the eight-code sweep |  | 1 to 6 | 3 | 3 | 3 | 3 | 1 | 2 | 3 |
+| S11 with 150 fF of pad at in, 50 MHz to 1.2 GHz, production code | dB | ≤ −8 | −9.529 | −9.514 | −9.606 | −9.697 | −8.523 | −9.682 | −9.95 |
 
-- At ff_hot_low_supply, row nf (spot NF from .noise, 100 MHz to 1 GHz, chosen code) reads 4.098 dB, above the limit of ≤ 4 dB, from the run in `build/crossings/trim/ff_hot_low_supply`.
+No figure misses a limit.
 
 Every run gave all its figures.

@@ -157,11 +157,11 @@ A tester has in, out, the supply and the trim pins. The share of the matching pa
 
 | Process | Input resistance at code 4 | S11 at 1.2 GHz, codes 4 to 7, slow or hot corner | Code |
 |---|---|---|---|
-| ff | 41.31 Ω | −10.36, −9.77, −9.27, −8.83 dB (ff_hot) | 6 |
-| tt | 46.51 Ω | −10.07, −9.55, −9.10, −8.69 dB | 4 |
-| ss | 51.78 Ω | −8.87, −8.54, −8.23, −7.93 dB (ss_cold) | 5 |
+| ff | 41.53 Ω | −10.51, −9.91, −9.40, −8.96 dB (ff_hot) | 6 |
+| tt | 46.82 Ω | −10.15, −9.64, −9.18, −8.78 dB | 4 |
+| ss | 52.18 Ω | −8.88, −8.56, −8.24, −7.95 dB (ss_cold) | 5 |
 
-The readings are the trim bench's rin_mid_ohm and the S11 the sp bench's s11_1g2_codeN_db, both on the extracted netlist (`signoff sim signoff/rioquell.toml trim --corner tt,ss_cold,ff_cold --samples 0` and `signoff sim signoff/rioquell.toml sp --corner tt,ss_cold,ff_hot --samples 0`). At tt code 4 draws 11.11 mW and code 5 11.85 mW (`signoff sim signoff/rioquell.toml power --corner tt --samples 0`). Code 7 at ff would leave S11 room too, but the crossings need a code either side of the production code. The rule corrects the process and not a part's mismatch, which moves the input resistance by under 2 Ω against 2.6 Ω from the tt reading to the nearest boundary.
+The readings are the trim bench's rin_mid_ohm and the S11 the sp bench's s11_1g2_codeN_db, both on the extracted netlist (`signoff sim signoff/rioquell.toml trim --corner tt,ss_cold,ff_cold --samples 0` and `signoff sim signoff/rioquell.toml sp --corner tt,ss_cold,ff_hot --samples 0`). At tt code 4 draws 11.11 mW and code 5 11.85 mW (`signoff sim signoff/rioquell.toml power --corner tt --samples 0`). Code 7 at ff would leave S11 room too, but the crossings need a code either side of the production code. The rule corrects the process and not a part's mismatch, which moves the input resistance by under 2 Ω against 2.6 Ω from the tt reading to the boundary with ff and 2.7 Ω to the one with ss.
 
 ### Codes either side of the production code
 
@@ -169,13 +169,13 @@ A part read one code off its process's reading still meets every row of the spec
 
 | Corner | Codes | NF max | S21 min | S11 max | S11 with the 150 fF pad |
 |---|---|---|---|---|---|
-| tt | 3, 5 | 3.29, 2.93 dB | 14.05, 15.02 dB | −10.76, −9.65 dB | −9.96, −8.97 dB |
-| ss_cold | 4, 6 | 2.96, 2.62 dB | 12.44, 13.21 dB | −8.96, −8.31 dB | −8.31, −7.72 dB |
-| ss_hot | 4, 6 | 3.65, 3.27 dB | 12.78, 13.53 dB | −9.22, −8.49 dB | −8.54, −7.89 dB |
-| ff_cold | 5, 7 | 2.68, 2.46 dB | 16.45, 17.05 dB | −9.91, −8.99 dB | −9.28, −8.44 dB |
-| ff_hot | 5, 7 | 3.71, 3.47 dB | 16.18, 16.79 dB | −9.85, −8.91 dB | −9.24, −8.38 dB |
+| tt | 3, 5 | 3.20, 2.85 dB | 14.14, 15.09 dB | −10.84, −9.73 dB | −10.02, −9.04 dB |
+| ss_cold | 4, 6 | 2.95, 2.62 dB | 12.50, 13.26 dB | −8.97, −8.33 dB | −8.31, −7.73 dB |
+| ss_hot | 4, 6 | 3.63, 3.25 dB | 12.85, 13.59 dB | −9.24, −8.52 dB | −8.56, −7.91 dB |
+| ff_cold | 5, 7 | 2.58, 2.37 dB | 16.53, 17.12 dB | −10.05, −9.12 dB | −9.40, −8.55 dB |
+| ff_hot | 5, 7 | 3.58, 3.35 dB | 16.27, 16.86 dB | −10.00, −9.04 dB | −9.37, −8.50 dB |
 
-The pad row is held at the production code only. An ss part read one code high misses it, at −7.72 dB at ss_cold, and meets the specification's S11 without the pad.
+The pad row is held at the production code only. An ss part read one code high misses it, at −7.73 dB at ss_cold, and meets the specification's S11 without the pad.
 
 ## Trim over corners and mismatch
 
