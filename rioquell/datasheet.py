@@ -474,6 +474,13 @@ def results_table(config, values, statuses, run):
     return lines
 
 
+def pending_section(config, entries):
+    if not entries:
+        return ["Nothing stands in the sign-off's pending list."]
+    return ["The items below stand in the sign-off's pending list, with the reasons that it gives.", "",
+            *pending_table(config, entries)]
+
+
 def pending_table(config, entries):
     prefix = f"{config.name}:spec:"
     names = {row.name for row in config.rows}
@@ -827,8 +834,7 @@ def render(config, corners, values, statuses, verdict, pending, run, folder, plo
         f"`{folder}/report.json`, whose verdict is SIGNOFF {verdict}. The worst figure is the one nearest its limit or "
         "beyond it. Rows without a limit give their range. A stretch row gates nothing.", "",
         *results_table(config, values, statuses, run), "",
-        "The items below stand in the sign-off's pending list, with the reasons that it gives.", "",
-        *pending_table(config, pending), "",
+        *pending_section(config, pending), "",
         "## Curves", "",
         "Each curve is at the code chosen for the corner, from the trim bench of the run above.", "",
         f"![S21 and S11 at each corner]({plots['sparameters']})", "",

@@ -175,6 +175,13 @@ def test_production_trim_takes_its_rule_from_the_trim_module(case):
     assert "| ss_cold | 15.00 dB | 0.35 dB | −14.80 dBm |" in text
 
 
+def test_empty_pending_list_is_said(case):
+    Path("pending").write_text("")
+    text = generate()
+    assert "Nothing stands in the sign-off's pending list." in text
+    assert "| Item | Reason |" not in text
+
+
 def test_missing_rule_fails(case, monkeypatch):
     monkeypatch.delattr(trim, "PROCESSES")
     with pytest.raises(datasheet.DatasheetError, match="rioquell.trim defines no PROCESSES"):
