@@ -10,7 +10,7 @@ XP2 ngate pgate vdd vdd sg13_lv_pmos w=400u l=1u ng=20 as=66p ad=60p ps=446.6u p
 * tail mirror diode
 XP3 bn pgate vdd vdd sg13_lv_pmos w=200u l=1u ng=10 as=36p ad=30p ps=227.2u pd=203u ; half of XP1, 25 uA
 XN3 bn bn tailref vss sg13_lv_nmos w=2.7u l=0.5u ng=1 as=0.81p ad=0.81p ps=6u pd=6u ; a 33rd of the tail's width at its length, 0.87 mA in the tail
-XR2 tailref vss vss rppd w=0.5u l=6.2u b=0 ; 3.4 kOhm, 33 times the tail's 100 ohm degeneration
+XR2 tailref vss vss rppd w=0.5u l=4.3u b=0 ; 2.3 kOhm, 33 times the tail's 70 ohm degeneration
 XC1 bn vss cap_cmim w=31.5u l=31.5u ; 1.5 pF
 
 * buffer replica

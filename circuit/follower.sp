@@ -11,6 +11,6 @@ XM5 vdd g s vss sg13_lv_nmos w=200u l=0.25u ng=40 as=31.5p ad=30p ps=22.6u pd=12
 XCT x t cap_cmim w=36.5u l=36.5u ; 2 pF, couples x to the tail gate
 XRT bn t vss rppd w=0.5u l=38u b=0 ; 20 kohm, filters the reference noise off the tail
 XM7 s t tail vss sg13_lv_nmos w=90u l=0.5u ng=18 as=18p ad=13.5p ps=37.2u pd=5.4u ; 0.87 mA, wide so its V_DSAT stays below V(s) minus the tail drop
-XR7 tail vss vss rppd w=10u l=3.6u b=0 ; 100 ohm, brings the effective gm7 to a quarter of gm5 and linearises the tail
+XR7 tail vss vss rppd w=10u l=2.5u b=0 ; 70 ohm, brings the effective gm7 near 0.4 of gm5, so that the tail takes enough of the canceling current off M5 for IIP3 at ss_cold, and linearises the tail
 
 .ends follower
