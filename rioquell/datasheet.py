@@ -857,11 +857,11 @@ def render(config, corners, values, statuses, verdict, pending, run, folder, plo
         f"halfway between two readings takes the code nearer code {middle}.",
         "5. Hold that code on t0 to t2 for the life of the part.", "",
         *process_table(rule), "",
-        "Each code is the highest, and so of least NF, whose S11 at 1.2 GHz stays at or below −8.5 dB at its "
-        "process's corners, and at tt the one whose supply power stays at or below 11.25 mW, so that a part read "
-        "one code high still meets the power limit. The share of the matching pair's noise stays far inside its "
-        "limit at every code and does not steer the code. The rule corrects the process, and not the mismatch of a "
-        "part, which moves its input resistance by under 2 Ω.", "",
+        "Each code is the highest, and so of least NF, that leaves a part read one code off inside the "
+        "specification: one code higher keeps S11 at 1.2 GHz at its process's corners and, at tt, the supply "
+        "power, and one code lower keeps S21. At ff the code also stays one step inside the range. The share of the "
+        "matching pair's noise stays far inside its limit at every code and does not steer the code. The rule "
+        "corrects the process, and not the mismatch of a part, which moves its input resistance by under 2 Ω.", "",
         "The results above are taken at the production code from the simulated S11. The table gives it with "
         "the code of least simulated share at the same supply and temperature, each with the share and the "
         "greatest spot NF at the corner's own supply and temperature, and the model's production and "

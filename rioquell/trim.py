@@ -5,12 +5,13 @@ CODES = range(8)
 MID_CODE = 4
 FIXED_UNITS = 3
 
-# The code is aimed at the least NF that leaves room on S11 and power, and not at the least share, which holds at
-# every code. A tester tells the process from the input resistance at mid-code, which the matching pair's
-# transconductance sets. Each reading is the trim bench's rin_mid_ohm on the extracted netlist at the trim supply
-# and temperature on that process, and each code the highest whose S11 at 1.2 GHz stays at or below -8.5 dB at the
-# process's corners, with the power at tt held at or below 11.25 mW (design notes, Production trim procedure).
-PROCESSES = (("ff", 41.53, 6), ("tt", 46.82, 4), ("ss", 52.18, 5))
+# The code is aimed at the least NF that a part read one code off still meets every row with, and not at the
+# least share, which holds at every code. A tester tells the process from the input resistance at mid-code, which
+# the matching pair's transconductance sets. Each reading is the trim bench's rin_mid_ohm on the extracted netlist at
+# the trim supply and temperature on that process, and each code the highest whose neighbours keep S11 at 1.2 GHz
+# and S21 at the process's corners, and at tt the power, inside the specification (design notes, Production trim
+# procedure).
+PROCESSES = (("ff", 41.95, 6), ("tt", 47.37, 4), ("ss", 52.89, 5))
 # a reading outside this range is not a working part on a matched fixture
 RESISTANCE_RANGE = (25.0, 100.0)
 

@@ -88,6 +88,10 @@ At code 4 the LNA drew 11.58 mW at tt, and a part read one code high drew 12.33 
 
 When XP4 narrowed, the follower block, which the layout placed beside the widest mirror, moved 14 µm left, lengthening s and putting a vss trunk onto the array's vdd trunk. The block is now placed from the array's NMOS half.
 
+### IIP3 at ss_cold fell with the tail current
+
+The tail at 0.87 mA, taken for power, brought the model's IIP3 at ss_cold to −12.53 dBm on the extracted netlist, under the −12 dBm limit, and the two-tone intercept at −30 dBm per tone to −13.44 dBm (`signoff sim signoff/rioquell.toml model` and `signoff sim bench/integration.toml twotone`, ss_cold). On the schematic at ss_cold the model read −12.64 dBm there, −11.88 dBm with the tail at 0.95 mA, −11.18 dBm at 1.03 mA and −10.95 dBm at 1.10 mA with M6 at 2.30 mA, but each step of tail current cost power and 0.4 to 0.65 dB of S21 at ss_cold. The tail at 1.0 mA with R7 at 150 Ω read −12.96 dBm, so the tail's transconductance from x, which takes the canceling current off M5, sets the intercept rather than M5's bias. R7 at 70 Ω with the tail at 0.88 mA reads −11.08 dBm, and −11.95 dBm at −30 dBm per tone, at 11.13 mW and 0.18 dB less S21 at ss_cold, and was taken.
+
 ### NF at tt above the stretch goal (open)
 
 At tt and code 4 the greatest spot NF sat at 100 MHz, where the array made 0.54 of F − 1 = 1.01, of which about 0.07 was flicker noise, R_F 0.16, M5 0.08, M6 0.05 and R_G 0.034, which falls to 0.002 at 400 MHz (ngspice `.noise` contributions on the schematic). The follower's coupling C_c with R_G left g loosely tied to x at the low end. With C_c at 4 pF the NF at tt and code 4 fell from 3.03 to 2.90 dB on the schematic at the same 11.11 mW, and the greatest NF moved to 1 GHz, where R_F, the array and the matching pair's leftover noise under the input capacitance set it (`TRIM_OFFSET=1 signoff sim signoff/rioquell.toml trim --corner tt --samples 0 --schematic`, held at code 4). Alone it slowed start-up at ss_cold from 3.85 to 4.57 µs, since the servo's 3 µA charges C_c, so the servo's own capacitor XC2 went to 1 pF, which brought start-up back to 4.22 µs with the servo's phase margin at 81° (`signoff sim signoff/rioquell.toml startup,loop`). On the extracted netlist C_c at 4 pF read NF at 2.93 dB at tt and 3.31 dB at ff_hot, but S11 at 1.2 GHz at ss_cold rose by 0.13 dB to −8.42 dB at code 5 and S11 with the pad to −7.89 dB, since the wiring and plate of g grew from 107 to 145 fF and the larger C_c hands nearly all of it to x. C_c at 3 pF kept most of the NF, at 2.97 dB at tt and 3.40 dB at ff_hot, but S11 with the pad still read −7.995 dB at ss_cold. C_c at 2.6 pF reads 3.01 dB at tt with S11 with the pad at −8.02 dB at ss_cold (`signoff sim signoff/rioquell.toml trim,sp`, extracted), and was taken with XC2 at 1 pF. Recorded attempts that were not taken, each at tt and code 4 on the schematic: C_c at 3 pF read 2.92 dB and weakened ff_hot, C_c at 6 or 8 pF gained under 0.05 dB for its area, R_G at 10 or 40 kΩ moved the NF by under 0.02 dB, the servo tail XN15 at 2 µm sped start-up to 2.94 µs but moved V(s) and cost S21 at ss_cold, C_T at 1 to 4 pF or to vss moved the null off the production rule or raised the NF, and the array's PMOS units, M2 and XP6 at 0.15 µm, or the tail at 0.25 µm, gave nothing at 1 GHz and cost S11. NF at tt stays above the stretch goal of 2.8 dB. The code at tt is held to 4 by the power, and code 5 would read about 0.16 dB less.
