@@ -84,13 +84,13 @@ The crossings run reads NF at 4.10 dB at ff, 85 °C and 1.08 V (Crossings record
 
 ### Power at tt left no room for a code up
 
-At code 4 the LNA drew 11.58 mW at tt, and a part read one code high drew 12.33 mW, over the 12 mW limit. The bias block alone drew 0.31 mA, of which the PMOS gate bias took 64 µA, the replica 77 µA and the tail mirror's diode 51 µA, and the follower 1.27 mA (operating point of the tt schematic, code 4). The PMOS gate bias and the tail mirror's diode went to half their current with M2's and the tail's ratios kept, the replica to one finger of M6, and the tail to 0.87 mA. A replica of 7.5 µm at half the current read M6 at 2.90 mA against 2.53 mA, since a narrow single finger does not scale with M6's 10 µm fingers, so the replica is one finger of M6 and its current was set by XP4 to hold M6 near 2.5 mA. The LNA now draws 11.11 mW at code 4 and 11.85 mW at code 5 (`signoff sim signoff/rioquell.toml power --corner tt --samples 0`). The lower tail raised NF at ff_hot at code 2 from 3.99 to 4.20 dB, which the production rule's code 6 at ff more than wins back.
+At code 4 the LNA drew 11.58 mW at tt, and a part read one code high drew 12.33 mW, over the 12 mW limit. The bias block alone drew 0.31 mA, of which the PMOS gate bias took 64 µA, the replica 77 µA and the tail mirror's diode 51 µA, and the follower 1.27 mA (operating point of the tt schematic, code 4). The PMOS gate bias and the tail mirror's diode went to half their current with M2's and the tail's ratios kept, the replica to one finger of M6, and the tail to 0.87 mA. A replica of 7.5 µm at half the current read M6 at 2.90 mA against 2.53 mA, since a narrow single finger does not scale with M6's 10 µm fingers, so the replica is one finger of M6 and its current was set by XP4 to hold M6 near 2.5 mA. The LNA drew 11.11 mW at code 4 and 11.85 mW at code 5 (`signoff sim signoff/rioquell.toml power --corner tt --samples 0`). The lower tail raised NF at ff_hot at code 2 from 3.99 to 4.20 dB, which the production rule's code 6 at ff more than wins back.
 
 When XP4 narrowed, the follower block, which the layout placed beside the widest mirror, moved 14 µm left, lengthening s and putting a vss trunk onto the array's vdd trunk. The block is now placed from the array's NMOS half.
 
 ### IIP3 at ss_cold fell with the tail current
 
-The tail at 0.87 mA, taken for power, brought the model's IIP3 at ss_cold to −12.53 dBm on the extracted netlist, under the −12 dBm limit, and the two-tone intercept at −30 dBm per tone to −13.44 dBm (`signoff sim signoff/rioquell.toml model` and `signoff sim bench/integration.toml twotone`, ss_cold). On the schematic at ss_cold the model read −12.64 dBm there, −11.88 dBm with the tail at 0.95 mA, −11.18 dBm at 1.03 mA and −10.95 dBm at 1.10 mA with M6 at 2.30 mA, but each step of tail current cost power and 0.4 to 0.65 dB of S21 at ss_cold. The tail at 1.0 mA with R7 at 150 Ω read −12.96 dBm, so the tail's transconductance from x, which takes the canceling current off M5, sets the intercept rather than M5's bias. R7 at 70 Ω with the tail at 0.88 mA reads −11.08 dBm, and −11.95 dBm at −30 dBm per tone, at 11.13 mW and 0.18 dB less S21 at ss_cold, and was taken.
+The tail at 0.87 mA, taken for power, brought the model's IIP3 at ss_cold to −12.53 dBm on the extracted netlist, under the −12 dBm limit, and the two-tone intercept at −30 dBm per tone to −13.44 dBm (`signoff sim signoff/rioquell.toml model` and `signoff sim bench/integration.toml twotone`, ss_cold). On the schematic at ss_cold the model read −12.64 dBm there, −11.88 dBm with the tail at 0.95 mA, −11.18 dBm at 1.03 mA and −10.95 dBm at 1.10 mA with M6 at 2.30 mA, but each step of tail current cost power and 0.4 to 0.65 dB of S21 at ss_cold. The tail at 1.0 mA with R7 at 150 Ω read −12.96 dBm, so the tail's transconductance from x, which takes the canceling current off M5, sets the intercept rather than M5's bias. R7 at 70 Ω with the tail at 0.88 mA reads −11.08 dBm, and −11.95 dBm at −30 dBm per tone, at 11.13 mW and 0.18 dB less S21 at ss_cold, and was taken. On the extracted netlist it reads −11.12 dBm at ss_cold, and it costs NF, 3.10 dB at tt and 3.58 dB at ff_hot against 3.01 and 3.46 dB, and 0.13 dB of S11 at ss_cold (`signoff sim signoff/rioquell.toml model,trim`).
 
 ### NF at tt above the stretch goal (open)
 
@@ -157,15 +157,15 @@ The model (`bench/model.py`, `rioquell/model.py`) holds each block at the whole 
 
 ## Production trim procedure
 
-A tester has in, out, the supply and the trim pins. The share of the matching pair's noise, which an earlier rule aimed the code at, stays far inside its limit at every code and process on the extracted netlist, while each code up lowers the NF by about 0.2 dB, raises S11 at 1.2 GHz by about 0.3 to 0.5 dB and adds about 0.75 mW. So the code is aimed at the least NF that leaves room on S11 and power. The tester reads the input resistance R from S11 at 400 MHz at code 4, at 1.2 V and 27 °C, which tells the process through the matching pair's transconductance, and takes the code of the process whose reading lies nearest R. Each code is the highest whose S11 at 1.2 GHz stays at or below −8.5 dB at its process's corners, and at tt the highest whose supply power stays at or below 11.25 mW, so that a part read one code high stays under the 12 mW limit.
+A tester has in, out, the supply and the trim pins. The share of the matching pair's noise, which an earlier rule aimed the code at, stays far inside its limit at every code and process on the extracted netlist, while each code up lowers the NF by about 0.15 to 0.2 dB, raises S11 at 1.2 GHz by about 0.3 to 0.5 dB and adds about 0.74 mW. So the code is aimed at the least NF that still leaves a part read one code off inside the specification. The tester reads the input resistance R from S11 at 400 MHz at code 4, at 1.2 V and 27 °C, which tells the process through the matching pair's transconductance, and takes the code of the process whose reading lies nearest R. Each code is the highest whose next code up keeps S11 at 1.2 GHz at or below −8 dB at the process's corners, and at tt the supply power at or below 12 mW, and whose next code down keeps S21 at or above 12 dB. At ff the code also stays one step inside the range, where the crossings record needs it.
 
 | Process | Input resistance at code 4 | S11 at 1.2 GHz, codes 4 to 7, slow or hot corner | Code |
 |---|---|---|---|
-| ff | 41.53 Ω | −10.51, −9.91, −9.40, −8.96 dB (ff_hot) | 6 |
-| tt | 46.82 Ω | −10.15, −9.64, −9.18, −8.78 dB | 4 |
-| ss | 52.18 Ω | −8.88, −8.56, −8.24, −7.95 dB (ss_cold) | 5 |
+| ff | 41.95 Ω | −10.58, −9.98, −9.47, −9.03 dB (ff_hot) | 6 |
+| tt | 47.37 Ω | −10.06, −9.57, −9.13, −8.74 dB | 4 |
+| ss | 52.89 Ω | −8.70, −8.40, −8.11, −7.83 dB (ss_cold) | 5 |
 
-The readings are the trim bench's rin_mid_ohm and the S11 the sp bench's s11_1g2_codeN_db, both on the extracted netlist (`signoff sim signoff/rioquell.toml trim --corner tt,ss_cold,ff_cold --samples 0` and `signoff sim signoff/rioquell.toml sp --corner tt,ss_cold,ff_hot --samples 0`). At tt code 4 draws 11.11 mW and code 5 11.85 mW (`signoff sim signoff/rioquell.toml power --corner tt --samples 0`). Code 7 at ff would leave S11 room too, but the crossings need a code either side of the production code. The rule corrects the process and not a part's mismatch, which moves the input resistance by under 2 Ω against 2.6 Ω from the tt reading to the boundary with ff and 2.7 Ω to the one with ss.
+The readings are the trim bench's rin_mid_ohm and the S11 the sp bench's s11_1g2_codeN_db, both on the extracted netlist (`signoff sim signoff/rioquell.toml trim --corner tt,ss_cold,ff_cold --samples 0` and `signoff sim signoff/rioquell.toml sp --corner tt,ss_cold,ff_hot --samples 0`). At tt code 4 draws 11.12 mW and code 5 11.86 mW, so code 5 at tt would leave code 6 at about 12.6 mW (`signoff sim signoff/rioquell.toml power --corner tt --samples 0`). The rule corrects the process and not a part's mismatch, which moves the input resistance by under 2 Ω against 2.7 Ω from the tt reading to the boundary with ff and with ss.
 
 ### Codes either side of the production code
 
