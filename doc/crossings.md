@@ -8,7 +8,7 @@ The crossings are corners inside the specification's ranges of process, supply, 
 |---|---|---|---|
 | 21 | 0 | 0 | 1 |
 
-Every run that left a copy of its netlist simulated the same one, whose SHA-256 begins 8ad7abf79f8b.
+Every run that left a copy of its netlist simulated the same one, whose SHA-256 begins 3e8add02b68d.
 
 ## Corners
 
@@ -29,13 +29,13 @@ Every run that left a copy of its netlist simulated the same one, whose SHA-256 
 | least saturation margin of the amplifying devices, code 0 | V | none | 0.0029 | −0.13 | −0.0104 | −0.1453 | −0.1479 | −0.0433 | −0.2339 |
 | least saturation margin of the amplifying devices, code 4 | V | none | 0.0029 | −0.1356 | −0.0104 | −0.1453 | −0.1479 | −0.0433 | −0.2339 |
 | least saturation margin of the amplifying devices, code 7 | V | none | 0.0028 | −0.13 | −0.0104 | −0.1453 | −0.1479 | −0.0433 | −0.2339 |
-| supply current, code 0 | mA | none | 5.1664 | 7.4265 | 5.151 | 7.3615 | 8.963 | 5.32 | 8.4311 |
-| supply current, code 4 | mA | none | 7.0806 | 10.1519 | 7.0057 | 9.9888 | 12.2043 | 7.2529 | 11.4992 |
-| supply current, code 7 | mA | none | 8.5119 | 12.1883 | 8.3934 | 11.9514 | 14.626 | 8.671 | 13.7935 |
-| buffer current I(M6), code 4 | mA | none | 1.8188 | 2.5767 | 1.9003 | 2.6653 | 3.2013 | 1.819 | 3.1615 |
-| I(M5)/I(M7), code 4 |  | none | 1.2581 | 1.0721 | 1.2753 | 1.1085 | 1.0012 | 1.2817 | 1.0754 |
-| V(s), code 4 | V | none | 0.4485 | 0.4145 | 0.3986 | 0.3636 | 0.3552 | 0.4731 | 0.3492 |
-| V(out), code 4 | V | none | 0.654 | 0.4675 | 0.6349 | 0.4464 | 0.393 | 0.6952 | 0.4954 |
+| supply current, code 0 | mA | none | 5.1752 | 7.4363 | 5.1588 | 7.3709 | 8.9748 | 5.3289 | 8.4409 |
+| supply current, code 4 | mA | none | 7.0895 | 10.1616 | 7.0135 | 9.9982 | 12.2162 | 7.2614 | 11.509 |
+| supply current, code 7 | mA | none | 8.5208 | 12.1981 | 8.4013 | 11.9608 | 14.6379 | 8.6789 | 13.8034 |
+| buffer current I(M6), code 4 | mA | none | 1.8185 | 2.5762 | 1.9 | 2.6649 | 3.2007 | 1.8175 | 3.161 |
+| I(M5)/I(M7), code 4 |  | none | 1.2547 | 1.0714 | 1.272 | 1.1074 | 1.0011 | 1.2779 | 1.0745 |
+| V(s), code 4 | V | none | 0.4484 | 0.4144 | 0.3986 | 0.3636 | 0.3552 | 0.473 | 0.3492 |
+| V(out), code 4 | V | none | 0.6541 | 0.4676 | 0.635 | 0.4466 | 0.3932 | 0.6956 | 0.4956 |
 
 No figure misses a limit.
 
@@ -45,10 +45,10 @@ Every run gave all its figures.
 
 | Figure | Unit | Limit | sf_cold | sf_hot | fs_cold | fs_hot | ff_hot_low_supply | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|---|---|---|---|
-| from the end of a 1 us supply ramp until the summing node and output stay within 10 mV of their final values | µs | ≤ 5 | 2.831 | 2.756 | 2.93 | 2.819 | 2.203 | 2.384 | 3.185 |
-| settling after a 1 us supply ramp | µs | none | 2.541 | 1.986 | 2.316 | 1.869 | 1.61 | 2.384 | 2.55 |
+| from the end of a 1 us supply ramp until the summing node and output stay within 10 mV of their final values | µs | ≤ 5 | 2.827 | 2.754 | 2.928 | 2.817 | 2.2 | 2.38 | 3.182 |
+| settling after a 1 us supply ramp | µs | none | 2.541 | 1.986 | 2.317 | 1.867 | 1.605 | 2.38 | 2.541 |
 | settling after a 1 ms supply ramp | µs | none | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| settling after a release from the zero-current state | µs | none | 2.831 | 2.756 | 2.93 | 2.819 | 2.203 | 2.105 | 3.185 |
+| settling after a release from the zero-current state | µs | none | 2.827 | 2.754 | 2.928 | 2.817 | 2.2 | 2.1 | 3.182 |
 | runs that never reach the active point |  | none | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | reference current at the active point | µA | none | 39.585 | 59.998 | 38.918 | 58.879 | 70.405 | 43.796 | 57.475 |
 
@@ -60,13 +60,13 @@ Every run gave all its figures.
 
 | Figure | Unit | Limit | sf_cold | sf_hot | fs_cold | fs_hot | ff_hot_low_supply | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|---|---|---|---|
-| S21, 50 MHz to 1.2 GHz, chosen code | dB | ≥ 12 | 14.185 | 14.326 | 14.17 | 14.197 | 15.429 | 13.63 | 16.244 |
-| spot NF from .noise, 100 MHz to 1 GHz, chosen code | dB | ≤ 4 | 2.749 | 3.535 | 2.774 | 3.555 | 3.447 | 2.93 | 3.177 |
-| S11, 50 MHz to 1.2 GHz, chosen code | dB | ≤ −8 | −10.238 | −10.209 | −10.333 | −10.429 | −9.069 | −10.4 | −10.662 |
-| matching pair's share of output noise at 400 MHz, chosen code | % | ≤ 15 | 1.249 | 2.0 | 1.215 | 1.697 | 4.745 | 1.195 | 2.151 |
-| matching pair's share of output noise at 400 MHz, untrimmed mid-code 4 | % | none | 1.249 | 2.0 | 1.215 | 1.697 | 3.284 | 1.195 | 2.151 |
-| trim code chosen by the eight-code sweep |  | 1 to 6 | 3 | 3 | 3 | 3 | 1 | 2 | 3 |
-| S11 with 150 fF of pad at in, 50 MHz to 1.2 GHz, production code | dB | ≤ −8 | −9.529 | −9.514 | −9.606 | −9.697 | −8.523 | −9.682 | −9.95 |
+| S21, 50 MHz to 1.2 GHz, chosen code | dB | ≥ 12 | 14.019 | 14.181 | 14.006 | 14.053 | 15.333 | 13.466 | 16.106 |
+| spot NF from .noise, 100 MHz to 1 GHz, chosen code | dB | ≤ 4 | 2.779 | 3.643 | 2.803 | 3.66 | 3.56 | 3.006 | 3.29 |
+| S11, 50 MHz to 1.2 GHz, chosen code | dB | ≤ −8 | −10.25 | −10.245 | −10.329 | −10.441 | −9.181 | −10.452 | −10.74 |
+| matching pair's share of output noise at 400 MHz, chosen code | % | ≤ 15 | 1.395 | 2.447 | 1.327 | 2.035 | 5.531 | 1.353 | 2.624 |
+| matching pair's share of output noise at 400 MHz, untrimmed mid-code 4 | % | none | 1.395 | 2.447 | 1.327 | 2.035 | 3.995 | 1.353 | 2.624 |
+| trim code chosen by the eight-code sweep |  | 1 to 6 | 2 | 2 | 2 | 2 | 1 | 2 | 2 |
+| S11 with 150 fF of pad at in, 50 MHz to 1.2 GHz, production code | dB | ≤ −8 | −9.524 | −9.531 | −9.587 | −9.692 | −8.611 | −9.715 | −9.997 |
 
 No figure misses a limit.
 

@@ -92,6 +92,10 @@ When XP4 narrowed, the follower block, which the layout placed beside the widest
 
 The tail at 0.87 mA, taken for power, brought the model's IIP3 at ss_cold to −12.53 dBm on the extracted netlist, under the −12 dBm limit, and the two-tone intercept at −30 dBm per tone to −13.44 dBm (`signoff sim signoff/rioquell.toml model` and `signoff sim bench/integration.toml twotone`, ss_cold). On the schematic at ss_cold the model read −12.64 dBm there, −11.88 dBm with the tail at 0.95 mA, −11.18 dBm at 1.03 mA and −10.95 dBm at 1.10 mA with M6 at 2.30 mA, but each step of tail current cost power and 0.4 to 0.65 dB of S21 at ss_cold. The tail at 1.0 mA with R7 at 150 Ω read −12.96 dBm, so the tail's transconductance from x, which takes the canceling current off M5, sets the intercept rather than M5's bias. R7 at 70 Ω with the tail at 0.88 mA reads −11.08 dBm, and −11.95 dBm at −30 dBm per tone, at 11.13 mW and 0.18 dB less S21 at ss_cold, and was taken. On the extracted netlist it reads −11.12 dBm at ss_cold, and it costs NF, 3.10 dB at tt and 3.58 dB at ff_hot against 3.01 and 3.46 dB, and 0.13 dB of S11 at ss_cold (`signoff sim signoff/rioquell.toml model,trim`).
 
+### S11 with a pad at ss_cold (open)
+
+A bond pad of 150 fF at in raises S11 at 1.2 GHz by about 0.6 dB, and the own row holds S11 with it to the specification's −8 dB at the production code. At ss_cold it read −7.64 dB on the first extracted layout. Three attempts are recorded, each on the extracted netlist at ss_cold and code 5 (`signoff sim signoff/rioquell.toml trim --corner ss_cold --samples 0`). Shorter wiring on in and s, from 114 to 90 fF on in and from 239 to 151 fF on s, with the bias and tail currents of the power fix, brought it to −8.01 dB. The follower's coupling at 4 pF, taken for NF, took it to −7.95 dB even with in at 77 fF, since its larger plate hands g's wiring to x, and at 2.6 pF it read −8.02 dB. R7 at 70 Ω, which the IIP3 limit needs at ss_cold, raised the input resistance at ss by 0.7 Ω and took it back to −7.87 dB. Code 4 at ss would read −8.14 dB, but a part read one code low from there, at code 3, would lose S21 at ss_cold below its limit, since code 4 reads 12.34 dB. The row stands in the pending list with its best figure at the production code, −7.87 dB.
+
 ### NF at tt above the stretch goal (open)
 
 At tt and code 4 the greatest spot NF sat at 100 MHz, where the array made 0.54 of F − 1 = 1.01, of which about 0.07 was flicker noise, R_F 0.16, M5 0.08, M6 0.05 and R_G 0.034, which falls to 0.002 at 400 MHz (ngspice `.noise` contributions on the schematic). The follower's coupling C_c with R_G left g loosely tied to x at the low end. With C_c at 4 pF the NF at tt and code 4 fell from 3.03 to 2.90 dB on the schematic at the same 11.11 mW, and the greatest NF moved to 1 GHz, where R_F, the array and the matching pair's leftover noise under the input capacitance set it (`TRIM_OFFSET=1 signoff sim signoff/rioquell.toml trim --corner tt --samples 0 --schematic`, held at code 4). Alone it slowed start-up at ss_cold from 3.85 to 4.57 µs, since the servo's 3 µA charges C_c, so the servo's own capacitor XC2 went to 1 pF, which brought start-up back to 4.22 µs with the servo's phase margin at 81° (`signoff sim signoff/rioquell.toml startup,loop`). On the extracted netlist C_c at 4 pF read NF at 2.93 dB at tt and 3.31 dB at ff_hot, but S11 at 1.2 GHz at ss_cold rose by 0.13 dB to −8.42 dB at code 5 and S11 with the pad to −7.89 dB, since the wiring and plate of g grew from 107 to 145 fF and the larger C_c hands nearly all of it to x. C_c at 3 pF kept most of the NF, at 2.97 dB at tt and 3.40 dB at ff_hot, but S11 with the pad still read −7.995 dB at ss_cold. C_c at 2.6 pF reads 3.01 dB at tt with S11 with the pad at −8.02 dB at ss_cold (`signoff sim signoff/rioquell.toml trim,sp`, extracted), and was taken with XC2 at 1 pF. Recorded attempts that were not taken, each at tt and code 4 on the schematic: C_c at 3 pF read 2.92 dB and weakened ff_hot, C_c at 6 or 8 pF gained under 0.05 dB for its area, R_G at 10 or 40 kΩ moved the NF by under 0.02 dB, the servo tail XN15 at 2 µm sped start-up to 2.94 µs but moved V(s) and cost S21 at ss_cold, C_T at 1 to 4 pF or to vss moved the null off the production rule or raised the NF, and the array's PMOS units, M2 and XP6 at 0.15 µm, or the tail at 0.25 µm, gave nothing at 1 GHz and cost S11. NF at tt stays above the stretch goal of 2.8 dB. The code at tt is held to 4 by the power, and code 5 would read about 0.16 dB less.
@@ -169,17 +173,17 @@ The readings are the trim bench's rin_mid_ohm and the S11 the sp bench's s11_1g2
 
 ### Codes either side of the production code
 
-A part read one code off its process's reading still meets every row of the specification. Each column below holds the code one step from the production code at each corner on the extracted netlist (`make trim CORNER=corner OFFSET=-1 VIEW=ext` and `OFFSET=1`), and the power bench gives 11.85 mW at tt one code above (`power_above` row).
+A part read one code off its process's reading still meets every row of the specification. Each column below holds the code one step from the production code at each corner on the extracted netlist (`make trim CORNER=corner OFFSET=-1 VIEW=ext` and `OFFSET=1`), and the power one code above at tt is the `power_above` row.
 
 | Corner | Codes | NF max | S21 min | S11 max | S11 with the 150 fF pad |
 |---|---|---|---|---|---|
-| tt | 3, 5 | 3.20, 2.85 dB | 14.14, 15.09 dB | −10.84, −9.73 dB | −10.02, −9.04 dB |
-| ss_cold | 4, 6 | 2.95, 2.62 dB | 12.50, 13.26 dB | −8.97, −8.33 dB | −8.31, −7.73 dB |
-| ss_hot | 4, 6 | 3.63, 3.25 dB | 12.85, 13.59 dB | −9.24, −8.52 dB | −8.56, −7.91 dB |
-| ff_cold | 5, 7 | 2.58, 2.37 dB | 16.53, 17.12 dB | −10.05, −9.12 dB | −9.40, −8.55 dB |
-| ff_hot | 5, 7 | 3.58, 3.35 dB | 16.27, 16.86 dB | −10.00, −9.04 dB | −9.37, −8.50 dB |
+| tt | 3, 5 | 3.30, 2.93 dB | 13.98, 14.96 dB | −10.73, −9.67 dB | −9.91, −8.97 dB |
+| ss_cold | 4, 6 | 2.97, 2.63 dB | 12.34, 13.13 dB | −8.79, −8.19 dB | −8.14, −7.61 dB |
+| ss_hot | 4, 6 | 3.66, 3.27 dB | 12.70, 13.47 dB | −9.07, −8.40 dB | −8.40, −7.80 dB |
+| ff_cold | 5, 7 | 2.67, 2.44 dB | 16.40, 17.01 dB | −10.11, −9.17 dB | −9.43, −8.59 dB |
+| ff_hot | 5, 7 | 3.71, 3.46 dB | 16.17, 16.79 dB | −10.07, −9.11 dB | −9.42, −8.55 dB |
 
-The pad row is held at the production code only. An ss part read one code high misses it, at −7.73 dB at ss_cold, and meets the specification's S11 without the pad.
+The pad row is held at the production code only, where it misses at ss (S11 with a pad at ss_cold). The power bench gives 11.86 mW at tt one code above.
 
 ## Trim over corners and mismatch
 
