@@ -100,6 +100,19 @@ A bond pad of 150 fF at in raises S11 at 1.2 GHz by about 0.6 dB, and the own ro
 
 At tt and code 4 the greatest spot NF sat at 100 MHz, where the array made 0.54 of F − 1 = 1.01, of which about 0.07 was flicker noise, R_F 0.16, M5 0.08, M6 0.05 and R_G 0.034, which falls to 0.002 at 400 MHz (ngspice `.noise` contributions on the schematic). The follower's coupling C_c with R_G left g loosely tied to x at the low end. With C_c at 4 pF the NF at tt and code 4 fell from 3.03 to 2.90 dB on the schematic at the same 11.11 mW, and the greatest NF moved to 1 GHz, where R_F, the array and the matching pair's leftover noise under the input capacitance set it (`TRIM_OFFSET=1 signoff sim signoff/rioquell.toml trim --corner tt --samples 0 --schematic`, held at code 4). Alone it slowed start-up at ss_cold from 3.85 to 4.57 µs, since the servo's 3 µA charges C_c, so the servo's own capacitor XC2 went to 1 pF, which brought start-up back to 4.22 µs with the servo's phase margin at 81° (`signoff sim signoff/rioquell.toml startup,loop`). On the extracted netlist C_c at 4 pF read NF at 2.93 dB at tt and 3.31 dB at ff_hot, but S11 at 1.2 GHz at ss_cold rose by 0.13 dB to −8.42 dB at code 5 and S11 with the pad to −7.89 dB, since the wiring and plate of g grew from 107 to 145 fF and the larger C_c hands nearly all of it to x. C_c at 3 pF kept most of the NF, at 2.97 dB at tt and 3.40 dB at ff_hot, but S11 with the pad still read −7.995 dB at ss_cold. C_c at 2.6 pF reads 3.01 dB at tt with S11 with the pad at −8.02 dB at ss_cold (`signoff sim signoff/rioquell.toml trim,sp`, extracted), and was taken with XC2 at 1 pF. Recorded attempts that were not taken, each at tt and code 4 on the schematic: C_c at 3 pF read 2.92 dB and weakened ff_hot, C_c at 6 or 8 pF gained under 0.05 dB for its area, R_G at 10 or 40 kΩ moved the NF by under 0.02 dB, the servo tail XN15 at 2 µm sped start-up to 2.94 µs but moved V(s) and cost S21 at ss_cold, C_T at 1 to 4 pF or to vss moved the null off the production rule or raised the NF, and the array's PMOS units, M2 and XP6 at 0.15 µm, or the tail at 0.25 µm, gave nothing at 1 GHz and cost S11. NF at tt stays above the stretch goal of 2.8 dB. The code at tt is held to 4 by the power, and code 5 would read about 0.16 dB less.
 
+### Aims of room that stay out of reach
+
+Each aim below was set for room beyond the specification's limits, and none is a locked row. Each figure is from the extracted netlist at the production code (`signoff sim signoff/rioquell.toml trim` at the corner named), unless it names the schematic.
+
+| Aim | Best figure | Attempts |
+|---|---|---|
+| NF ≤ 2.8 dB at tt | 3.10 dB. C_c at 4 pF with R7 at 100 Ω read 2.93 dB, but that point fails the IIP3 limit at ss_cold | NF at tt above the stretch goal, IIP3 at ss_cold fell with the tail current |
+| NF ≤ 3.6 dB at every crossing | 3.66 dB at fs, 85 °C and 1.08 V, and 3.64 dB at sf, 85 °C and 1.08 V, on the schematic at code 4 (Crossings record) | the same as NF at tt, whose code these crossings take |
+| S11 ≤ −8.5 dB at every corner | −8.49 dB at ss_cold, and −8.62 dB before R7 went to 70 Ω | S11 with a pad at ss_cold, IIP3 at ss_cold fell with the tail current |
+| Two-tone IIP3 ≥ −12 dBm at −30 dBm per tone at ss_cold | −12.11 dBm on the schematic (Integration record), −11.95 dBm with R7 drawn 14.3 µm wide | IIP3 at ss_cold fell with the tail current, whose five tail settings are the attempts |
+
+The aims of S21 ≥ 12.5 dB and NF ≤ 3.6 dB at every corner, power at tt ≤ 11.25 mW and NF ≤ 3.6 dB at ff, 85 °C and 1.08 V are met, at 12.78 dB at ss_cold, 3.58 dB at ff_hot, 11.12 mW and 3.56 dB.
+
 ## Matching stage bias
 
 M2's gate is coupled to in through 5 pF and biased from a PMOS diode of the reference, and the array's PMOS gates likewise through 10 pF. The `selfbias` bench (`signoff sim selfbias`, each corner) gives the reason. At ss_cold the thresholds of M1 and M2 add up to 0.927 V (100 nA per square at half the supply), which leaves 0.153 V of overdrive for both devices at 1.08 V. A self-biased pair of the present M1 and M2 would draw 0.37 mA at ss_cold, 2.22 mA at tt and 5.79 mA at ff_hot, where the mirrored pair draws 0.82, 1.35 and 2.21 mA.

@@ -16,7 +16,7 @@
 
 The cancel array has a PMOS half of MP and SP pairs and an NMOS half of MN and SN pairs, in rows of equal height. Each trim bit's units sit in pairs mirrored through the array's centre, the least significant bit next to the centre and a bit's odd unit paired with a fixed one. A dummy transistor closes each row at both ends, and a row of well and substrate taps runs through the middle of the array.
 
-XP4 is 42 µm wide, so the well-tap columns at its sides alone would leave its middle more than 20 µm from a tie, the limit of the kit's latch-up rule. Rows of well taps run above and below it, and one more column stands beside XP2.
+The widest mirrors, XP1 and XP2, are 28 µm wide, so the well-tap columns beside them leave no point of them more than 14 µm from a tie, inside the 20 µm of the kit's latch-up rule. Rows of well taps run above and below XP4 as well. The follower and buffer block is placed from the array's NMOS half rather than from the mirrors' edge, so that s runs short whatever the mirrors' width.
 
 The 10 pF array coupling capacitor is drawn as two 5 pF halves in parallel, since the kit's rules allow one MIM of at most 5625 µm².
 
@@ -38,13 +38,13 @@ M6's source bar meets the top head of XR6 in Metal1 with no via on the path, sin
 
 ## Results
 
-Each figure below is from one run of `signoff run signoff/lna.toml -j 2 --out build/signoff_layout` with signoff 1.6c, which ended SIGNOFF PASS: the area from the lvs check, the wiring capacitance from the pex check and the transient gain from the tran bench on the extracted netlist. The wiring capacitance of a net is the sum of every capacitor of the extracted netlist that names it.
+Each figure below is from one run of `signoff run signoff/lna.toml -j 1` with signoff 1.6c, which ended SIGNOFF PASS: the area from the lvs check, the wiring capacitance from the pex check and the transient gain from the tran bench on the extracted netlist. The wiring capacitance of a net is the sum of every capacitor of the extracted netlist that names it.
 
 | Figure | Value |
 |---|---|
-| Cell area | 21 101 µm² |
-| Transient gain at 400 MHz, code 4 | 17.09 dB at tt, 15.35 dB at ss_cold, 15.65 dB at ss_hot, 18.23 dB at ff_cold, 17.91 dB at ff_hot |
-| Wiring capacitance of in, s, x and out | 78 fF, 148 fF, 51 fF and 61 fF |
+| Cell area | 21 116 µm² |
+| Transient gain at 400 MHz, code 4 | 16.90 dB at tt, 15.15 dB at ss_cold, 15.46 dB at ss_hot, 18.04 dB at ff_cold, 17.75 dB at ff_hot |
+| Wiring capacitance of in, s, x and out | 77 fF, 148 fF, 52 fF and 61 fF |
 | Wiring capacitance of degen, M6's source | 81 fF, of which 47 fF to out |
 | Wiring capacitance in all | 2.61 pF |
 
