@@ -48,29 +48,31 @@ The layout script `layout/lna.py` (Layout notes) draws the whole LNA as one cell
 
 ## Results
 
-Every figure below comes from `signoff run signoff/rioquell.toml`, which simulates the netlist extracted from the drawn LNA, at the five corners, with the LNA held at the production code that the trim bench gives each corner's process. Mismatch figures are the ten fixed-seed samples at tt, each with its code chosen at 1.2 V and 27 °C and held at the four supply and temperature extremes. Each figure is the worst over the corners, with its corner. The model's rows come from its blocks, simulated as schematics at the extracted LNA's operating point with the extraction's wiring capacitance at their ports. `doc/datasheet.md` gives every row at every corner, with the curves.
+Every figure below comes from `signoff run signoff/rioquell.toml -j 5`, which ended SIGNOFF OPEN with the one pending row below, and which simulates the netlist extracted from the drawn LNA, at the five corners, with the LNA held at the production code that the trim bench gives each corner's process. Mismatch figures are the ten fixed-seed samples at tt, each with its code chosen at 1.2 V and 27 °C and held at the four supply and temperature extremes. Each figure is the worst over the corners, with its corner. The model's rows come from its blocks, simulated as schematics at the extracted LNA's operating point with the extraction's wiring capacitance at their ports. `doc/datasheet.md` gives every row at every corner, with the curves.
 
 | Figure | Limit | Worst | Bench |
 |---|---|---|---|
-| S21, 50 MHz to 1.2 GHz | ≥ 12 dB | 12.23 dB, ss_cold | trim |
-| Spot NF, 100 MHz to 1 GHz | ≤ 4.0 dB | 3.99 dB, ff_hot | trim |
-| Spot NF over mismatch | ≤ 4.0 dB | 3.87 dB, 85 °C and 1.08 V | trim |
-| S11, 50 MHz to 1.2 GHz | ≤ −8 dB | −8.22 dB, ss_cold | trim |
-| Matching pair's noise share, 400 MHz | ≤ 15 % | 1.66 %, ff_hot | trim |
-| Share over mismatch | ≤ 15 % | 2.19 %, 85 °C and 1.32 V | trim |
-| Rollett K, 10 MHz to 10 GHz, any code | > 1 | 4.82, ff_cold | sp |
-| abs(Δ), 10 MHz to 10 GHz, any code | < 1 | 0.72, ss_cold | sp |
-| Power at 1.2 V, 27 °C | ≤ 12 mW | 11.58 mW, tt | power |
-| IIP3, 400 and 410 MHz, from the model | ≥ −12 dBm | −10.65 dBm, ss_cold | model |
-| Model's gain at 400 MHz against the netlist | ≤ 0.5 dB | 0.33 dB, ff_cold | model |
-| Transient gain, 400 MHz, code 4 | ≥ 12 dB | 14.81 dB, ss_cold | tran |
-| Start-up settling | ≤ 5 µs | 3.78 µs, ss_cold | startup |
-| R_F loop phase margin, any code | ≥ 45° | 145.3°, ss_cold | loop |
-| Servo phase margin, any code (own row) | ≥ 45° | 76.9°, ff_cold | loop |
-| Spot NF at typical (stretch) | ≤ 2.8 dB | 3.04 dB, not met | trim |
-| S11 at typical (stretch) | ≤ −10 dB | −9.62 dB, not met | trim |
+| S21, 50 MHz to 1.2 GHz | ≥ 12 dB | 12.78 dB, ss_cold | trim |
+| Spot NF, 100 MHz to 1 GHz | ≤ 4.0 dB | 3.58 dB, ff_hot | trim |
+| Spot NF over mismatch | ≤ 4.0 dB | 3.85 dB, 85 °C and 1.08 V | trim |
+| S11, 50 MHz to 1.2 GHz | ≤ −8 dB | −8.49 dB, ss_cold | trim |
+| Matching pair's noise share, 400 MHz | ≤ 15 % | 7.38 %, ff_hot | trim |
+| Share over mismatch | ≤ 15 % | 4.02 %, 85 °C and 1.32 V | trim |
+| Rollett K, 10 MHz to 10 GHz, any code | > 1 | 4.89, ff_cold | sp |
+| abs(Δ), 10 MHz to 10 GHz, any code | < 1 | 0.71, ss_cold | sp |
+| Power at 1.2 V, 27 °C | ≤ 12 mW | 11.12 mW, tt | power |
+| Power one code above the production code (own row) | ≤ 12 mW | 11.86 mW, tt | power |
+| IIP3, 400 and 410 MHz, from the model | ≥ −12 dBm | −11.12 dBm, ss_cold | model |
+| Model's gain at 400 MHz against the netlist | ≤ 0.5 dB | 0.19 dB, tt | model |
+| Transient gain, 400 MHz, code 4 | ≥ 12 dB | 15.15 dB, ss_cold | tran |
+| Start-up settling | ≤ 5 µs | 3.91 µs, ss_cold | startup |
+| R_F loop phase margin, any code | ≥ 45° | 144.6°, ss_cold | loop |
+| Servo phase margin, any code (own row) | ≥ 45° | 77.8°, ff_cold | loop |
+| S11 with 150 fF of pad at in (own row) | ≤ −8 dB | −7.87 dB, ss_cold, pending | trim |
+| Spot NF at typical (stretch) | ≤ 2.8 dB | 3.10 dB, not met | trim |
+| S11 at typical (stretch) | ≤ −10 dB | −10.17 dB | trim |
 
-The model's IIP3 is taken for two tones of −35 dBm each, the first level of the whole-LNA two-tone transient (`make iip3`), with which it agrees within 0.6 dB at tt and ss_cold at code 4 (design notes, Two-tone IIP3 and the model). The code that the model predicts, by least share and by the production rule, is printed beside the trim bench's. The drawn LNA passes DRC and LVS in `signoff run signoff/lna.toml`, whose transient row reads at least 14.81 dB at ss_cold on the extracted netlist. NF at ff, 85 °C and 1.08 V, a crossing outside the five corners, reads 4.10 dB on the schematic (Crossings record) and stands in `signoff/pending`, which CI prints.
+The model's IIP3 is taken for two tones of −35 dBm each, the first level of the whole-LNA two-tone transient (`make iip3`), with which it agrees within 0.6 dB at tt and ss_cold at code 4 (design notes, Two-tone IIP3 and the model). The code that the model predicts, by least share and by the production rule, is printed beside the trim bench's. The drawn LNA passes DRC, LVS and the LEF check in `signoff run signoff/lna.toml`, whose transient row reads at least 15.15 dB at ss_cold on the extracted netlist (Layout notes). The crossings of the specification's ranges outside the five corners meet every limit on the schematic, NF at ff, 85 °C and 1.08 V at 3.56 dB (Crossings record). S11 with a 150 fF pad at in, a row of the project's own, reads −7.87 dB at ss_cold against −8 dB and stands in `signoff/pending`, which CI prints. The aims of room that stay out of reach are listed in the design notes (Aims of room that stay out of reach), and the long transients that an integrator asks for are in the integration record, which the datasheet reads.
 
 ## Use
 
