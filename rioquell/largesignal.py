@@ -2,29 +2,15 @@ import math
 
 import numpy as np
 
-from rioquell import linearity, operating, trim
+from rioquell import linearity, operating, production, trim
 from rioquell.raw import plot_named
-from rioquell.spice import TRIM_SUPPLY, TRIM_TEMP, lna_fixture, pins
+from rioquell.spice import pins
 from rioquell.waveform import settle_time
-
-TRIM_FREQUENCY = 400e6
 
 
 def production_code(run):
     """The code that the production trim gives the part, and the input resistance it reads at mid-code."""
-    state = operating.held_state(run, trim.MID_CODE, TRIM_SUPPLY, TRIM_TEMP, "production_held")
-    body = "\n".join([
-        lna_fixture(trim.MID_CODE, TRIM_SUPPLY, TRIM_TEMP), operating.nodeset(state),
-        ".control", "set filetype=binary",
-        *operating.op_lines("op"),
-        f"ac lin 1 {TRIM_FREQUENCY} {TRIM_FREQUENCY}",
-        "write {raw:gain} v(port1) v(load)",
-        ".endc",
-    ])
-    plots = run.simulate("production", body, temp=TRIM_TEMP)
-    operating.check_plots(plots, ["op"], state, TRIM_SUPPLY)
-    # with 1 V behind 50 ohm, S11 is twice the voltage at the port less one
-    s11 = 2 * complex(np.asarray(plot_named(plots["gain"], "ac").vectors["v(port1)"])[0]) - 1
+    s11 = production.mid_code_reflection(run, "production")
     return trim.production_code(s11), trim.input_resistance(s11)
 
 
