@@ -17,7 +17,7 @@ import matplotlib.ticker
 import numpy as np
 import skrf
 
-from rioquell import fixture, integration, rf, trim
+from rioquell import fixture, integration, printed, rf, trim
 from rioquell.crossings import spec_row
 from rioquell.raw import RawFileError, plot_named, read_raw
 from rioquell.spice import TRIM_SUPPLY, TRIM_TEMP, SimulationError, s_matrix
@@ -37,7 +37,6 @@ VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = {"layout": "extracted", "schematic": "schematic", "configured": None}
 UNITS = {"us": "µs", "deg": "°"}
 DECIMALS = {"dB": 2, "dBm": 2, "%": 2, "us": 2, "mW": 2, "deg": 1}
-FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 STRETCH_NOTE = re.compile(r"^stretch row (\w+), (met|missed|measured|not measured)\b")
 
 PRODUCTION_FREQUENCY = 400e6
@@ -253,22 +252,11 @@ def read_pending(path):
 
 
 def read_figures(path, wanted):
-    """The `name = value` lines that a command bench printed, every one of them a number, and each wanted name
-    among them."""
+    """The figures that a command bench printed, and each wanted name among them."""
     try:
-        lines = Path(path).read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise DatasheetError(f"cannot read {path}: {error}") from error
-    figures = {}
-    for number, line in enumerate(lines, start=1):
-        if not line.strip():
-            continue
-        match = FIGURE_LINE.match(line.strip())
-        if not match:
-            raise DatasheetError(f"{path} line {number}: '{line}' is not 'name = value'")
-        if match[1] in figures:
-            raise DatasheetError(f"{path} line {number}: {match[1]} printed twice")
-        figures[match[1]] = finite(match[2], f"{path} line {number}")
+        figures = printed.figures(path)
+    except ValueError as error:
+        raise DatasheetError(str(error)) from None
     missing = [name for name in wanted if name not in figures]
     if missing:
         raise DatasheetError(f"{path} lacks {', '.join(missing)}")
