@@ -98,9 +98,16 @@ layout: gds
 plot: gds
 	$(KLAYOUT) layout/plot.py; status=$$?; rm -rf $$tmp; exit $$status
 
+# the configurations run side by side, since each leaves cores idle while its last few long benches run
 test: venv gds
 	python3 -m pytest -q tests
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	mkdir -p build/test
+	pids=""; for config in $(CONFIGS); do \
+		signoff run $$config > build/test/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/test/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 # CODE holds the model at one code, as the two-tone transient holds its mid-code
 model: venv

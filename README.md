@@ -76,7 +76,7 @@ The model's IIP3 is taken for two tones of −35 dBm each, the first level of th
 
 ## Use
 
-`make sim CORNER=tt VDD=1.2 TEMP=27 VIEW=sch` runs the operating point, gain at 400 MHz, S-parameters and spot noise on the schematic at one corner. `make test` runs the tests and then the sign-off.
+`make sim CORNER=tt VDD=1.2 TEMP=27 VIEW=sch` runs the operating point, gain at 400 MHz, S-parameters and spot noise on the schematic at one corner. `make test` runs the tests and then both sign-off runs side by side, and prints their reports one after the other.
 
 Sign-off is done by `signoff`, a tool that the project needs on the machine. It runs the benches at every corner and mismatch sample and holds each figure to the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
