@@ -80,7 +80,7 @@ The tail_mirror fault's `make gds` failed once in a whole `.ci/run`, with the ki
 
 ### NF at ff, 85 °C and 1.08 V
 
-The crossings run reads NF at 4.10 dB at ff, 85 °C and 1.08 V (Crossings record), against 3.89 dB at ff_hot at 1.32 V, at code 2, which both the production rule and the least share give there. The array's own noise is the largest part, near 30 % of the output noise at 100 MHz, and the noise of its short PMOS units includes about 16 % of flicker noise there. Three attempts are recorded. A tail of 1:22 read 4.02 dB and lowered S11 at ss_cold to −8.62 dB, and was not taken. A production rule that puts the code one unit above the predicted null reads 3.87 dB at this crossing with a share of 1.70 %, and 3.33 dB at sf, 85 °C and 1.08 V (`signoff sim bench/crossings.toml trim --corner ff_hot_low_supply,sf_hot --schematic` with the rule's null moved by one unit), since more canceling units lower the NF at the band's ends at a small cost in share. The same rule moves ss to code 6, where S11 reads −8.89 dB on the schematic at ss_cold (`signoff sim trim ss_cold`, code 6), and the extracted netlist has read about 1.1 dB worse than the schematic there, so it was not taken either. The NF there is greatest at 100 MHz, where the source makes 39 % of the output noise, R_F 9 %, M5 6 % and each of the five PMOS units that are on about 4 %. A third attempt put the array's PMOS units at 0.16 µm with their width raised to keep W/L, to lower their flicker noise. It read 4.14 dB at this crossing, and at ss_cold the least share moved to code 1, since the units no longer mirror M2 at its length, so that the rule's code 4 left a share of 24 % (`signoff sim bench/crossings.toml trim --corner ff_hot_low_supply --schematic` and `signoff sim trim ss_cold`). It was not taken. The fix came with the production rule aimed at NF (Production trim procedure), which gives ff code 6, where S11 at 1.2 GHz still keeps 0.9 dB to −8.5 dB on the extracted netlist at ff_hot. The crossing now reads 3.45 dB (Crossings record, `make crossings`).
+The crossings run read NF at 4.10 dB at ff, 85 °C and 1.08 V (Crossings record), against 3.89 dB at ff_hot at 1.32 V, at code 2, which both the production rule of the time and the least share gave there. The array's own noise is the largest part, near 30 % of the output noise at 100 MHz, and the noise of its short PMOS units includes about 16 % of flicker noise there. Three attempts are recorded. A tail of 1:22 read 4.02 dB and lowered S11 at ss_cold to −8.62 dB, and was not taken. A production rule that puts the code one unit above the predicted null reads 3.87 dB at this crossing with a share of 1.70 %, and 3.33 dB at sf, 85 °C and 1.08 V (`signoff sim bench/crossings.toml trim --corner ff_hot_low_supply,sf_hot --schematic` with the rule's null moved by one unit), since more canceling units lower the NF at the band's ends at a small cost in share. The same rule moves ss to code 6, where S11 reads −8.89 dB on the schematic at ss_cold (`signoff sim trim ss_cold`, code 6), and the extracted netlist has read about 1.1 dB worse than the schematic there, so it was not taken either. The NF there is greatest at 100 MHz, where the source makes 39 % of the output noise, R_F 9 %, M5 6 % and each of the five PMOS units that are on about 4 %. A third attempt put the array's PMOS units at 0.16 µm with their width raised to keep W/L, to lower their flicker noise. It read 4.14 dB at this crossing, and at ss_cold the least share moved to code 1, since the units no longer mirror M2 at its length, so that the rule's code 4 left a share of 24 % (`signoff sim bench/crossings.toml trim --corner ff_hot_low_supply --schematic` and `signoff sim trim ss_cold`). It was not taken. The fix came with the production rule aimed at NF (Production trim procedure), which gives ff code 6, where S11 at 1.2 GHz still keeps 0.9 dB to −8.5 dB on the extracted netlist at ff_hot. The crossing now reads 3.45 dB (Crossings record, `make crossings`).
 
 ### Power at tt left no room for a code up
 
