@@ -63,37 +63,39 @@ The results below are held at these corners.
 
 ## Results
 
-Each row of the specification is taken from `build/signoff/rioquell/spec/values.csv` and its status from `build/signoff/rioquell/report.json`, whose verdict is SIGNOFF PASS. The worst figure is the one nearest its limit or beyond it. Rows without a limit give their range. A stretch row gates nothing.
+Each row of the specification is taken from `build/signoff/rioquell/spec/values.csv` and its status from `build/signoff/rioquell/report.json`, whose verdict is SIGNOFF OPEN. The worst figure is the one nearest its limit or beyond it. Rows without a limit give their range. A stretch row gates nothing.
 
 | Row | Figure | Limit | Worst | Where | Netlist | Run | Status |
 |---|---|---|---|---|---|---|---|
-| `s21` | S21, 50 MHz to 1.2 GHz, chosen code | ≥ 12 dB | 12.23 dB | ss_cold | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
-| `nf` | spot NF from .noise, 100 MHz to 1 GHz, chosen code | ≤ 4 dB | 3.99 dB | ff_hot | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
-| `s11` | S11, 50 MHz to 1.2 GHz, chosen code | ≤ −8 dB | −8.22 dB | ss_cold | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
-| `share` | matching pair's share of output noise at 400 MHz, chosen code | ≤ 15 % | 1.66 % | ff_hot | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
-| `share_mismatch` | the same share over mismatch, code chosen at 1.2 V and 27 C, held at the extremes | ≤ 15 % | 2.19 % | tt, 85 °C, 1.32 V, sample 1 | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
-| `nf_mismatch` | spot NF over mismatch, 100 MHz to 1 GHz, chosen code | ≤ 4 dB | 3.87 dB | tt, 85 °C, 1.08 V, sample 6 | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
-| `share_midcode` | matching pair's share of output noise at 400 MHz, untrimmed mid-code 4 | none | 1.54 to 3.41 % | 5 values | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | measured (stretch) |
-| `k` | Rollett K, 10 MHz to 10 GHz, worst over the codes | ≥ 1 | 4.823 | ff_cold | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
-| `delta` | \|delta\| of the S-matrix, 10 MHz to 10 GHz, worst over the codes | ≤ 1 | 0.722 | ss_cold | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
-| `power` | supply power, taken from a transient | ≤ 12 mW | 11.58 mW | tt | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
-| `iip3` | IIP3 for tones at 400 and 410 MHz, model fitted to block simulations | ≥ −12 dBm | −10.65 dBm | ss_cold | schematic | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
-| `model_gain` | model gain at 400 MHz against the simulated netlist, magnitude of the difference | ≤ 0.5 dB | 0.33 dB | ff_cold | schematic | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
-| `code_model` | trim code predicted by the model | none | 2 to 6 | 5 values | schematic | `signoff/rioquell.toml`, `build/signoff/rioquell` | measured (stretch) |
-| `code_swept` | trim code chosen by the eight-code sweep | none | 2 to 5 | 5 values | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | measured (stretch) |
-| `nf_typical` | spot NF, 100 MHz to 1 GHz, typical corner | ≤ 2.8 dB (stretch) | 3.04 dB | tt | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | missed (stretch) |
-| `s11_typical` | S11, 50 MHz to 1.2 GHz, chosen code, typical corner | ≤ −10 dB (stretch) | −9.62 dB | tt | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | missed (stretch) |
-| `function_typical` | whole circuit in transient, 400 MHz tone, mid-code | ≥ 12 dB | 16.73 dB | tt | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
-| `function` | whole circuit in transient, 400 MHz tone, mid-code | ≥ 12 dB | 14.81 dB | ss_cold | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
-| `startup` | from the end of a 1 us supply ramp until the summing node and output stay within 10 mV of their final values | ≤ 5 µs | 3.78 µs | ss_cold | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
-| `loop_pm` | phase margin of the R_F shunt-feedback loop, worst over the codes, 180 where its gain stays below one | ≥ 45° | 145.3° | ss_cold | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
-| `servo_pm` | phase margin of the servo that holds the summing node at the buffer replica's V_GS, worst over the codes | ≥ 45° | 76.9° | ff_cold | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
+| `s21` | S21, 50 MHz to 1.2 GHz, chosen code | ≥ 12 dB | 12.78 dB | ss_cold | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
+| `nf` | spot NF from .noise, 100 MHz to 1 GHz, chosen code | ≤ 4 dB | 3.58 dB | ff_hot | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
+| `s11` | S11, 50 MHz to 1.2 GHz, chosen code | ≤ −8 dB | −8.49 dB | ss_cold | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
+| `share` | matching pair's share of output noise at 400 MHz, chosen code | ≤ 15 % | 7.38 % | ff_hot | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
+| `share_mismatch` | the same share over mismatch, code chosen at 1.2 V and 27 C, held at the extremes | ≤ 15 % | 4.02 % | tt, 85 °C, 1.32 V, sample 8 | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
+| `nf_mismatch` | spot NF over mismatch, 100 MHz to 1 GHz, chosen code | ≤ 4 dB | 3.85 dB | tt, 85 °C, 1.08 V, sample 8 | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
+| `share_midcode` | matching pair's share of output noise at 400 MHz, untrimmed mid-code 4 | none | 1.25 to 5.26 % | 5 values | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | measured (stretch) |
+| `k` | Rollett K, 10 MHz to 10 GHz, worst over the codes | ≥ 1 | 4.891 | ff_cold | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
+| `delta` | \|delta\| of the S-matrix, 10 MHz to 10 GHz, worst over the codes | ≤ 1 | 0.7056 | ss_cold | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
+| `power` | supply power, taken from a transient | ≤ 12 mW | 11.12 mW | tt | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
+| `iip3` | IIP3 for tones at 400 and 410 MHz, model fitted to block simulations | ≥ −12 dBm | −11.12 dBm | ss_cold | schematic | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
+| `model_gain` | model gain at 400 MHz against the simulated netlist, magnitude of the difference | ≤ 0.5 dB | 0.18 dB | tt | schematic | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
+| `code_model` | trim code predicted by the model | none | 1 to 4 | 5 values | schematic | `signoff/rioquell.toml`, `build/signoff/rioquell` | measured (stretch) |
+| `code_swept` | trim code chosen by the eight-code sweep | none | 1 to 3 | 5 values | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | measured (stretch) |
+| `nf_typical` | spot NF, 100 MHz to 1 GHz, typical corner | ≤ 2.8 dB (stretch) | 3.10 dB | tt | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | missed (stretch) |
+| `s11_typical` | S11, 50 MHz to 1.2 GHz, chosen code, typical corner | ≤ −10 dB (stretch) | −10.16 dB | tt | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met (stretch) |
+| `function_typical` | whole circuit in transient, 400 MHz tone, mid-code | ≥ 12 dB | 16.90 dB | tt | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
+| `function` | whole circuit in transient, 400 MHz tone, mid-code | ≥ 12 dB | 15.15 dB | ss_cold | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
+| `startup` | from the end of a 1 us supply ramp until the summing node and output stay within 10 mV of their final values | ≤ 5 µs | 3.91 µs | ss_cold | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
+| `loop_pm` | phase margin of the R_F shunt-feedback loop, worst over the codes, 180 where its gain stays below one | ≥ 45° | 144.6° | ss_cold | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
+| `servo_pm` | phase margin of the servo that holds the summing node at the buffer replica's V_GS, worst over the codes | ≥ 45° | 77.8° | ff_cold | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
+| `power_above` | supply power one code above the production code, so that a part read one code high still meets the power limit | ≤ 12 mW | 11.86 mW | tt | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
+| `s11_pad` | S11 with 150 fF of pad at in, 50 MHz to 1.2 GHz, production code | ≤ −8 dB | −7.87 dB | ss_cold | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | pending |
 
 The items below stand in the sign-off's pending list, with the reasons that it gives.
 
 | Item | Reason |
 |---|---|
-| `crossings` | NF reads 4.10 dB at ff, 85 C and 1.08 V on the schematic (crossings record), against the specification's 4.0 dB, after three recorded attempts (design notes, NF at ff, 85 °C and 1.08 V) |
+| row `s11_pad` | S11 with 150 fF of pad at in reads -7.87 dB at ss_cold on the extracted netlist (signoff sim signoff/rioquell.toml trim --corner ss_cold --samples 0), against the row's -8 dB, after three recorded attempts (design notes, S11 with a pad at ss_cold) |
 
 ## Curves
 
@@ -116,36 +118,41 @@ The layout plot is made from the GDS by `make plot` (Layout, section Use).
 The code is chosen on a tester from the input resistance at mid-code. The null of the matching pair's noise moves with the process through the pair's transconductance, which also sets the input resistance, while the ratio of the two signal paths in S21 hardly moves and cannot show it.
 
 1. Power the part at 1.2 V and 27 °C, the supply forced and sensed at the part, with the source and load of the operating conditions.
-2. Set code 4 and measure S11 at 400 MHz, calibrated at the input pin. One code is about 3.2 Ω of input resistance, and the reading moves by about −21 Ω/V with the supply at tt (design review, V2).
+2. Set code 4 and measure S11 at 400 MHz, calibrated at the input pin. The reading moves by about −21 Ω/V with the supply at tt (design review, V2).
 3. Compute the input resistance R = Re(50 Ω·(1 + S11)/(1 − S11)).
-4. Compute the null n0 = 6.641 + 0.314/Ω·(R − 46.04 Ω) in units.
-5. Take the code nearest n0 − 3, clipped to 0 to 7. A null halfway between two codes takes the one nearer code 4.
-6. Hold that code on t0 to t2 for the life of the part.
+4. Find the process whose reading in the table below lies nearest R, and take its code. A resistance halfway between two readings takes the code nearer code 4.
+5. Hold that code on t0 to t2 for the life of the part.
 
-The rule corrects the process, which moves the null by about three units, and not the mismatch of a part, which moves its input resistance by under 2 Ω and its null by about a unit either way.
+| Process | Input resistance at mid-code | Code |
+|---|---|---|
+| ff | 41.95 Ω | 6 |
+| tt | 47.37 Ω | 4 |
+| ss | 52.89 Ω | 5 |
+
+Each code is the highest, and so of least NF, that leaves a part read one code off inside the specification: one code higher keeps S11 at 1.2 GHz at its process's corners and, at tt, the supply power, and one code lower keeps S21. At ff the code also stays one step inside the range. The share of the matching pair's noise stays far inside its limit at every code and does not steer the code. The rule corrects the process, and not the mismatch of a part, which moves its input resistance by under 2 Ω.
 
 The results above are taken at the production code from the simulated S11. The table gives it with the code of least simulated share at the same supply and temperature, each with the share and the greatest spot NF at the corner's own supply and temperature, and the model's production and least-share codes.
 
 | Corner | Input resistance at code 4 | Production code | Share | NF | Least-share code | Share, least | NF, least | Model's codes |
 |---|---|---|---|---|---|---|---|---|
-| tt | 46.03 Ω | 4 | 1.58 % | 3.04 dB | 3 | 1.45 % | 3.26 dB | 3, 3 |
-| ss_cold | 51.12 Ω | 5 | 1.47 % | 2.87 dB | 5 | 1.47 % | 2.87 dB | 5, 6 |
-| ss_hot | 51.12 Ω | 5 | 1.54 % | 3.52 dB | 5 | 1.54 % | 3.52 dB | 5, 6 |
-| ff_cold | 40.98 Ω | 2 | 1.32 % | 3.10 dB | 2 | 1.32 % | 3.10 dB | 2, 2 |
-| ff_hot | 40.98 Ω | 2 | 1.66 % | 3.99 dB | 2 | 1.66 % | 3.99 dB | 2, 2 |
+| tt | 47.37 Ω | 4 | 2.05 % | 3.10 dB | 2 | 1.34 % | 3.55 dB | 4, 2 |
+| ss_cold | 52.89 Ω | 5 | 1.25 % | 2.78 dB | 3 | 1.34 % | 3.21 dB | 5, 4 |
+| ss_hot | 52.89 Ω | 5 | 1.82 % | 3.45 dB | 3 | 1.43 % | 3.93 dB | 5, 4 |
+| ff_cold | 41.95 Ω | 6 | 3.77 % | 2.54 dB | 1 | 1.20 % | 3.45 dB | 6, 1 |
+| ff_hot | 41.95 Ω | 6 | 7.38 % | 3.58 dB | 1 | 1.49 % | 4.47 dB | 6, 1 |
 
 The magnitude of S21 at 400 MHz by code, at the supply and temperature of step 1 on each corner's process and passives, is what the tester sees.
 
 | Code | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| 0 | 13.99 dB | 13.52 dB | 13.52 dB | 14.52 dB | 14.52 dB |
-| 1 | 14.92 dB | 14.45 dB | 14.45 dB | 15.45 dB | 15.45 dB |
-| 2 | 15.65 dB | 15.18 dB | 15.18 dB | 16.19 dB | 16.19 dB |
-| 3 | 16.25 dB | 15.77 dB | 15.77 dB | 16.78 dB | 16.78 dB |
-| 4 | 16.72 dB | 16.24 dB | 16.24 dB | 17.26 dB | 17.26 dB |
-| 5 | 17.11 dB | 16.62 dB | 16.62 dB | 17.65 dB | 17.65 dB |
-| 6 | 17.42 dB | 16.92 dB | 16.92 dB | 17.96 dB | 17.96 dB |
-| 7 | 17.67 dB | 17.17 dB | 17.17 dB | 18.22 dB | 18.22 dB |
+| 0 | 13.96 dB | 13.53 dB | 13.53 dB | 14.47 dB | 14.47 dB |
+| 1 | 14.98 dB | 14.55 dB | 14.55 dB | 15.49 dB | 15.49 dB |
+| 2 | 15.78 dB | 15.35 dB | 15.35 dB | 16.28 dB | 16.28 dB |
+| 3 | 16.40 dB | 15.97 dB | 15.97 dB | 16.91 dB | 16.91 dB |
+| 4 | 16.90 dB | 16.46 dB | 16.46 dB | 17.41 dB | 17.41 dB |
+| 5 | 17.29 dB | 16.84 dB | 16.84 dB | 17.81 dB | 17.81 dB |
+| 6 | 17.61 dB | 17.15 dB | 17.15 dB | 18.13 dB | 18.13 dB |
+| 7 | 17.86 dB | 17.40 dB | 17.40 dB | 18.38 dB | 18.38 dB |
 
 ## Model
 
@@ -153,24 +160,59 @@ The model of gain, noise and linearity is fitted to block simulations at each co
 
 | Corner | Gain at 400 MHz | Gain error against the netlist | IIP3 |
 |---|---|---|---|
-| tt | 16.55 dB | 0.30 dB | −6.06 dBm |
-| ss_cold | 15.44 dB | 0.26 dB | −10.65 dBm |
-| ss_hot | 15.85 dB | 0.25 dB | −7.07 dBm |
-| ff_cold | 17.18 dB | 0.33 dB | −6.58 dBm |
-| ff_hot | 16.89 dB | 0.31 dB | −7.63 dBm |
+| tt | 17.08 dB | 0.18 dB | −6.97 dBm |
+| ss_cold | 15.69 dB | 0.17 dB | −11.12 dBm |
+| ss_hot | 15.98 dB | 0.16 dB | −7.77 dBm |
+| ff_cold | 18.88 dB | 0.15 dB | −8.41 dBm |
+| ff_hot | 18.59 dB | 0.12 dB | −5.92 dBm |
 
 ## Integration
 
-The in and out pins need DC blocks off the chip, 1 nF in the benches. The supply needs decoupling from vdd to vss next to the IP, since the benches drive it from an ideal source. The trim pins t0 to t2 take static CMOS levels from vss to vdd and no clock, and the complements of the bits are made inside the IP. The IP holds no logic or memory, so the chip that carries it must hold the code, for example in fuses or a register, from power-up on.
+The in and out pins need DC blocks off the chip, 1 nF in the benches. The trim pins t0 to t2 take static CMOS levels from vss to vdd and no clock, and the complements of the bits are made inside the IP. The IP holds no logic or memory, so the chip that carries it must hold the code, for example in fuses or a register, from power-up on.
+
+### Ports and supply
+
+The trim bench of the sign-off run above gives each corner's figures at its production code and its own supply and temperature. S12 and S22 come from its S-parameter run, and S11 with the pad from a second run with 150 fF from in to ground, as a bond pad adds to the wiring. Each is the greatest from 50 MHz to 1.2 GHz. The supply figures are the gain from a small signal on vdd to the load, from an AC run with the RF source quiet and the source, DC blocks and load as above. A positive figure means that ripple on vdd reaches the load amplified.
+
+| Corner | S12, greatest | S22, greatest | S11 with the pad, greatest | Supply to load, 1 MHz | Supply to load, 10 MHz | Supply to load, 100 MHz |
+|---|---|---|---|---|---|---|
+| tt | −42.88 dB | −5.33 dB | −9.41 dB | −2.40 dB | 5.73 dB | 6.15 dB |
+| ss_cold | −41.74 dB | −4.38 dB | −7.87 dB | −2.77 dB | 3.96 dB | 4.34 dB |
+| ss_hot | −42.16 dB | −4.93 dB | −8.10 dB | −1.98 dB | 4.58 dB | 4.85 dB |
+| ff_cold | −44.97 dB | −5.76 dB | −8.98 dB | −2.84 dB | 7.26 dB | 7.66 dB |
+| ff_hot | −45.18 dB | −6.57 dB | −8.95 dB | −1.40 dB | 7.58 dB | 7.89 dB |
+
+### Supply ripple and decoupling
+
+The gates of M2 and of the array's PMOS units follow in, not vdd, above their coupling corners, so ripple on vdd is not rejected there and reaches the load amplified where the supply figures are positive. A ripple is tolerated here while its spur at the load stays below the output noise in 1 MHz, taken from the corner's least spot NF and least S21. The table gives, at each frequency of the supply figures, the least ripple so tolerated over the corners, the attenuation that brings 1 mV of ripple on the supply feed down to it, and the time constant of a first-order RC low-pass from the feed to vdd that gives that attenuation. The criterion is kept at 1 MHz too, although a spur there lies below the band.
+
+| Ripple frequency | Binding corner | Ripple tolerated on vdd | Attenuation needed | RC of the filter |
+|---|---|---|---|---|
+| 1 MHz | ss_cold | 5.04 µV | 45.95 dB | 31.569 µs |
+| 10 MHz | ss_cold | 2.32 µV | 52.68 dB | 6.850 µs |
+| 100 MHz | ss_cold | 2.22 µV | 53.06 dB | 0.716 µs |
+
+The binding case is 1 MHz at ss_cold, which needs an RC of 31.569 µs, for example 31.57 µF behind 1 Ω, which is a capacitor off the chip. The IP therefore needs a supply of its own, from a regulator that rejects the chip's ripple, with decoupling from vdd to vss next to the IP, since the benches drive vdd from an ideal source.
+
+### Large signals
+
+Compression, blocker recovery and the two-tone intercept at higher levels are long transients, too long for every sign-off run. They are run once by `make integration` on the schematic at tt and ss_cold, at the production code, and are read here from the integration record that it writes (Integration record), which gives how each was run. A failed run is written as failed.
+
+| Corner | Production code | Gain at −40 dBm | Input P1dB | Recovery within 0.5 dB | Overshoot after the burst | IIP3, −30 dBm per tone | IIP3, −25 dBm per tone |
+|---|---|---|---|---|---|---|---|
+| tt | 4 | 17.11 dB | −21.00 dBm | 392 ns | 2.89 dB | −7.21 dBm | −7.26 dBm |
+| ss_cold | 5 | 15.71 dB | −20.52 dBm | 822 ns | 6.24 dB | −12.11 dBm | −12.79 dBm |
 
 ## Files
 
-The S-parameters at each corner's chosen code are written as Touchstone files by scikit-rf.
+The IP ships with the views below. The GDS and the LEF abstract are written by `make gds`, the figures of the extracted netlist are the results above, and the S-parameters at each corner's chosen code are written as Touchstone files by scikit-rf.
 
-| Corner | File |
+| View | File |
 |---|---|
-| tt | `build/datasheet/rioquell_tt_code4.s2p` |
-| ss_cold | `build/datasheet/rioquell_ss_cold_code5.s2p` |
-| ss_hot | `build/datasheet/rioquell_ss_hot_code5.s2p` |
-| ff_cold | `build/datasheet/rioquell_ff_cold_code2.s2p` |
-| ff_hot | `build/datasheet/rioquell_ff_hot_code2.s2p` |
+| Layout | `build/layout/lna.gds` |
+| LEF abstract | `build/layout/lna.lef` |
+| S-parameters, tt | `build/datasheet/rioquell_tt_code4.s2p` |
+| S-parameters, ss_cold | `build/datasheet/rioquell_ss_cold_code5.s2p` |
+| S-parameters, ss_hot | `build/datasheet/rioquell_ss_hot_code5.s2p` |
+| S-parameters, ff_cold | `build/datasheet/rioquell_ff_cold_code6.s2p` |
+| S-parameters, ff_hot | `build/datasheet/rioquell_ff_hot_code6.s2p` |
