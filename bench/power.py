@@ -24,7 +24,7 @@ def main():
         active = supply.active_point(run, code, "power_active")
         watts, current, final = power(run, code, "power_ramp")
         # a part read one code high must still meet the limit
-        above = min(code + 1, trim.CODES[-1])
+        above = trim.offset_code(code, 1)
         watts_above, _, final_above = power(run, above, "power_ramp_above")
     except (supply.NotActive, operating.FalseOperatingPoint, SimulationError, ValueError) as error:
         sys.exit(f"power: {error}")

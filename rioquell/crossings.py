@@ -239,8 +239,8 @@ def display(figure, text):
     return text.replace("-", "−")
 
 
-def command(config, bench, corner, runs):
-    return (f"signoff sim {config.path} {bench} --corner {corner} -j 1 --schematic --samples 0 "
+def command(config_path, bench, corner, runs):
+    return (f"signoff sim {config_path} {bench} --corner {corner} -j 1 --schematic --samples 0 "
             f"--out {Path(runs) / bench / corner}")
 
 
@@ -326,7 +326,7 @@ def render(config, benches, runs, generator):
         "Change the configuration or the generator, not this file.", "",
         "The crossings are corners inside the specification's ranges of process, supply, temperature and passives "
         "that its sign-off corners leave out. Each bench ran once at each crossing on the schematic, as "
-        f"`{command(config, 'BENCH', 'CROSSING', runs)}`, and each column of a table is that run. "
+        f"`{command(config.path, 'BENCH', 'CROSSING', runs)}`, and each column of a table is that run. "
         "A figure is set against the specification's limit where the specification holds it at every corner. "
         f"{code}A run that gave no value is written as failed.", "",
         "| Runs | Failed | Misses | Netlists |", "|---|---|---|---|",

@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from rioquell import printed
-from rioquell.crossings import log_reason, netlist_digest
+from rioquell.crossings import command, log_reason, netlist_digest
 
 CORNERS = ("tt", "ss_cold")
 BENCHES = ("compression", "recovery", "twotone")
@@ -141,11 +141,6 @@ def bench_section(bench, runs, conditions):
     lines += failures or ["Every run gave all its figures."]
     lines.append("")
     return lines
-
-
-def command(config, bench, corner, runs):
-    return (f"signoff sim {config} {bench} --corner {corner} -j 1 --schematic --samples 0 "
-            f"--out {Path(runs) / bench / corner}")
 
 
 def render(config, runs_folder, conditions, generator, benches=BENCHES, corners=CORNERS):
