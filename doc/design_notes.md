@@ -86,7 +86,7 @@ The crossings run read NF at 4.10 dB at ff, 85 °C and 1.08 V (Crossings record)
 
 At code 4 the LNA drew 11.58 mW at tt, and a part read one code high drew 12.33 mW, over the 12 mW limit. The bias block alone drew 0.31 mA, of which the PMOS gate bias took 64 µA, the replica 77 µA and the tail mirror's diode 51 µA, and the follower 1.27 mA (operating point of the tt schematic, code 4). The PMOS gate bias and the tail mirror's diode went to half their current with M2's and the tail's ratios kept, the replica to one finger of M6, and the tail to 0.87 mA. A replica of 7.5 µm at half the current read M6 at 2.90 mA against 2.53 mA, since a narrow single finger does not scale with M6's 10 µm fingers, so the replica is one finger of M6 and its current was set by XP4 to hold M6 near 2.5 mA. The LNA drew 11.11 mW at code 4 and 11.85 mW at code 5 (`signoff sim signoff/rioquell.toml power --corner tt --samples 0`). The lower tail raised NF at ff_hot at code 2 from 3.99 to 4.20 dB, which the production rule's code 6 at ff more than wins back.
 
-When XP4 narrowed, the follower block, which the layout placed beside the widest mirror, moved 14 µm left, lengthening s and putting a vss trunk onto the array's vdd trunk. The block is now placed from the array's NMOS half.
+When XP4 narrowed, the follower block, which the layout placed beside the widest mirror, moved 14 µm left, lengthening s and putting a vss trunk onto the array's vdd trunk. The block is now placed from the array's NMOS half. XPB at 1.7 µm, the width for M2's density at half the current, put its gate strap onto the diode track, which LVS read as bcp shorted to the diode net, so XPB is 2 µm, the least width whose strap clears it. R7 at 70 Ω was first drawn 14.3 µm wide at its old length, and its body ran into the tail's bias resistor beside it, which LVS read as one more resistor, so it is drawn 10 µm wide and 2.5 µm long.
 
 ### IIP3 at ss_cold fell with the tail current
 
