@@ -107,6 +107,8 @@ PIN = {"m3": (30, 2), "m4": (50, 2), "tm1": (126, 2)}
 METALS = ["m1", "m2", "m3", "m4", "m5"]
 CUTS = ["via1", "via2", "via3", "via4"]
 GAP = 0.6
+LEFT_EDGE = -0.6
+TM1_SPACE = 1.64
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -146,6 +148,7 @@ def label(net, metal, x, y, box):
 def pcell(name, params, x, y, rotation=pya.DTrans.R0):
     cell = layout.create_cell(name, "SG13_dev", params)
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, pya.DVector(snap(x), snap(y)))))
+    return cell
 
 
 # metal3 tracks by band, drawn at the end
@@ -305,6 +308,22 @@ def stub(net, head, band):
     y = band.nets[net][0]
     if abs(y - head[1]) < 1.0:
         rect("m3", head[0] - 0.145, min(y, head[1]), head[0] + 0.145, max(y, head[1]))
+
+
+# cut width, pitch and least margin to the rectangle that an array of them fills
+CUT_ARRAY = {"via3": (0.19, 0.5, 0.1), "via4": (0.19, 0.5, 0.1), "topvia1": (0.42, 0.84, 0.43)}
+
+
+def cuts(name, x1, y1, x2, y2):
+    width, pitch, margin = CUT_ARRAY[name]
+    columns = int((x2 - x1 - 2 * margin - width) / pitch + 1e-6) + 1
+    rows = int((y2 - y1 - 2 * margin - width) / pitch + 1e-6) + 1
+    # the first centre is snapped once, so that the pitch stays exact across the array
+    x0 = snap((x1 + x2 - (columns - 1) * pitch) / 2)
+    y0 = snap((y1 + y2 - (rows - 1) * pitch) / 2)
+    for i in range(columns):
+        for j in range(rows):
+            cut(name, x0 + i * pitch, y0 + j * pitch, width / 2)
 
 
 def sheet(x1, y1, x2, y2, upper="m3"):
@@ -547,8 +566,8 @@ for k, (bit, side) in enumerate((b, s) for b in "012" for s in "ab"):
 t3p, t3n = Band(c5 + 3.0, {"vdd": (0.5, 0.6)}), Band(c5 + 3.0, {"vss": (0.5, 0.6)})
 taps("ntap1", 0.5, t3p.y, INV_P - 2.0, 1.0, t3p, "vdd")
 taps("ptap1", NX + 6 * (0.81 + GAP) + 1.0, t3n.y, N_RIGHT - NX - 6 * (0.81 + GAP) - 1.0, 1.0, t3n, "vss")
-rect("nwell", -0.6, 1.0, RIGHT + 1.5, B3_TOP + 0.5)
-rect("nwell", -0.6, c0a.y - 1.0, P_RIGHT + 0.31, t3p.y + 1.4)
+rect("nwell", LEFT_EDGE, 1.0, RIGHT + 1.5, B3_TOP + 0.5)
+rect("nwell", LEFT_EDGE, c0a.y - 1.0, P_RIGHT + 0.31, t3p.y + 1.4)
 
 # metal4 trunks
 COLS_P = [0.5 + 0.81 + GAP + c * UNIT_P for c in range(COLUMNS)]
@@ -613,10 +632,13 @@ PLATES = {
     "xbias.xc1": [(xcc + side["xbias.xc2"] + 3.0, row3)],
 }
 plate = {}
+top_plate = {}
 for path, corners in PLATES.items():
     w = side[path] - 1.2
-    for x, y in corners:
-        pcell("cmim", {"w": f"{w:g}u", "l": f"{w:g}u"}, x + 0.6, y + 0.6)
+    for k, (x, y) in enumerate(corners):
+        cell = pcell("cmim", {"w": f"{w:g}u", "l": f"{w:g}u"}, x + 0.6, y + 0.6)
+        metal = cell.dbbox_per_layer(layout.layer(*LAYER["tm1"])).moved(snap(x + 0.6), snap(y + 0.6))
+        top_plate[(path, k) if k else path] = (metal.left, metal.bottom, metal.right, metal.top)
     x, y = corners[0]
     plate[path] = (x, y, x + side[path], y + side[path])
 x, y = PLATES["xcancel.xcp"][1]
@@ -660,8 +682,9 @@ rect("tm1", xcc_plate[2] - 2.0, row2 + 17.18, xct_plate[0] + 2.0, row2 + 18.82)
 island("vg", plate["xbias.xc2"][0] + 1.62, row3 - 1.05, "xbias.xc2", chx)
 island("bn", plate["xbias.xc1"][0] + 4.0, row3 - 1.05, "xbias.xc1", chx)
 c3, c4 = plate["xbias.xc3"], plate["xbias.xc4"]
-island("vbp", c3[0] - 1.05, c3[1] + 13.0, "xbias.xc3", f3)
-island("bcp", c4[0] - 1.05, c4[1] + 13.5, "xbias.xc4", c0a)
+# the decoupling capacitors' top plates come down above them, which leaves the gap on their left to the vss strap
+island("vbp", c3[0] + 2.2, c3[3] + 1.05, "xbias.xc3", f3)
+island("bcp", r4_bcp[0], c4[3] + 1.05, "xbias.xc4", c0a)
 rect("m5", c3[2] - 4.0, c3[3] - 1.0, c3[2] - 2.0, c4[1] + 1.0)
 bottom(COLS_P[0] + 0.9, 30.0)
 bottom(35.0, 0, c0a, "pg_m")
@@ -673,17 +696,57 @@ bottom(c3[0] + 7.2, 0, f2, "vdd")
 bottom(COLS_N[0] + 3.8, row3 + 2.4)
 bottom(plate["xbias.xc1"][0] + 8.4, 0, t3n, "vss")
 
-# ports
+# vss strap
+# TopMetal1 in the gap between the coupling capacitor and the decoupling capacitors, over the vss rail
+GAP_LEFT, GAP_RIGHT = plate["xcancel.xcp", 1][2], c3[0]
+# it keeps to the gap's right side, since each micrometre nearer the top plate of in adds to the input's capacitance
+edge = top_plate["xbias.xc3"][0] - TM1_SPACE
+strap = (edge - 2.4, 0.0, edge, top_plate["xfollower.xct"][1] - TM1_SPACE)
+rect("tm1", *strap)
+label("vss", "tm1", (strap[0] + strap[2]) / 2, strap[3] - 1.0, strap)
+column = (strap[0] + 0.25, rail.y, GAP_RIGHT - 1.1, rail.y + 15.0)
+rect("m4", *column)
+rect("m4", column[0], rail.y, r6_vss[0] + 24.8, rail.y + 1.5)
+cuts("via3", column[0], rail.y, r6_vss[0] + 24.8, rail.y + 1.5)
+rect("m5", strap[0] - 0.1, rail.y, GAP_RIGHT - 0.6, column[3])
+cuts("via4", *column)
+cuts("topvia1", strap[0], rail.y, strap[2], column[3])
+
+# vdd strap
+# TopMetal1 along the upper edge over the array's PMOS half, fed from the tops of its two vdd trunks
+strap = (LEFT_EDGE, c5 + 2.0, top_plate["xbias.xc2"][0] - TM1_SPACE, plate["xbias.xc1"][3])
+rect("tm1", *strap)
+label("vdd", "tm1", (strap[0] + strap[2]) / 2, strap[3] - 1.0, strap)
+for x in COLS_P:
+    pad = (x + SPX + 0.5, strap[1], x + SPX + 3.5, strap[1] + 6.0)
+    rect("m4", *pad)
+    rect("m5", *pad)
+    cuts("via4", *pad)
+    cuts("topvia1", *pad)
+
+# input pin
+# a patch of the coupling capacitor's top plate, which is in, open to TopMetal2 near the left edge
+x1, y1, x2, y2 = top_plate["xcancel.xcp"]
+patch = (x1, (y1 + y2) / 2 - 5.0, x1 + 10.0, (y1 + y2) / 2 + 5.0)
+label("in", "tm1", x1 + 1.0, (y1 + y2) / 2, patch)
+
+# output pin
+# a Metal4 stub from the out track down the gap under the capacitors to the lower edge, across the vss rail
+x, y = GAP_LEFT + 0.7, f1.nets["out"][0]
+f1.at("out", x)
+cut("via3", x, y)
+stub = (x - 0.2, 0.0, x + 0.2, y + 0.3)
+rect("m4", *stub)
+label("out", "m4", x, 0.5, stub)
+
+# trim pins
+# the left edge 0.45 um above t2, and the Metal4 lane along that edge down to the bias channel, stay free for a
+# fourth static input
 for k in range(3):
     ch.at(f"t{k}", 0.5)
     y = ch.nets[f"t{k}"][0]
-    label(f"t{k}", "m3", 0.5, y, (0.1, y - 0.1, 1.5, y + 0.1))
-x, y = rd_out[0] + 3.0, f1.nets["out"][0]
-label("out", "m3", x, y, (x - 1.6, y - 0.5, x + 0.4, y + 0.5))
-label("in", "tm1", IN_X, A + 1.05, (IN_X - 0.82, A + 0.23, IN_X + 0.82, A + 1.87))
-x, y = COLS_P[0] + SPX + 2.0, b1.nets["vdd"][0]
-label("vdd", "m4", x, y, (x - 0.3, y - 0.3, x + 0.3, y + 3.7))
-label("vss", "m3", r6_vss[0], rail.nets["vss"][0], (FX, rail.y, r6_vss[0] + 25.2, rail.y + 1.5))
+    rect("m3", LEFT_EDGE, y - 0.1, 0.5, y + 0.1)
+    label(f"t{k}", "m3", LEFT_EDGE + 0.5, y, (LEFT_EDGE, y - 0.1, 1.5, y + 0.1))
 
 # metal3 tracks
 for nets in tracks.values():
