@@ -1,0 +1,21 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO block
+  CLASS BLOCK ;
+  FOREIGN block 0 0 ;
+  ORIGIN 1 0 ;
+  SIZE 20 BY 20 ;
+  SYMMETRY X Y ;
+  PIN a
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal3 ;
+        RECT -1 8 1 8.2 ;
+    END
+  END a
+  OBS
+    LAYER Metal3 ;
+    
