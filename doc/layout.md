@@ -22,11 +22,33 @@ The 10 pF array coupling capacitor is drawn as two 5 pF halves in parallel, sinc
 
 ## Wiring
 
-Each transistor has its even diffusion stripes joined by a Metal1 bar below the active, and its odd stripes rise through one Via1 and Via2 each to their track. Its gates meet a contacted poly bar above the active. Each band of rows has its own Metal3 tracks, which run over the actives and take the stripes and the gate bars through vias. Metal4 trunks join the bands. Metal5 carries only the bottom plates of the capacitors and the landings of their top plates, and TopMetal1 the top plates.
+Each transistor has its even diffusion stripes joined by a Metal1 bar below the active, and its odd stripes rise through one Via1 and Via2 each to their track. Its gates meet a contacted poly bar above the active. Each band of rows has its own Metal3 tracks, which run over the actives and take the stripes and the gate bars through vias. Metal4 trunks join the bands. Metal5 carries the bottom plates of the capacitors, the landings of their top plates and the landings of the supply straps, and TopMetal1 the top plates and the straps (Pins).
 
-The in tracks of the array's NMOS rows and of M1 run along the gate bars, so that each gate meets its track through stacked vias with no Metal2 across the active, and they stand clear of the vss tracks. M6's gate bar meets the s trunk along its own line in the same way. The s tracks of the follower, the tail and the cascode XPC lie in the upper part of their bands, away from the g, vbp and bcp tracks, and the pg_m trunk runs over the PMOS half rather than beside the s trunk. The two halves of the array coupling capacitor abut, which leaves 5 µm between the in plate and the vdd plates of the bias capacitors.
+The in tracks of the array's NMOS rows and of M1 run along the gate bars, so that each gate meets its track through stacked vias with no Metal2 across the active, and they stand clear of the vss tracks. M6's gate bar meets the s trunk along its own line in the same way. The s tracks of the follower, the tail and the cascode XPC lie in the upper part of their bands, away from the g, vbp and bcp tracks, and the pg_m trunk runs over the PMOS half rather than beside the s trunk. The two halves of the array coupling capacitor abut, which leaves 5 µm between the in plate and the vdd plates of the bias capacitors, where the vss strap runs.
 
-M6's source bar meets the top head of XR6 in Metal1 with no via on the path, since any wiring resistance adds to the 4 Ω of degeneration. XR6 lies just below M6, and the Metal1 between them is a sheet as long as its 50 µm head, with Metal2 and Metal3 stitched over it on a 0.5 µm pitch to carry the current along the head beyond M6's 28 µm. XN5 and XR5 are joined the same way beside it. The bottom heads of both resistors sit on a vss rail of Metal1 to Metal3 along the cell's lower edge, which holds the vss port label and meets five Metal4 trunks through three Via3 each, so M6's 2.5 mA reaches the port without a narrow wire or a single via.
+M6's source bar meets the top head of XR6 in Metal1 with no via on the path, since any wiring resistance adds to the 4 Ω of degeneration. XR6 lies just below M6, and the Metal1 between them is a sheet as long as its 50 µm head, with Metal2 and Metal3 stitched over it on a 0.5 µm pitch to carry the current along the head beyond M6's 28 µm. XN5 and XR5 are joined the same way beside it. The bottom heads of both resistors sit on a vss rail of Metal1 to Metal3 along the cell's lower edge, which meets five Metal4 trunks through three Via3 each and the vss strap through 63 more, so M6's 2.5 mA reaches the pin without a narrow wire or a single via.
+
+## Pins
+
+Every pin of the LEF abstract is reached by a router, either where it meets the cell's edge on its own layer or from the layer above. The shapes below are those of the abstract, in µm from the cell's lower left corner.
+
+| Pin | Layer | Shape, x1 y1 x2 y2 | Reached |
+|---|---|---|---|
+| in | TopMetal1 | 1.7 24.45 11.7 34.45 | from TopMetal2 |
+| out | Metal4 | 118.9 0 119.3 12.8 | at the lower edge |
+| t0 | Metal3 | 0 130.85 2.1 131.05 | at the left edge |
+| t1 | Metal3 | 0 131.3 2.1 131.5 | at the left edge |
+| t2 | Metal3 | 0 131.75 2.1 131.95 | at the left edge |
+| vdd | TopMetal1 | 0 128.45 61.76 140.4 | from TopMetal2, and at the left and upper edges |
+| vss | TopMetal1 | 120.26 0 122.66 60.84 | from TopMetal2, and at the lower edge |
+
+The supply pins are TopMetal1 straps, onto which a grid on TopMetal2 drops its vias. The vdd strap lies along the upper edge over the array's PMOS half, where Metal5 and TopMetal1 are free above M2's coupling capacitor. Under it, the tops of the array's two vdd trunks, which join every vdd band from the mirrors up to the bit inverters, widen into pads of Metal4 and Metal5, 3 by 6 µm, each with 72 Via4 and 18 TopVia1. The vss strap runs up the gap between the array coupling capacitor and the decoupling capacitors XC3 and XC4, from the lower edge to C_T. Over the vss rail, a Metal4 pad from the gap to the rail's right end takes 63 Via3, and a column of Metal4 and Metal5 15 µm up the gap takes 90 Via4 and 34 TopVia1 to the strap. The supply's 9.3 mA then passes at most 0.15 mA through each Via3 or Via4 and 0.3 mA through each TopVia1. The top plates of XC3 and XC4 come down above each capacitor rather than into the gap. The strap keeps to the gap's right side, 3 µm from the in plate. A first layout with the strap at the least TopMetal1 spacing from that plate, and the input pin carried out to the left edge on a TopMetal1 tab, gave in 80.6 fF of wiring (`signoff run signoff/lna.toml --only lvs,pex`).
+
+The input pin is a 10 µm square of the top plate of the array coupling capacitor, which is in and lies open under TopMetal2 1.7 µm from the left edge, so no wire is added to in. The output pin is a Metal4 stub of 12.8 µm from the end of the out track at R_D down to the lower edge. It runs in the gap between the capacitors, where no plate lies over it, and crosses the vss rail on Metal4. The trim pins are their Metal3 tracks, carried on to the left edge.
+
+The left edge keeps room for the power-down input of the architecture's later modes, a fourth static input, 0.45 µm above t2 (y 132.3 in the abstract). From there a Metal4 lane along the left edge at x 2.0 is clear down to the bias channel, where a tenth track, 0.45 µm above the channel's vss track (y 69.95), runs clear from the lane to x 102 between the mirrors and the reference's NMOS rows. A copy of the layout with that route drawn as floating metal, and a trunk from the track down to the mirrors' upper band, passed DRC.
+
+`layout/abstract.py` reads the abstract, and the pytest test of it on `build/layout/lna.lef`, which fails when the file is missing, holds every pin to one rule. A shape is reached where it meets the cell's edge on its own layer with no obstruction of that layer over it, or where no obstruction of the layer above covers it and that layer is either clear over it up to TopMetal2 or clear in a straight lane from it to a side of the cell. A pin is reached through any one of its shapes. vdd and vss must also each have such a shape of at least 20 by 2 µm on Metal5, TopMetal1 or TopMetal2, room for a row of TopVia2 with their enclosure.
 
 ## Use
 
@@ -38,15 +60,17 @@ M6's source bar meets the top head of XR6 in Metal1 with no via on the path, sin
 
 ## Results
 
-Each figure below is from one run of `signoff run signoff/lna.toml -j 1` with signoff 1.6c, which ended SIGNOFF PASS: the area from the lvs check, the wiring capacitance from the pex check and the transient gain from the tran bench on the extracted netlist. The wiring capacitance of a net is the sum of every capacitor of the extracted netlist that names it.
+Each figure below is from one run of `signoff run signoff/lna.toml -j 1` with signoff 1.6c on the layout with the pins above, which ended SIGNOFF PASS: the area from the lvs check, the wiring capacitance from the pex check and the transient gain from the tran bench on the extracted netlist. The wiring capacitance of a net is the sum of every capacitor of the extracted netlist that names it.
 
 | Figure | Value |
 |---|---|
 | Cell area | 21 116 µm² |
-| Transient gain at 400 MHz, code 4 | 16.90 dB at tt, 15.15 dB at ss_cold, 15.46 dB at ss_hot, 18.04 dB at ff_cold, 17.75 dB at ff_hot |
-| Wiring capacitance of in, s, x and out | 77 fF, 148 fF, 52 fF and 61 fF |
-| Wiring capacitance of degen, M6's source | 81 fF, of which 47 fF to out |
-| Wiring capacitance in all | 2.61 pF |
+| Transient gain at 400 MHz, code 4 | 16.90 dB at tt, 15.15 dB at ss_cold, 15.46 dB at ss_hot, 18.05 dB at ff_cold, 17.75 dB at ff_hot |
+| Wiring capacitance of in, s, x and out | 78 fF, 148 fF, 52 fF and 63 fF |
+| Wiring capacitance of degen, M6's source | 82 fF, of which 47 fF to out |
+| Wiring capacitance in all | 2.63 pF |
+
+Against the run before the pins moved, in gained 1 fF, mostly from the vss strap beside its plate, and out 2 fF from its stub.
 
 The extraction carries capacitance only, so the resistance that the source wiring adds to R_S is not in the extracted netlist. The capacitance on degen is mostly the coupling between M6's source and drain stripes, and at 400 MHz its reactance is some thousand times XR6's resistance.
 
