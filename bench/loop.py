@@ -7,10 +7,12 @@ import numpy as np
 from rioquell import loop, operating, trim
 from rioquell.raw import plot_named
 from rioquell.spice import Run, SimulationError, lna_fixture, set_code
+from rioquell.sweep import RF, Sweep
 
 # from 1 kHz, where |T| of the R_F loop has flattened to its DC value, so that no crossing of one lies below the sweep
-SWEEP = "dec 40 1e3 1e10"
-RF_BAND = (50e6, 1.2e9)
+SPAN = Sweep(1e3, 1e10)
+# the in-band peak of |T| over the RF band, whose edges the sweep by decades lacks and runs on their own
+BAND = Sweep(RF.low, RF.high, span=SPAN.band)
 
 
 @dataclass(frozen=True)
@@ -33,53 +35,59 @@ def fixture(run, top):
     return lines
 
 
-def measure(run, cut, state):
-    """T against frequency at every code, from the two probe runs.
+def measure(run, cut, state, sweep=SPAN):
+    """T against frequency at every code, from the two probe runs, over the whole sweep and over the band of
+    `sweep`, whose edges it runs on their own where the sweep by decades lacks them.
 
     ngspice keeps the first definition of a subcircuit and ignores a later one with a warning, so the probed
     cells are copies under new names."""
     probe = run.view.probe(cut.resistor, cut.net, cut.name)
     body = [probe.cells, fixture(run, probe.top), operating.nodeset(state),
             ".control", "set filetype=binary", "alter VSOURCE acmag=0"]
+    saved = f"v({probe.node}) i({probe.series})"
     for code in trim.CODES:
         body += [set_code(code, run.vdd), *operating.op_lines(f"op{code}"),
-                 f"ac {SWEEP}",
-                 f"write {{raw:code{code}_voltage}} v({probe.node}) i({probe.series})",
-                 "destroy all",
+                 *sweep.lines("ac", f"code{code}_voltage", write=saved),
                  f"alter {probe.series} acmag=0", f"alter {probe.shunt} acmag=1",
-                 f"ac {SWEEP}",
-                 f"write {{raw:code{code}_current}} v({probe.node}) i({probe.series})",
-                 "destroy all",
+                 *sweep.lines("ac", f"code{code}_current", write=saved),
                  f"alter {probe.series} acmag=1", f"alter {probe.shunt} acmag=0"]
     body += [".endc"]
     plots = run.simulate(f"loop_{cut.name}", "\n".join(body))
     operating.check_plots(plots, [f"op{code}" for code in trim.CODES], state, run.vdd)
 
-    gains = {}
-    for code in trim.CODES:
-        voltage = plot_named(plots[f"code{code}_voltage"], "ac").vectors
-        current = plot_named(plots[f"code{code}_current"], "ac").vectors
-        frequency = voltage["frequency"].real
-        if not np.array_equal(frequency, current["frequency"].real):
+    def gain(voltage, current):
+        frequency = np.real(np.asarray(voltage["frequency"]))
+        if not np.array_equal(frequency, np.real(np.asarray(current["frequency"]))):
             raise SimulationError(f"code {code}: the two probe runs have different sweeps")
-        gains[code] = frequency, loop.loop_gain(voltage[f"v({probe.node})"], voltage[f"i({probe.series})"],
-                                                current[f"v({probe.node})"], current[f"i({probe.series})"])
-    return gains
+        return {"frequency": frequency,
+                "t": loop.loop_gain(voltage[f"v({probe.node})"], voltage[f"i({probe.series})"],
+                                    current[f"v({probe.node})"], current[f"i({probe.series})"])}
+
+    gains, bands = {}, {}
+    for code in trim.CODES:
+        runs = zip(sweep.labels(f"code{code}_voltage"), sweep.labels(f"code{code}_current"))
+        parts = [gain(plot_named(plots[voltage], "ac").vectors, plot_named(plots[current], "ac").vectors)
+                 for voltage, current in runs]
+        # the margins over the whole sweep, whose two ends it holds, and the in-band peak with the band's edges
+        whole = SPAN.join(parts[:1])
+        gains[code] = whole["frequency"], whole["t"]
+        band = sweep.join(parts)
+        bands[code] = band["frequency"], band["t"]
+    return gains, bands
 
 
 def main():
     run = Run.from_environment()
     try:
         state = operating.held_state(run, trim.MID_CODE, run.vdd, run.temp, "loop_held")
-        feedback = measure(run, FEEDBACK, state)
-        servo = measure(run, SERVO, state)
-    except operating.FalseOperatingPoint as error:
+        feedback, feedback_band = measure(run, FEEDBACK, state, BAND)
+        servo, _ = measure(run, SERVO, state)
+    except (operating.FalseOperatingPoint, ValueError) as error:
         sys.exit(f"loop: {error}")
 
     margins = {code: loop.worst_phase_margin(*feedback[code]) for code in trim.CODES}
     peaks = {code: float(np.max(np.abs(feedback[code][1]))) for code in trim.CODES}
-    band_peaks = {code: float(np.max(np.abs(gain[(frequency >= RF_BAND[0]) & (frequency <= RF_BAND[1])])))
-                  for code, (frequency, gain) in feedback.items()}
+    band_peaks = {code: float(np.max(np.abs(gain))) for code, (_, gain) in feedback_band.items()}
     crossings = [crossing for code in trim.CODES for crossing in loop.phase_margins(*feedback[code])]
     print(f"pm_deg = {min(margins.values()):.3f}")
     print(f"loop_gain_max = {max(peaks.values()):.4f}")

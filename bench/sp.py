@@ -3,15 +3,14 @@ import sys
 import numpy as np
 
 from rioquell import operating, rf, trim
+from rioquell.fixture import BLOCK
 from rioquell.raw import plot_named
 from rioquell.spice import Run, SimulationError, lna_fixture, s_matrix, set_code
+from rioquell.sweep import STABILITY
 
 CODES = range(8)
-BAND = (10e6, 10e9)
-POINTS_PER_DECADE = 40
 MATCH_FREQUENCY = 1.2e9
 MILLER_CODE = 7
-BLOCK = 1e-9
 S_VECTORS = "s_1_1 s_1_2 s_2_1 s_2_2"
 
 
@@ -21,21 +20,19 @@ def sweep(run):
     body = [lna_fixture(0, run.vdd, run.temp, ports=True), operating.nodeset(state), ".control", "set filetype=binary"]
     for code in CODES:
         body += [set_code(code, run.vdd), *operating.op_lines(f"op{code}"),
-                 f"sp dec {POINTS_PER_DECADE} {BAND[0]} {BAND[1]}",
-                 f"write {{raw:code{code}}} {S_VECTORS}",
-                 "destroy all",
+                 *STABILITY.lines("sp", f"code{code}", write=S_VECTORS),
                  f"sp lin 1 {MATCH_FREQUENCY} {MATCH_FREQUENCY}",
                  f"write {{raw:spot{code}}} {S_VECTORS}",
                  "destroy all"]
     body += [".endc"]
     plots = run.simulate("sp", "\n".join(body))
     operating.check_plots(plots, [f"op{code}" for code in CODES], state, run.vdd)
-    return ({code: network(plots[f"code{code}"]) for code in CODES},
-            {code: network(plots[f"spot{code}"]) for code in CODES})
+    # K and delta are taken over the band with both its edges, and a sweep that lacks one is refused
+    return ({code: network(STABILITY.join_plots(plots, f"code{code}", "sp")) for code in CODES},
+            {code: network(plot_named(plots[f"spot{code}"], "sp").vectors) for code in CODES})
 
 
-def network(plots):
-    vectors = plot_named(plots, "sp").vectors
+def network(vectors):
     frequency = np.asarray(vectors["frequency"]).real
     s = s_matrix(vectors)
     if not np.all(np.isfinite(s)):
@@ -56,13 +53,10 @@ def main():
     run = Run.from_environment()
     try:
         bands, spots = sweep(run)
-    except operating.FalseOperatingPoint as error:
+    except (operating.FalseOperatingPoint, ValueError) as error:
         sys.exit(f"sp: {error}")
 
     for code in CODES:
-        frequency, s = bands[code]
-        if frequency[0] > BAND[0] * 1.001 or frequency[-1] < BAND[1] * 0.999:
-            raise SimulationError(f"code {code} swept {frequency[0]:.4g} to {frequency[-1]:.4g} Hz only")
         spot_frequency, _ = spots[code]
         if len(spot_frequency) != 1 or not np.isclose(spot_frequency[0], MATCH_FREQUENCY):
             raise SimulationError(f"code {code} spot run at {spot_frequency} Hz, not {MATCH_FREQUENCY} Hz")

@@ -3,15 +3,14 @@ import sys
 
 import numpy as np
 
-from rioquell import fixture, operating, production, rf, trim
+from rioquell import fixture, operating, production, rf, sweep, trim
 from rioquell.raw import plot_named
 from rioquell.spice import TRIM_SUPPLY, TRIM_TEMP, Run, lna_fixture, s_matrix, set_code
 
 MATCHING_PAIR = ("xmatch.xm1", "xmatch.xm2")
 SOURCE = ["rsource"]
 SHARE_FREQUENCY = 400e6
-NF_BAND = (100e6, 1e9)
-RF_BAND = (50e6, 1.2e9)
+NOISE = "noise v(load) VSOURCE"
 
 
 def noise_vectors(plots):
@@ -33,9 +32,12 @@ def spot_share(plots, patterns):
     return 100 * float(share(noise_vectors(plots), patterns)[0])
 
 
-def noise_figure(plots):
-    vectors = noise_vectors(plots)
-    return rf.noise_figure(vectors["onoise_spectrum"], rf.device_noise(vectors, SOURCE))
+def noise_figure(plots, label="noise"):
+    """Spot NF over the NF band, from the sweep labelled `label` and its edge run."""
+    vectors = sweep.NF.join_plots(plots, label, "noise")
+    rf.check_noise_sum(vectors, rtol=1e-3)
+    figure = rf.noise_figure(vectors["onoise_spectrum"], rf.device_noise(vectors, SOURCE))
+    return vectors["frequency"], figure
 
 
 def search(run, patterns):
@@ -63,11 +65,8 @@ def search(run, patterns):
 def corner_noise_lines():
     return [
         *operating.op_lines("op"),
-        f"noise v(load) VSOURCE dec 40 {NF_BAND[0]} {NF_BAND[1]} 1",
         # a swept noise run leaves the integrated plot current
-        "setplot noise1",
-        "write {raw:noise} all",
-        "destroy all",
+        *sweep.NF.lines(NOISE, "noise", tail=" 1", select=["setplot noise1"]),
         f"noise v(load) VSOURCE lin 1 {SHARE_FREQUENCY} {SHARE_FREQUENCY} 1",
         "write {raw:chosen} all",
         "destroy all",
@@ -97,23 +96,17 @@ def at_corner(run, state, code):
         lna_fixture(code, run.vdd, run.temp, ports=True), fixture.pad(), operating.nodeset(state),
         ".control", "set filetype=binary",
         *operating.op_lines("op"),
-        f"sp dec 40 {RF_BAND[0]} {RF_BAND[1]}",
-        "write {raw:sp} all",
-        "destroy all",
-        *fixture.edge_lines("sp_edge", RF_BAND[1]),
+        *sweep.RF.lines("sp", "sp"),
         *fixture.pad_lines(),
         *operating.op_lines("op_pad"),
-        f"sp dec 40 {RF_BAND[0]} {RF_BAND[1]}",
-        "write {raw:pad} all",
-        "destroy all",
-        *fixture.edge_lines("pad_edge", RF_BAND[1]),
+        *sweep.RF.lines("sp", "pad"),
         ".endc",
     ])
     sp = run.simulate("trim_sp", body)
     operating.check_plots(sp, ["op", "op_pad"], state, run.vdd)
-    integration = {label: sp[label] for label in ("sp", "sp_edge", "pad", "pad_edge")}
+    integration = {label: sp[label] for label in sweep.RF.labels("sp") + sweep.RF.labels("pad")}
     integration["ripple"] = noise["ripple"]
-    return noise["noise"], noise["chosen"], noise["mid"], sp["sp"], integration
+    return noise, noise["chosen"], noise["mid"], integration
 
 
 def at_least_share(run, state, code):
@@ -126,7 +119,7 @@ def at_least_share(run, state, code):
     ])
     noise = run.simulate("trim_least", body)
     operating.check_plots(noise, ["op"], state, run.vdd)
-    return noise["noise"], noise["chosen"]
+    return noise, noise["chosen"]
 
 
 def main():
@@ -142,7 +135,7 @@ def main():
         production_code = trim.production_code(s11)
         code = trim.offset_code(production_code, offset)
         state = operating.held_state(run, trim.MID_CODE, run.vdd, run.temp, "trim_held")
-        noise_plots, chosen_plots, mid_plots, sp_plots, integration_plots = at_corner(run, state, code)
+        noise_plots, chosen_plots, mid_plots, integration_plots = at_corner(run, state, code)
         if least == code:
             least_noise, least_chosen = noise_plots, chosen_plots
         else:
@@ -150,10 +143,13 @@ def main():
     except (operating.FalseOperatingPoint, ValueError) as error:
         sys.exit(f"trim: {error}")
 
-    figure = noise_figure(noise_plots)
-    s = s_matrix(plot_named(sp_plots, "sp").vectors)
+    # each band figure is taken over its sweep with both edges, which a bench that lost an edge refuses
     try:
-        integration = fixture.figures(integration_plots, RF_BAND)
+        _, figure = noise_figure(noise_plots)
+        _, least_figure = noise_figure(least_noise)
+        band = sweep.RF.join_plots(integration_plots, "sp", "sp")
+        s = s_matrix(band)
+        integration = fixture.figures(integration_plots, sweep.RF)
     except ValueError as error:
         sys.exit(f"trim: {error}")
     print(f"code = {least}")
@@ -165,10 +161,10 @@ def main():
     print(f"share_least_pct = {spot_share(least_chosen, patterns):.3f}")
     print(f"share_mid_pct = {spot_share(mid_plots, patterns):.3f}")
     print(f"nf_max_db = {np.max(figure):.3f}")
-    print(f"nf_least_db = {np.max(noise_figure(least_noise)):.3f}")
+    print(f"nf_least_db = {np.max(least_figure):.3f}")
     print(f"nf_min_db = {np.min(figure):.3f}")
-    print(f"s21_min_db = {np.min(rf.s21_db(s)):.3f}")
-    print(f"s11_max_db = {np.max(rf.s11_db(s)):.3f}")
+    print(f"s21_min_db = {rf.band_min(band['frequency'], rf.s21_db(s), sweep.RF):.3f}")
+    print(f"s11_max_db = {rf.band_max(band['frequency'], rf.s11_db(s), sweep.RF):.3f}")
     for name, value in integration.items():
         print(f"{name} = {value:.3f}")
     sys.stdout.write(trim.format_shares(shares))

@@ -17,7 +17,7 @@ import matplotlib.ticker
 import numpy as np
 import skrf
 
-from rioquell import fixture, integration, printed, rf, trim
+from rioquell import fixture, integration, printed, rf, sweep, trim
 from rioquell.crossings import spec_row
 from rioquell.raw import RawFileError, plot_named, read_raw
 from rioquell.spice import TRIM_SUPPLY, TRIM_TEMP, SimulationError, s_matrix
@@ -47,7 +47,8 @@ PLOT_INCHES = (6.0, 4.0)
 PLOT_DPI = 100
 PLOT_BYTES = 60_000
 
-INTEGRATION_FIGURES = ["s12_max_db", "s22_max_db", "s11_pad_max_db", "nf_min_db", *fixture.RIPPLE_FIGURES]
+INTEGRATION_FIGURES = ["s12_max_db", "s22_max_db", "s11_pad_max_db", "pad_max_ff", "nf_min_db",
+                       *fixture.RIPPLE_FIGURES]
 TRIM_FIGURES = ["code", "share_pct", "nf_max_db", "s21_min_db", "s11_max_db", "code_production",
                 "share_least_pct", "nf_least_db", "rin_mid_ohm", *INTEGRATION_FIGURES,
                 *(f"share_code{code}_pct" for code in trim.CODES), *(f"s21_code{code}_db" for code in trim.CODES)]
@@ -284,9 +285,24 @@ def frequencies(vectors, path):
     return frequency
 
 
-def sparameters(path):
-    """Frequencies and S of shape (points, 2, 2) from the plot of an ngspice .sp run."""
-    vectors = raw_plot(path, "sp")
+def sweep_paths(folder, deck, label, band):
+    """The raw files of a bench's sweep labelled `label` in the deck `deck`, the sweep's own and its edge run's."""
+    return [Path(folder) / f"{deck}_{name}.raw" for name in band.labels(label)]
+
+
+def joined(paths, start, band):
+    """The vectors of the plots named `start` in a sweep's raw files, joined over the band with both its edges."""
+    try:
+        return band.join(raw_plot(path, start) for path in paths)
+    except ValueError as error:
+        raise DatasheetError(f"{paths[0]}: {error}") from error
+
+
+def sparameters(paths, band=sweep.RF):
+    """Frequencies and S of shape (points, 2, 2) over the band from the plots of an ngspice .sp sweep and its edge
+    run."""
+    path = paths[0]
+    vectors = joined(paths, "sp", band)
     try:
         s = s_matrix(vectors)
     except SimulationError as error:
@@ -296,9 +312,11 @@ def sparameters(path):
     return frequencies(vectors, path), s
 
 
-def noise_figure(path):
-    """Frequencies and spot NF in dB from an ngspice .noise spectrum, the source resistor held at 290 K."""
-    vectors = raw_plot(path, "noise")
+def noise_figure(paths, band=sweep.NF):
+    """Frequencies and spot NF in dB over the band from an ngspice .noise spectrum and its edge run, the source
+    resistor held at 290 K."""
+    path = paths[0]
+    vectors = joined(paths, "noise", band)
     try:
         rf.check_noise_sum(vectors, rtol=1e-3)
         figure = rf.noise_figure(vectors["onoise_spectrum"], rf.device_noise(vectors, SOURCE))
@@ -337,11 +355,16 @@ def read_corner(spec, name):
     if failures:
         raise DatasheetError("\n".join(failures))
 
-    frequency, s = sparameters(folder / "trim_sp_sp.raw")
-    agree(folder / "trim_sp_sp.raw", "least S21", figures["s21_min_db"], float(np.min(rf.s21_db(s))))
-    agree(folder / "trim_sp_sp.raw", "greatest S11", figures["s11_max_db"], float(np.max(rf.s11_db(s))))
-    noise_frequency, figure = noise_figure(folder / "trim_noise_noise.raw")
-    agree(folder / "trim_noise_noise.raw", "greatest NF", figures["nf_max_db"], float(np.max(figure)))
+    paths = sweep_paths(folder, "trim_sp", "sp", sweep.RF)
+    frequency, s = sparameters(paths)
+    agree(paths[0], "least S21", figures["s21_min_db"], float(np.min(rf.s21_db(s))))
+    agree(paths[0], "greatest S11", figures["s11_max_db"], float(np.max(rf.s11_db(s))))
+    paths = sweep_paths(folder, "trim_noise", "noise", sweep.NF)
+    noise_frequency, figure = noise_figure(paths)
+    agree(paths[0], "greatest NF", figures["nf_max_db"], float(np.max(figure)))
+    pad = figures["pad_max_ff"]
+    if pad != fixture.NO_PAD and not any(abs(pad - 1e15 * each) < 0.01 for each in fixture.PADS):
+        raise DatasheetError(f"{log}: pad_max_ff = {pad:g} is not a pad of the list")
     return Corner(name, figures, model, frequency, s, noise_frequency, figure)
 
 
@@ -629,17 +652,41 @@ def model_table(corners):
     return lines
 
 
+def pad_text(value):
+    return "none" if value == fixture.NO_PAD else quantity(value, "fF")
+
+
 def port_table(corners):
-    lines = ["| Corner | S12, greatest | S22, greatest | S11 with the pad, greatest | " +
+    lines = ["| Corner | S12, greatest | S22, greatest | S11 with the pad, greatest | Largest pad of the list | " +
              " | ".join(f"Supply to load, {quantity(frequency / 1e6, 'MHz')}"
                         for frequency in fixture.RIPPLE_FREQUENCIES) + " |",
-             "|---|---|---|---|" + "---|" * len(fixture.RIPPLE_FREQUENCIES)]
+             "|---|---|---|---|---|" + "---|" * len(fixture.RIPPLE_FREQUENCIES)]
     for corner in corners:
         figures = corner.trim
         lines.append(f"| {corner.name} | {measured(figures['s12_max_db'], 'dB')} | "
                      f"{measured(figures['s22_max_db'], 'dB')} | {measured(figures['s11_pad_max_db'], 'dB')} | "
+                     f"{pad_text(figures['pad_max_ff'])} | "
                      + " | ".join(measured(figures[name], 'dB') for name in fixture.RIPPLE_FIGURES) + " |")
     return lines
+
+
+def pad_sentence(corners, run):
+    """The largest pad of the list that keeps S11 within its limit at every corner, the least of the corners'."""
+    least = min(corner.trim["pad_max_ff"] for corner in corners)
+    names = [corner.name for corner in corners if corner.trim["pad_max_ff"] == least]
+    where = names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+    pads = [number(1e15 * pad) for pad in fixture.PADS]
+    listed = f"{', '.join(pads[:-1])} and {quantity(1e15 * fixture.PADS[-1], 'fF')}"
+    limit = quantity(fixture.PAD_LIMIT_DB, "dB")
+    if least == fixture.NO_PAD:
+        found = f"No pad of {listed}, not even none, keeps S11 at or below {limit} at {where}"
+    else:
+        found = (f"The largest pad from in to ground of {listed} that keeps S11 at or below {limit} from 50 MHz to "
+                 f"1.2 GHz at every corner is {quantity(least, 'fF')}, set by {where}")
+    return (f"{found}, the least over the corners of the trim bench's pad_max_ff in the run of {run}. Each "
+            "corner's figure is the largest pad of the list in the table above, found from S11 without a pad with "
+            "the pad's admittance added at in, which agrees with the run with the pad at every point of the "
+            f"band within {quantity(fixture.PAD_AGREEMENT_DB, 'dB')}.")
 
 
 def noise_floor_dbm(corner):
@@ -703,7 +750,7 @@ def transient_table(record):
     return lines
 
 
-def integration_section(corners, record):
+def integration_section(corners, record, run):
     budget = ripple_budget(corners)
     binding = max(budget, key=lambda entry: entry[4])
     ripple = quantity(SOURCE_RIPPLE * 1e3, "mV")
@@ -722,6 +769,7 @@ def integration_section(corners, record):
         "from an AC run with the RF source quiet and the source, DC blocks and load as above. A positive figure "
         "means that ripple on vdd reaches the load amplified.", "",
         *port_table(corners), "",
+        pad_sentence(corners, run), "",
         "### Supply ripple and decoupling", "",
         "The gates of M2 and of the array's PMOS units follow in, not vdd, above their coupling corners, so ripple "
         "on vdd is not rejected there and reaches the load amplified where the supply figures are positive. A ripple is tolerated "
@@ -863,7 +911,7 @@ def render(config, corners, values, statuses, verdict, pending, run, folder, plo
         "code that it predicts. Its gain is compared with the simulated netlist at the same frequency, and its "
         "IIP3 is taken for two tones of the available power of the whole-LNA two-tone transient's first level.", "",
         *model_table(corners), "",
-        *integration_section(corners, record), "",
+        *integration_section(corners, record, run), "",
         "## Files", "",
         "The IP ships with the views below. The GDS and the LEF abstract are written by `make gds`, the figures "
         "of the extracted netlist are the results above, and the S-parameters at each corner's chosen code are "

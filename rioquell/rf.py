@@ -2,6 +2,8 @@ from fnmatch import fnmatchcase
 
 import numpy as np
 
+from rioquell.sweep import Sweep
+
 REFERENCE_TEMPERATURE = 290.0
 
 
@@ -125,15 +127,21 @@ def _sweep(frequency, values):
     return frequency, values
 
 
-def band_max(frequency, values, band, rtol=1e-6):
-    """Greatest of `values` at the frequencies inside `band`, whose two edges the sweep must reach."""
+def band_max(frequency, values, band):
+    """Greatest of `values` at the frequencies inside `band`, a Sweep or the pair of its edges, refusing a sweep that
+    lacks a point at either edge."""
     frequency, values = _sweep(frequency, values)
-    low, high = band
-    if not (frequency.min() <= low * (1 + rtol) and frequency.max() >= high * (1 - rtol)):
-        raise ValueError(f"sweep from {frequency.min():g} to {frequency.max():g} Hz does not cover {low:g} to "
-                         f"{high:g} Hz")
-    inside = (frequency >= low * (1 - rtol)) & (frequency <= high * (1 + rtol))
-    return float(np.max(values[inside]))
+    return float(np.max(values[_band(band).inside(frequency)]))
+
+
+def band_min(frequency, values, band):
+    """Least of `values` at the frequencies inside `band`, as band_max."""
+    frequency, values = _sweep(frequency, values)
+    return float(np.min(values[_band(band).inside(frequency)]))
+
+
+def _band(band):
+    return band if isinstance(band, Sweep) else Sweep(*band)
 
 
 def supply_gain_db(frequency, load, supply, at, rtol=1e-6):

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 import skrf
 
-from rioquell import crossings, datasheet, trim
+from rioquell import crossings, datasheet, sweep, trim
 
 CASE = Path(__file__).resolve().parent / "cases" / "datasheet"
 RUN = Path("runs") / "case"
@@ -143,9 +143,12 @@ def test_touchstone_holds_each_corner_at_its_code(case):
     series_50 = skrf.Network("touchstone/rioquell_tt_code4.s2p")
     series_100 = skrf.Network("touchstone/rioquell_ss_cold_code5.s2p")
 
-    frequency, _ = datasheet.sparameters(TRIM_TT / "trim_sp_sp.raw")
+    frequency, _ = datasheet.sparameters(datasheet.sweep_paths(TRIM_TT, "trim_sp", "sp", sweep.RF))
 
-    assert series_50.f == pytest.approx(frequency, rel=1e-12) and frequency[0] == pytest.approx(50e6)
+    # the case's sweep of 4 points a decade ends at 889 MHz, and its edge run adds 1.2 GHz
+    assert series_50.f == pytest.approx(frequency, rel=1e-12) and len(frequency) == 7
+    assert frequency[0] == pytest.approx(50e6, rel=1e-12) and frequency[-2] == pytest.approx(889.1e6, rel=1e-4)
+    assert frequency[-1] == pytest.approx(1.2e9, rel=1e-12)
     assert series_50.s[:, 1, 0] == pytest.approx(np.full(len(series_50.f), 2 / 3), abs=1e-9)
     assert series_50.s[:, 0, 0] == pytest.approx(np.full(len(series_50.f), 1 / 3), abs=1e-9)
     assert series_100.s[:, 1, 0] == pytest.approx(np.full(len(series_100.f), 0.5), abs=1e-9)
@@ -153,7 +156,7 @@ def test_touchstone_holds_each_corner_at_its_code(case):
 
 
 def test_noise_figure_of_a_matched_pad():
-    frequency, figure = datasheet.noise_figure(CASE / RUN / "spec" / "trim" / "tt" / "trim_noise_noise.raw")
+    frequency, figure = datasheet.noise_figure([CASE / RUN / "spec" / "trim" / "tt" / "trim_noise_noise.raw"])
     assert frequency[0] == pytest.approx(100e6) and frequency[-1] == pytest.approx(1e9)
     assert figure == pytest.approx(np.full(len(frequency), 10 * np.log10(4)), abs=0.01)
 
@@ -206,6 +209,11 @@ def test_unusable_rule_fails(case, monkeypatch, processes, message):
     (lambda: remove(RUN / "spec" / "trim" / "ss_cold" / "trim_noise_noise.raw"), "trim_noise_noise.raw"),
     (lambda: remove(TRIM_TT / "trim_sp_sp.raw"), "trim_sp_sp.raw"),
     (lambda: truncate(TRIM_TT / "trim_sp_sp.raw"), "trim_sp_sp.raw"),
+    (lambda: remove(TRIM_TT / "trim_sp_sp_edge.raw"), "trim_sp_sp_edge.raw"),
+    (lambda: shutil.copy(TRIM_TT / "trim_sp_sp.raw", TRIM_TT / "trim_sp_sp_edge.raw"),
+     "lacks the band's edge at 1.2e.09 Hz"),
+    (lambda: replace_line(TRIM_TT / "command.log", "pad_max_ff", ""), "lacks pad_max_ff"),
+    (lambda: replace_line(TRIM_TT / "command.log", "pad_max_ff", "pad_max_ff = 90.000"), "not a pad of the list"),
     (lambda: remove(RUN / "spec" / "model" / "ss_cold" / "command.log"), "model/ss_cold/command.log"),
     (lambda: remove("doc/layout.png"), "make plot"),
     (lambda: replace_line(TRIM_TT / "command.log", "share_code2_pct", "share_code2_pct = 1.6.1"), "not a number"),
@@ -257,8 +265,10 @@ def test_command_writes_the_datasheet(case, capsys):
 
 def test_integration_section_gives_ports_supply_and_large_signals(case):
     text = generate()
-    assert ("| tt | −42.39 dB | −5.35 dB | −8.95 dB | −3.74 dB | 5.49 dB | 6.17 dB |") in text
-    assert ("| ss_cold | −41.21 dB | −4.36 dB | −7.63 dB | −4.50 dB | 3.65 dB | 4.19 dB |") in text
+    assert ("| tt | −42.39 dB | −5.35 dB | −8.95 dB | 150 fF | −3.74 dB | 5.49 dB | 6.17 dB |") in text
+    assert ("| ss_cold | −41.21 dB | −4.36 dB | −7.63 dB | none | −4.50 dB | 3.65 dB | 4.19 dB |") in text
+    assert ("No pad of 0, 50, 80, 100, 120 and 150 fF, not even none, keeps S11 at or below −8 dB at ss_cold, the "
+            "least over the corners of the trim bench's pad_max_ff in the run of `case.toml`, `runs/case`.") in text
     assert "| tt | 3 | 16.62 dB | −20.50 dBm | 398 ns | 3.31 dB | −11.40 dBm | −12.10 dBm |" in text
     assert "| ss_cold | 5 | 15.10 dB | −18.50 dBm | 838 ns | 5.80 dB | failed | failed |" in text
     assert "| Layout | `build/layout/lna.gds` |" in text and "| LEF abstract | `build/layout/lna.lef` |" in text
@@ -275,6 +285,20 @@ def test_ripple_budget_of_the_known_case(case):
     assert "| 10 MHz | ss_cold | 0.42 µV | 67.63 dB | 38.297 µs |" in text
     assert "| 100 MHz | ss_cold | 0.39 µV | 68.17 dB | 4.076 µs |" in text
     assert "The binding case is 1 MHz at ss_cold, which needs an RC of 149.924 µs, for example 149.92 µF" in text
+
+
+@pytest.mark.parametrize("at_tt, at_ss_cold, least, where", [
+    ("150.000", "80.000", "80 fF", "ss_cold"),
+    ("80.000", "150.000", "80 fF", "tt"),
+    ("50.000", "50.000", "50 fF", "tt and ss_cold"),
+    ("0.000", "120.000", "0 fF", "tt"),
+])
+def test_pad_is_the_least_of_the_corners_in_both_orders(case, at_tt, at_ss_cold, least, where):
+    replace_line(TRIM_TT / "command.log", "pad_max_ff", f"pad_max_ff = {at_tt}")
+    replace_line(RUN / "spec" / "trim" / "ss_cold" / "command.log", "pad_max_ff", f"pad_max_ff = {at_ss_cold}")
+    assert (f"The largest pad from in to ground of 0, 50, 80, 100, 120 and 150 fF that keeps S11 at or below −8 dB "
+            f"from 50 MHz to 1.2 GHz at every corner is {least}, set by {where}, the least over the corners of the "
+            "trim bench's pad_max_ff in the run of `case.toml`, `runs/case`.") in generate()
 
 
 @pytest.mark.parametrize("at_tt, at_ss_cold, corner", [("6.173", "4.189", "ss_cold"), ("9.000", "4.189", "tt")])

@@ -84,7 +84,7 @@ Sign-off is done by `signoff`, a tool that the project needs on the machine. It 
 |---|---|
 | `make tables` | sweeps sg13_lv_nmos and sg13_lv_pmos into gm/ID and transit-frequency tables in `build/tables` |
 | `make size` | turns the tables into device sizes and prints them beside the netlists' sizes |
-| `make trim` | sweeps the eight codes at one corner and reports the production code and the code of least share, with S12, S22, S11 with a 150 fF pad and the supply rejection at the production code (`OFFSET=1` or `OFFSET=-1` holds the code one step off it) |
+| `make trim` | sweeps the eight codes at one corner and reports the production code and the code of least share, with S12, S22, S11 with a 150 fF pad, the largest pad of 0 to 150 fF that keeps S11 within −8 dB, and the supply rejection at the production code (`OFFSET=1` or `OFFSET=-1` holds the code one step off it) |
 | `make model` | fits the model to block simulations at one corner and prints its gain, gain error against the netlist, IIP3 and codes (`CODE=4` holds it at one code) |
 | `make datasheet` | writes `doc/datasheet.md`, its plots and a Touchstone file a corner into `build/datasheet` from the last `signoff run` |
 | `make iip3` | two-tone transient of the whole LNA at tt and ss_cold |
@@ -113,7 +113,7 @@ The planted faults are patches in `tests/faults/`, each applied by `signoff run`
 |---|---|
 | `circuit/` | one block a file, hand-written SPICE |
 | `bench/` | the tran deck, the command benches and the crossings configuration |
-| `rioquell/` | raw reader, RF measures, noise figure, linearity, operating-point checks, trim picker and production rule, the model, the datasheet, tables, sizing and the crossings record |
+| `rioquell/` | raw reader, sweeps that hold their bands' edges, RF measures, noise figure, linearity, operating-point checks, trim picker and production rule, the model, the datasheet, tables, sizing and the crossings record |
 | `layout/` | the layout script and its plot |
 | `signoff/` | the two configurations, the copied limits and the pending list |
 | `tests/` | pytest, with `cases/` for the project's own inputs and `faults/` for planted faults |

@@ -100,6 +100,26 @@ A bond pad of 150 fF at in raises S11 at 1.2 GHz by about 0.6 dB, and the own ro
 
 At tt and code 4 the greatest spot NF sat at 100 MHz, where the array made 0.54 of F − 1 = 1.01, of which about 0.07 was flicker noise, R_F 0.16, M5 0.08, M6 0.05 and R_G 0.034, which falls to 0.002 at 400 MHz (ngspice `.noise` contributions on the schematic). The follower's coupling C_c with R_G left g loosely tied to x at the low end. With C_c at 4 pF the NF at tt and code 4 fell from 3.03 to 2.90 dB on the schematic at the same 11.11 mW, and the greatest NF moved to 1 GHz, where R_F, the array and the matching pair's leftover noise under the input capacitance set it (`TRIM_OFFSET=1 signoff sim signoff/rioquell.toml trim --corner tt --samples 0 --schematic`, held at code 4). Alone it slowed start-up at ss_cold from 3.85 to 4.57 µs, since the servo's 3 µA charges C_c, so the servo's own capacitor XC2 went to 1 pF, which brought start-up back to 4.22 µs with the servo's phase margin at 81° (`signoff sim signoff/rioquell.toml startup,loop`). On the extracted netlist C_c at 4 pF read NF at 2.93 dB at tt and 3.31 dB at ff_hot, but S11 at 1.2 GHz at ss_cold rose by 0.13 dB to −8.42 dB at code 5 and S11 with the pad to −7.89 dB, since the wiring and plate of g grew from 107 to 145 fF and the larger C_c hands nearly all of it to x. C_c at 3 pF kept most of the NF, at 2.97 dB at tt and 3.40 dB at ff_hot, but S11 with the pad still read −7.995 dB at ss_cold. C_c at 2.6 pF reads 3.01 dB at tt with S11 with the pad at −8.02 dB at ss_cold (`signoff sim signoff/rioquell.toml trim,sp`, extracted), and was taken with XC2 at 1 pF. Recorded attempts that were not taken, each at tt and code 4 on the schematic: C_c at 3 pF read 2.92 dB and weakened ff_hot, C_c at 6 or 8 pF gained under 0.05 dB for its area, R_G at 10 or 40 kΩ moved the NF by under 0.02 dB, the servo tail XN15 at 2 µm sped start-up to 2.94 µs but moved V(s) and cost S21 at ss_cold, C_T at 1 to 4 pF or to vss moved the null off the production rule or raised the NF, and the array's PMOS units, M2 and XP6 at 0.15 µm, or the tail at 0.25 µm, gave nothing at 1 GHz and cost S11. NF at tt stays above the stretch goal of 2.8 dB. The code at tt is held to 4 by the power, and code 5 would read about 0.16 dB less.
 
+### Band figures stopped short of 1.2 GHz
+
+The trim bench took S21 and S11 from `sp dec 40 50e6 1.2e9`, whose last point is 1.186 GHz, so the s21 and s11 rows were judged short of the band's upper edge, where S21 is least and S11 greatest at every corner. ngspice 45 steps an `sp` or `.noise` sweep by decades from its start by whole points of the decade and stops at the last point not past its stop. Its `.ac` sweep by decades is stretched instead to end on its stop, and an `sp` or `.ac` sweep of `lin 2` holds its start alone (`tests/test_sweep.py`). S11 with the pad already had a run at 1.2 GHz of its own, and the band readers took a sweep that reached past an edge without a point on it, and the sp bench a sweep within 0.1 % of its edges.
+
+Every band figure is now taken through `rioquell/sweep.py`, which holds the project's bands (S21 and S11 from 50 MHz to 1.2 GHz, spot NF from 100 MHz to 1 GHz, K and |Δ| from 10 MHz to 10 GHz) and builds each sweep's control lines: the sweep by decades, and one run at the band's edges that its grid lacks, `lin 1` at one edge or `lin 3` at both. Its reader joins the sweep and the edge run, and `rf.band_max` and `rf.band_min` refuse a sweep that lacks a point within 1e-6 of either edge, so a bench that lost its edge fails. The trim, sp and loop benches and the datasheet read through it. Only the trim bench's S-parameters (a run that it already made) and the loop bench's in-band peak of |T| (a `lin 3` run for each probe run and code, about 11 s more at ss_cold, 75 s against 64 s) need edge runs: the NF sweep of one whole decade and the sp bench's three whole decades hold both edges themselves, so NF, K and |Δ| are unchanged, at 2.78 dB (trim bench), 5.85 and 0.71 at ss_cold, and so is the in-band peak of |T|, 0.75 (`signoff sim signoff/rioquell.toml sp loop --corner ss_cold --samples 0 -j 1`, extracted). The model, integration, tran, start-up, power and op benches take no figure over a band, and the crossings configuration reuses the trim bench.
+
+With both edges, on the extracted netlist at the production code (`signoff sim signoff/rioquell.toml trim --corner CORNER --samples 0 -j 1` after `make gds`), every figure below is at 1.2 GHz, and the figure that the sweep alone gave is in brackets.
+
+| Corner | Code | S21 min | S11 max | NF max | S11 with 150 fF | Largest pad within −8 dB |
+|---|---|---|---|---|---|---|
+| tt | 4 | 14.47 dB (14.52) | −10.06 dB (−10.17) | 3.10 dB | −9.41 dB | 150 fF |
+| ss_cold | 5 | 12.72 dB (12.78) | −8.40 dB (−8.49) | 2.78 dB | −7.87 dB | 100 fF |
+| ss_hot | 5 | 13.07 dB (13.14) | −8.64 dB (−8.73) | 3.45 dB | −8.10 dB | 150 fF |
+| ff_cold | 6 | 16.69 dB (16.74) | −9.51 dB (−9.60) | 2.55 dB | −8.98 dB | 150 fF |
+| ff_hot | 6 | 16.46 dB (16.51) | −9.47 dB (−9.56) | 3.58 dB | −8.95 dB | 150 fF |
+
+Each limit is still met, S21 at ss_cold by 0.72 dB and S11 at ss_cold by 0.40 dB, and the stretch S11 at tt by 0.06 dB. The sp bench's S11 at 1.2 GHz at ss_cold and code 5 reads −8.399 dB, as the trim bench does. The figures of earlier sections, the crossings record and the datasheet were read short of the edge, and the datasheet is regenerated from the next CI run.
+
+The trim bench prints pad_max_ff, the largest pad from in to ground of 0, 50, 80, 100, 120 and 150 fF that keeps S11 at or below −8 dB over the band with its edges, beside s11_pad_max_db at 150 fF. It adds each pad's admittance at in to S11 without a pad, behind the 1 nF DC block, and holds that against the run with 150 fF, which it matches at every point within 0.001 dB (3e-13 dB at ss_cold), so it costs no run. At ss_cold S11 reads −8.40, −8.22, −8.11, −8.04, −7.97 and −7.87 dB at the six pads, so 100 fF is the largest there and the least over the corners, and the datasheet states the least over the corners of the run that it is written from.
+
 ### Aims of room that stay out of reach
 
 Each aim below was set for room beyond the specification's limits, and none is a locked row. Each figure is from the extracted netlist at the production code (`signoff sim signoff/rioquell.toml trim` at the corner named), unless it names the schematic.
