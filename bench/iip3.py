@@ -2,7 +2,7 @@ import numpy as np
 
 from rioquell import linearity
 from rioquell.raw import plot_named
-from rioquell.spice import Run, pins
+from rioquell.spice import INSTANCE, Run, pins
 
 TONES = (400e6, 410e6)
 LEVELS_DBM = (-35.0, -30.0, -25.0)
@@ -23,7 +23,7 @@ def deck(run, level):
         f"VTONE2 mid 0 dc 0 sin(0 {emf:.6e} {TONES[1]:.6e})",
         "RSOURCE source port1 50",
         "CBLOCKIN port1 in 1n",
-        "XLNA in out t0 t1 t2 vdd 0 lna",
+        INSTANCE,
         "CBLOCKOUT out load 1n",
         "RLOAD load 0 50",
         "CLOAD load 0 200f",

@@ -10,12 +10,12 @@ from rioquell.sizing import parse_value
 from rioquell.spice import TRIM_SUPPLY, TRIM_TEMP, Run, SimulationError, lna_fixture, set_code
 
 BLOCKS = {
-    "match": (("in", "x", "vbp", "bcp"), "{in} {x} {vbp} {bcp} vdd 0"),
-    "cancel": (("in", "s", "vbp", "bcp"), "{in} {s} {vbp} {bcp} {t0} {t1} {t2} vdd 0"),
+    "match": (("in", "x", "vbp", "bcp"), "{in} {x} {vbp} {bcp} 0 0 vdd vdd 0"),
+    "cancel": (("in", "s", "vbp", "bcp"), "{in} {s} {vbp} {bcp} {t0} {t1} {t2} 0 vdd vdd 0"),
     "follower": (("x", "s", "vg", "bn"), "{x} {s} {vg} {bn} vdd 0"),
     "buffer": (("s", "out"), "{s} {out} vdd 0"),
     # the bias lines are nodes of the model too, since their own impedance at 400 MHz moves the gain
-    "bias": (("vg", "bn", "vbp", "bcp", "s"), "{vg} {bn} {vbp} {bcp} {s} vdd 0"),
+    "bias": (("vg", "bn", "vbp", "bcp", "s"), "{vg} {bn} {vbp} {bcp} {s} 0 {kick} {release} {releaseb} vdd 0"),
 }
 # the port of each block where its own noise is taken as a Norton current
 NOISE_PORT = {"match": "x", "cancel": "s", "follower": "s", "buffer": "out"}
@@ -84,7 +84,7 @@ def operating_points(run, state, at):
 def block_lines(block, code, voltages, supply, suffix, excite=None):
     """One block held at the LNA's operating point, each port on its own source, ports and bias private."""
     ports, hookup = BLOCKS[block]
-    nodes = {node: f"{node}{suffix}" for node in NODES + ("t0", "t1", "t2")}
+    nodes = {node: f"{node}{suffix}" for node in NODES + ("t0", "t1", "t2", "kick", "release", "releaseb")}
     lines = [f"X{block}{suffix} " + hookup.format(**nodes) + f" {block}"]
     for port in ports:
         magnitude = 1 if excite == port else 0
@@ -253,12 +253,12 @@ def distortion_deck(code, voltages, blocks, lna, supply):
 
         # matching stage, in forced, x into the follower
         lines += drive(f"m{name}", f"inm{name}", held["in"], tone_at("in"))
-        lines += [f"XMATCHM{name} inm{name} xm{name} vbp bcp vdd 0 match",
+        lines += [f"XMATCHM{name} inm{name} xm{name} vbp bcp 0 0 vdd vdd 0 match",
                   f"XFOLLOWERM{name} xm{name} sm{name} vg bn vdd 0 follower",
                   f"VSM{name} sm{name} 0 dc {held['s']:.6f}"]
         # array, in forced, its current into a held summing node
         lines += drive(f"c{name}", f"inc{name}", held["in"], tone_at("in"))
-        lines += [f"XCANCELC{name} inc{name} sc{name} vbp bcp t0 t1 t2 vdd 0 cancel",
+        lines += [f"XCANCELC{name} inc{name} sc{name} vbp bcp t0 t1 t2 0 vdd vdd 0 cancel",
                   f"VSC{name} sc{name} 0 dc {held['s']:.6f}"]
         # follower, x forced, the array's current on s, with the array and the buffer as its load
         array_current = [-cancel.element(model.FUNDAMENTAL, "s", "in") * value for value in tone_at("in")]
@@ -266,7 +266,7 @@ def distortion_deck(code, voltages, blocks, lna, supply):
         lines += [f"XFOLLOWERF{name} xf{name} sf{name} vg bn vdd 0 follower",
                   f"BARRAY{name} 0 sf{name} i = {tones(array_current)}",
                   f"VINF{name} inf{name} 0 dc {held['in']:.6f}",
-                  f"XCANCELF{name} inf{name} sf{name} vbp bcp t0 t1 t2 vdd 0 cancel",
+                  f"XCANCELF{name} inf{name} sf{name} vbp bcp t0 t1 t2 0 vdd vdd 0 cancel",
                   f"XBUFFERF{name} sf{name} outf{name} vdd 0 buffer", *load(f"outf{name}", f"f{name}")]
         # buffer, s forced, into its load
         lines += drive(f"b{name}", f"sb{name}", held["s"], tone_at("s"))

@@ -1,4 +1,4 @@
-.subckt bias vg bn vbp bcp s vdd vss
+.subckt bias vg bn vbp bcp s pd kick release releaseb vdd vss
 
 * constant-gm core
 XN1 ngate ngate vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3p ad=1.5p ps=21.2u pd=10.6u ; unit side of the 1:4 pair, long for matching
@@ -41,9 +41,65 @@ XR4 tap bcp vss rppd w=0.5u l=38u b=0 ; 20 kohm with XC4 keeps the bias devices'
 XC4 bcp vdd cap_cmim w=25.8u l=25.8u ; 1 pF
 
 * start-up
-* XP5 never turns off, so it is kept long to cost under 1.5 uA while the core runs.
-XP5 wake vss vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; weak pull-up
+* XP5 is on whenever pd is low, so it is kept long to cost under 1.5 uA while the core runs.
+XP5 wake pd vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; weak pull-up
 XN6 wake ngate vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; holds wake near 20 mV once ngate is up
 XN7 pgate wake vss vss sg13_lv_nmos w=2u l=0.5u ng=2 as=0.6p ad=0.3p ps=5.2u pd=2.6u ; pulls the mirror gate while the core is off
+
+
+* power-down
+XNPD pdb pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; static level, smallest practical size
+XPPD pdb pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; twice the NMOS for a mid-supply trip point
+XPH1 pgate pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; holds the mirror gate at vdd, so every PMOS mirror is off
+XNH1 ngate pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; holds the diode gate at vss, so every NMOS mirror is off
+XNH2 wake pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; keeps XN7 off against XPH1
+XNH3 sense pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; holds s low through XRS, so that M6 leaks little, with nothing added on s
+XNH4 vg pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; holds the follower gate low through R_G, so that M5 is off with s low
+XPH2 vbp pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; holds the PMOS gate line at vdd, so that M2 and the array's PMOS are off
+
+* wake timers
+* Each timer is a copy of the reference charging a MIM capacitor from zero, so a pulse's charge against the
+* reference-scaled wake legs holds over process, and no timer draws current once charged or while pd is high.
+XPT1 early pgate vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; a fiftieth of XP1, 1 uA at tt
+XNT1 early pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; empties the timer while pd is high
+XCT1 early vss cap_cmim w=18.3u l=18.3u ; 0.5 pF, kick near 0.2 us at tt
+XPT3 middle pgate vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; same as XPT1
+XNT3 middle pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; same as XNT1
+XCT3 middle vss cap_cmim w=22u l=22u ; 0.73 pF, ends the release window a little after the kick
+XPT2 late pgate vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; same as XPT1
+XNT2 late pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; same as XNT1
+XCT2 late vss cap_cmim w=32u l=32u ; 1.5 pF, keeps the servo fast until the gate lines are back
+
+* kick, from pd falling until early crosses
+XPN1 nor1 pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; static gate, smallest practical size
+XPN2 kick early nor1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XNN1 kick pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XNN2 kick early vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+* servo pulse, until late crosses
+XPN3 nor2 pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XPN4 pulse late nor2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XNN3 pulse pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XNN4 pulse late vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+* release window, after the kick until middle crosses
+XPN7 nor4 pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XPN8 window middle nor4 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XNN7 window pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XNN8 window middle vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XNP windowb window vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XPP windowb window vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XPN5 nor3 windowb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XPN6 release kick nor3 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XNN5 release windowb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XNN6 release kick vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XNR releaseb release vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XPR releaseb release vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+
+* wake legs
+XNW1 servo pulse servoboost vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; switch, far below the leg's resistance
+XNW2 servoboost ngate vss vss sg13_lv_nmos w=10u l=1.5u ng=1 as=3p ad=3p ps=20.6u pd=20.6u ; ten times XN15, so XP11 slews vg and C_c ten times faster
+XNW3 vbp kick vbpboost vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; switch
+XNW4 vbpboost ngate vss vss sg13_lv_nmos w=22.4u l=1u ng=1 as=6.72p ad=6.72p ps=45.6u pd=45.6u ; four times XN8, brings the PMOS gate line down from vdd during the kick
 
 .ends bias

@@ -15,11 +15,14 @@ XMN y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=1.6u pd=1.6u ;
 XMP y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=2.6u pd=2.6u ; twice the NMOS for a mid-supply trip point
 .ends cancel_inverter
 
-.subckt cancel in s vbp bcp t0 t1 t2 vdd vss
+.subckt cancel in s vbp bcp t0 t1 t2 release releaseb vdd vss
 
 * pmos gates coupled from in
 XCP in pg cap_cmim w=81.6u l=81.6u ; 10 pF against about 1.2 pF of PMOS gates
 XRP vbp pg vss rppd w=0.5u l=38u b=0 ; 20 kohm as in the matching stage, corner near 0.8 MHz, short enough for start-up
+* The release window shorts XRP after the kick, so the gate returns to vbp without its 20 kohm tail, and only then, since a PMOS gate back before in drives s high.
+XNS vbp release pg vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; transmission gate, a few kohm at any level of pg
+XPS pg releaseb vbp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; with XNS
 
 * pmos cascode
 * The PMOS units' C_gd is the largest part of the input capacitance, so their drains meet at a cascode rather than at s, which takes the Miller gain off it.

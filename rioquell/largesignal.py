@@ -4,7 +4,7 @@ import numpy as np
 
 from rioquell import linearity, operating, production, trim
 from rioquell.raw import plot_named
-from rioquell.spice import pins
+from rioquell.spice import INSTANCE, pins
 from rioquell.waveform import settle_time
 
 
@@ -14,16 +14,16 @@ def production_code(run):
     return trim.production_code(s11), trim.input_resistance(s11)
 
 
-def fixture(code, supply, generators):
+def fixture(code, supply, generators, down="dc 0"):
     """The LNA at a code behind a 50 ohm source made of the generators in series, each an ngspice source
     specification such as 'sin(0 10m 400meg)', into 50 ohm parallel 200 fF, each port behind a 1 nF DC block."""
     if not generators:
         raise ValueError("a source needs one generator or more")
     nodes = ["source", *(f"generator{index}" for index in range(1, len(generators))), "0"]
-    lines = [f"VDD vdd 0 dc {supply}", pins(code, supply)]
+    lines = [f"VDD vdd 0 dc {supply}", pins(code, supply, down=down)]
     for index, generator in enumerate(generators):
         lines.append(f"VGENERATOR{index} {nodes[index]} {nodes[index + 1]} dc 0 {generator}")
-    lines += ["RSOURCE source port1 50", "CBLOCKIN port1 in 1n", "XLNA in out t0 t1 t2 vdd 0 lna",
+    lines += ["RSOURCE source port1 50", "CBLOCKIN port1 in 1n", INSTANCE,
               "CBLOCKOUT out load 1n", "RLOAD load 0 50", "CLOAD load 0 200f"]
     return "\n".join(lines)
 

@@ -15,6 +15,7 @@ MINUTES = 20
 STANDARD_TEMP_C = 16.85
 TRIM_SUPPLY = 1.2
 TRIM_TEMP = 27.0
+INSTANCE = "XLNA in out t0 t1 t2 pd vdd 0 lna"
 
 
 class SimulationError(RuntimeError):
@@ -101,13 +102,16 @@ def simulate(folder, name, deck, raws):
     return plots
 
 
-def pins(code, supply, resistance="1k"):
-    """Trim pins t0 to t2 for a code, each a static level behind a resistance."""
+def pins(code, supply, resistance="1k", down="dc 0"):
+    """Trim pins t0 to t2 for a code, each a static level behind a resistance, and the power-down pin driven by
+    the source specification `down`, low unless told."""
     lines = []
     for bit in range(3):
         level = supply if (code >> bit) & 1 else 0.0
         lines.append(f"VPIN{bit} pin{bit} 0 dc {level}")
         lines.append(f"RPIN{bit} pin{bit} t{bit} {resistance}")
+    lines.append(f"VPD pinpd 0 {down}")
+    lines.append(f"RPD pinpd pd {resistance}")
     return "\n".join(lines)
 
 
@@ -137,11 +141,11 @@ def source_and_load(temp, ports=False):
     ])
 
 
-def lna_fixture(code, supply, temp, ports=False):
+def lna_fixture(code, supply, temp, ports=False, down="dc 0"):
     return "\n".join([
         f"VDD vdd 0 dc {supply}",
-        pins(code, supply),
-        "XLNA in out t0 t1 t2 vdd 0 lna",
+        pins(code, supply, down=down),
+        INSTANCE,
         source_and_load(temp, ports),
     ])
 

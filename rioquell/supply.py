@@ -5,7 +5,7 @@ import numpy as np
 from rioquell import operating
 from rioquell.operating import MAX_STEP, REFERENCE_FLOOR, STEP, core_gates, reference_current, reference_probes
 from rioquell.raw import plot_named
-from rioquell.spice import source_and_load
+from rioquell.spice import INSTANCE, source_and_load
 
 NODES = {"s": "v(xlna.s)", "out": "v(out)", "vg": "v(xlna.vg)", "bn": "v(xlna.bn)"}
 SUPPLY_CURRENT = "i(vdd)"
@@ -52,7 +52,7 @@ def ramp_fixture(code, supply, temp, ramp):
     for bit in range(3):
         lines.append(f"VPIN{bit} pin{bit} 0 {rising if (code >> bit) & 1 else 'dc 0'}")
         lines.append(f"RPIN{bit} pin{bit} t{bit} 1k")
-    lines += ["XLNA in out t0 t1 t2 vdd 0 lna", source_and_load(temp)]
+    lines += ["VPD pinpd 0 dc 0", "RPD pinpd pd 1k", INSTANCE, source_and_load(temp)]
     return "\n".join(lines)
 
 
