@@ -26,6 +26,7 @@ NAMED_DEVICES = {"m5": "xfollower.xm5", "m7": "xfollower.xm7", "m6": "xbuffer.xm
 # the start-up pull-downs in the bias block act as switches once the core runs
 SWITCHES = {("cancel_unit", "xsn"), ("cancel_unit", "xsp"), ("bias", "xn6"), ("bias", "xn7")}
 INVERTERS = {"cancel_inverter"}
+BIAS_BLOCK = "xbias."
 
 
 def role(group):
@@ -161,6 +162,15 @@ def report(code, vectors, view, groups):
     least, path = min(judged)
     lines.append(f"sat_margin_min_code{code} = {least:.4f}")
     lines.append(f"# code {code} least saturation margin in {label(path)}")
+
+    # the bias block's devices set currents and carry no signal, so the signal path's own margin is shown apart
+    for part, members in (("signal", [item for item in judged if not item[1].startswith(BIAS_BLOCK)]),
+                          ("bias", [item for item in judged if item[1].startswith(BIAS_BLOCK)])):
+        if not members:
+            raise SimulationError(f"no conducting amplifying device of the {part} part at code {code}")
+        least, path = min(members)
+        lines.append(f"sat_margin_{part}_min_code{code} = {least:.4f}")
+        lines.append(f"# code {code} least saturation margin of the {part} part in {label(path)}")
     return lines
 
 

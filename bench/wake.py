@@ -22,6 +22,7 @@ PROBE_STEP = 20e-12
 OFF_TOLERANCE = 0.1
 OFF_FLOOR = 1e-9
 SETTLED = ("s", "out")
+PULSES = {"kick": "kick", "release": "release", "servo": "xbias.pulse"}
 
 
 def falling(vdd):
@@ -46,18 +47,38 @@ def off_state(run, code):
     return operating.supply_current(vectors), voltages
 
 
+def pulse_width(time, wave, level):
+    """Time from pd falling until the pulse last falls through level, or zero where it never rose past it."""
+    above = np.nonzero(wave > level)[0]
+    if len(above) == 0:
+        return 0.0
+    last = above[-1]
+    if last == len(wave) - 1:
+        raise ValueError("a wake pulse is still high at the end of the run")
+    fraction = (wave[last] - level) / (wave[last] - wave[last + 1])
+    return float(time[last] + fraction * (time[last + 1] - time[last]) - FALL)
+
+
 def woken(run, code):
-    """Probed waveforms of a transient from the off state's operating point, with pd falling at FALL."""
+    """Probed waveforms of a transient from the off state's operating point, with pd falling at FALL, and the
+    width of each wake pulse."""
     references = supply.reference_probes(run.view)
+    pulses = {name: run.view.vector(net) for name, net in PULSES.items()}
+    saved = f"{supply.probes(references)} {' '.join(pulses.values())}"
     body = "\n".join([
         lna_fixture(code, run.vdd, run.temp, down=falling(run.vdd)),
         ".control", "set filetype=binary",
-        f"save {supply.probes(references)}",
+        f"save {saved}",
         f"tran {supply.STEP} {STOP:.6g} 0 {supply.MAX_STEP}",
-        f"write {{raw:tran}} {supply.probes(references)}",
+        f"write {{raw:tran}} {saved}",
         ".endc",
     ])
-    return supply.waveforms(run.simulate("wake_transient", body)["tran"], "tran", references)
+    plots = run.simulate("wake_transient", body)["tran"]
+    vectors = plot_named(plots, "tran").vectors
+    time = np.real(np.asarray(vectors["time"]))
+    widths = {name: pulse_width(time, np.real(np.asarray(vectors[vector])), run.vdd / 2)
+              for name, vector in pulses.items()}
+    return supply.waveforms(plots, "tran", references), widths
 
 
 def probed_gain(run, code, name, down, state=None):
@@ -89,7 +110,7 @@ def main():
         active = supply.active_point(run, code, "wake_active")
         state = operating.held_state(run, code, run.vdd, run.temp, "wake_held")
         off_current, off_voltages = off_state(run, code)
-        waves = woken(run, code)
+        waves, widths = woken(run, code)
         held_off = window_mean(waves.time, waves.supply_current, FALL / 2, FALL)
         if abs(held_off - off_current) > max(OFF_TOLERANCE * abs(off_current), OFF_FLOOR):
             raise operating.FalseOperatingPoint(
@@ -109,6 +130,8 @@ def main():
     print(f"wake_us = {1e6 * wake:.3f}")
     for node in SETTLED:
         print(f"wake_{node}_us = {1e6 * settle_time(waves.time, waves.nodes[node], active[node], supply.BAND, FALL):.3f}")
+    for name, width in widths.items():
+        print(f"pulse_{name}_us = {1e6 * width:.3f}")
     print(f"gain_awake_db = {awake:.3f}")
     print(f"gain_settled_db = {settled:.3f}")
     print(f"gain_error_db = {abs(awake - settled):.3f}")
