@@ -26,6 +26,9 @@ class Break:
 
 FEEDBACK = Break("feedback", "xmatch.xrf", "x")
 SERVO = Break("servo", "xfollower.xrg", "vg")
+# the servo pulse's timer, held empty so that the wake leg beside the servo tail stays on with pd low
+SERVO_TIMER = "xbias.late"
+BOOST_CODES = (0, 4, 7)
 
 
 def fixture(run, top):
@@ -35,25 +38,25 @@ def fixture(run, top):
     return lines
 
 
-def measure(run, cut, state, sweep=SPAN):
+def measure(run, cut, state, sweep=SPAN, codes=trim.CODES, held=()):
     """T against frequency at every code, from the two probe runs, over the whole sweep and over the band of
     `sweep`, whose edges it runs on their own where the sweep by decades lacks them.
 
     ngspice keeps the first definition of a subcircuit and ignores a later one with a warning, so the probed
     cells are copies under new names."""
     probe = run.view.probe(cut.resistor, cut.net, cut.name)
-    body = [probe.cells, fixture(run, probe.top), operating.nodeset(state),
+    body = [probe.cells, fixture(run, probe.top), *held, operating.nodeset(state),
             ".control", "set filetype=binary", "alter VSOURCE acmag=0"]
     saved = f"v({probe.node}) i({probe.series})"
-    for code in trim.CODES:
+    for code in codes:
         body += [set_code(code, run.vdd), *operating.op_lines(f"op{code}"),
                  *sweep.lines("ac", f"code{code}_voltage", write=saved),
                  f"alter {probe.series} acmag=0", f"alter {probe.shunt} acmag=1",
                  *sweep.lines("ac", f"code{code}_current", write=saved),
                  f"alter {probe.series} acmag=1", f"alter {probe.shunt} acmag=0"]
     body += [".endc"]
-    plots = run.simulate(f"loop_{cut.name}", "\n".join(body))
-    operating.check_plots(plots, [f"op{code}" for code in trim.CODES], state, run.vdd)
+    plots = run.simulate(f"loop_{cut.name}{'_held' if held else ''}", "\n".join(body))
+    operating.check_plots(plots, [f"op{code}" for code in codes], state, run.vdd)
 
     def gain(voltage, current):
         frequency = np.real(np.asarray(voltage["frequency"]))
@@ -64,7 +67,7 @@ def measure(run, cut, state, sweep=SPAN):
                                     current[f"v({probe.node})"], current[f"i({probe.series})"])}
 
     gains, bands = {}, {}
-    for code in trim.CODES:
+    for code in codes:
         runs = zip(sweep.labels(f"code{code}_voltage"), sweep.labels(f"code{code}_current"))
         parts = [gain(plot_named(plots[voltage], "ac").vectors, plot_named(plots[current], "ac").vectors)
                  for voltage, current in runs]
@@ -82,6 +85,8 @@ def main():
         state = operating.held_state(run, trim.MID_CODE, run.vdd, run.temp, "loop_held")
         feedback, feedback_band = measure(run, FEEDBACK, state, BAND)
         servo, _ = measure(run, SERVO, state)
+        boosted, _ = measure(run, SERVO, state, codes=BOOST_CODES,
+                             held=[f"VTIMER {run.view.node(SERVO_TIMER)} 0 dc 0"])
     except (operating.FalseOperatingPoint, ValueError) as error:
         sys.exit(f"loop: {error}")
 
@@ -105,6 +110,7 @@ def main():
     print(f"servo_gain_dc = {min(abs(gain[0]) for _, gain in servo.values()):.3f}")
     if servo_crossings:
         print(f"servo_crossing_khz = {min(servo_crossings, key=lambda crossing: crossing[1])[0] / 1e3:.3f}")
+    print(f"servo_wake_pm_deg = {min(loop.worst_phase_margin(*boosted[code]) for code in BOOST_CODES):.3f}")
 
 
 if __name__ == "__main__":
