@@ -5,7 +5,7 @@ import numpy as np
 from rioquell import largesignal, operating, production, supply, trim
 from rioquell.raw import plot_named
 from rioquell.spice import Run, SimulationError, lna_fixture
-from rioquell.waveform import settle_time, window_mean
+from rioquell.waveform import fall_time, settle_time, window_mean
 
 FALL = 100e-9
 EDGE = 1e-9
@@ -47,21 +47,9 @@ def off_state(run, code):
     return operating.supply_current(vectors), voltages
 
 
-def pulse_width(time, wave, level):
-    """Time from pd falling until the pulse last falls through level, or zero where it never rose past it."""
-    above = np.nonzero(wave > level)[0]
-    if len(above) == 0:
-        return 0.0
-    last = above[-1]
-    if last == len(wave) - 1:
-        raise ValueError("a wake pulse is still high at the end of the run")
-    fraction = (wave[last] - level) / (wave[last] - wave[last + 1])
-    return float(time[last] + fraction * (time[last + 1] - time[last]) - FALL)
-
-
 def woken(run, code):
     """Probed waveforms of a transient from the off state's operating point, with pd falling at FALL, and the
-    width of each wake pulse."""
+    width of each wake pulse from pd falling."""
     references = supply.reference_probes(run.view)
     pulses = {name: run.view.vector(net) for name, net in PULSES.items()}
     saved = f"{supply.probes(references)} {' '.join(pulses.values())}"
@@ -76,14 +64,14 @@ def woken(run, code):
     plots = run.simulate("wake_transient", body)["tran"]
     vectors = plot_named(plots, "tran").vectors
     time = np.real(np.asarray(vectors["time"]))
-    widths = {name: pulse_width(time, np.real(np.asarray(vectors[vector])), run.vdd / 2)
+    widths = {name: fall_time(time, np.real(np.asarray(vectors[vector])), run.vdd / 2) - FALL
               for name, vector in pulses.items()}
     return supply.waveforms(plots, "tran", references), widths
 
 
 def probed_gain(run, code, name, down, state=None):
     """Gain of the probe in its window, from a transient started at the operating point that `down` sets."""
-    generator = largesignal.tone(PROBE_LEVEL, PROBE, PROBE_START)
+    generator = largesignal.sampled_tone(PROBE_LEVEL, PROBE, PROBE_START, WINDOW_START + WINDOW, PROBE_STEP)
     lines = [largesignal.fixture(code, run.vdd, [generator], down=down)]
     if state is not None:
         lines.append(operating.nodeset(state))
@@ -91,7 +79,7 @@ def probed_gain(run, code, name, down, state=None):
         *lines,
         ".control", "set filetype=binary",
         "save v(load)",
-        f"tran {PROBE_STEP:.4e} {WINDOW_START + WINDOW:.6e} {WINDOW_START - 10 * PROBE_STEP:.6e} {supply.MAX_STEP}",
+        f"tran {PROBE_STEP:.4e} {WINDOW_START + WINDOW:.6e} {PROBE_START:.6e} {supply.MAX_STEP}",
         "write {raw:tran} v(load)",
         ".endc",
     ])

@@ -34,6 +34,20 @@ def tone(level, frequency, delay=0.0, sign=1):
     return f"sin(0 {sign * emf:.6e} {frequency:.6e} {delay:.6e})"
 
 
+def sampled_tone(level, frequency, start, stop, step):
+    """The tone of `tone` as a piecewise-linear generator on `step` from `start` to `stop`, zero before. Its
+    corners are breakpoints, so a transient takes fine steps over the tone alone."""
+    emf = 2 * float(linearity.dbm_to_amplitude(level))
+    count = round((stop - start) / step)
+    if count < 1 or abs(count * step - (stop - start)) > 1e-6 * step:
+        raise ValueError(f"{stop - start:g} s is not a whole number of {step:g} s steps")
+    times = start + step * np.arange(count + 1)
+    values = emf * np.sin(2 * np.pi * frequency * (times - start))
+    points = [f"{time:.6e} {value:.6e}" for time, value in zip(times, values)]
+    rows = [" ".join(points[first:first + 8]) for first in range(0, len(points), 8)]
+    return "pwl(0 0 " + "\n+ ".join(rows) + ")"
+
+
 def transient(run, name, code, state, generators, stop, start, step, probes=("v(load)",)):
     """Time and the probed waveforms of a transient from the held state's operating point, which is checked."""
     saved = " ".join(probes)

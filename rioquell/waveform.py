@@ -53,3 +53,17 @@ def window_mean(time, values, start, stop):
     _within(time, start, stop)
     time, values = _window(time, values, start, stop)
     return float(np.sum(np.diff(time) * (values[1:] + values[:-1]) / 2) / (stop - start))
+
+
+def fall_time(time, values, level):
+    """Time at which the waveform last falls through level, interpolating linearly, or its start where it never
+    rises above level. A waveform that ends above level has not fallen and fails."""
+    time, values = _samples(time, values)
+    above = np.nonzero(values > level)[0]
+    if len(above) == 0:
+        return float(time[0])
+    last = above[-1]
+    if last == len(values) - 1:
+        raise ValueError(f"waveform ends above {level:g}")
+    fraction = (values[last] - level) / (values[last] - values[last + 1])
+    return float(time[last] + fraction * (time[last + 1] - time[last]))
