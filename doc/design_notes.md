@@ -120,6 +120,22 @@ Each limit is still met, S21 at ss_cold by 0.72 dB and S11 at ss_cold by 0.40 dB
 
 The trim bench prints pad_max_ff, the largest pad from in to ground of 0, 50, 80, 100, 120 and 150 fF that keeps S11 at or below −8 dB over the band with its edges, beside s11_pad_max_db at 150 fF. It adds each pad's admittance at in to S11 without a pad, behind the 1 nF DC block, and holds that against the run with 150 fF, which it matches at every point within 0.001 dB (3e-13 dB at ss_cold), so it costs no run. At ss_cold S11 reads −8.40, −8.22, −8.11, −8.04, −7.97 and −7.87 dB at the six pads, so 100 fF is the largest there and the least over the corners, and the datasheet states the least over the corners of the run that it is written from.
 
+### The wake waits on the DC blocks (open)
+
+With pd high the DC blocks pass no current, so the operating point of the off state is the state after an unlimited sleep. There in falls to 37 mV at tt and the ss corners (58 mV at ff_hot), since M1 still leaks as a diode through R_F, so the source's 1 nF must take 0.55 nC at wake. out rises to vdd through R_D, so the output's 1 nF, charged to vdd, must come down to about 0.7 V, and it settles with 1 nF·(R_D + 50 Ω), about 0.29 µs, once M6 carries its current. The plan's wake table left the output's block out. V(out) then needs about 1 µs to come within 10 mV of its level even when s is right at once. Three attempts are recorded in Power-down and wake, and the wake and wake_gain rows stand in the pending list.
+
+### A shorted array gate resistor drove s high at wake
+
+Shorting the 20 kΩ gate resistors of M2 and of the array for the whole wake pulse brought both PMOS gate lines down with vbp while in was still near 0.1 V. The array's PMOS units then drove s to 1.04 V with their NMOS halves still off, out fell to 26 mV, the servo turned vg down, and its tail alone took 2 µs to bring it back (ss_cold, schematic). The array's resistor is shorted only in the release window, which opens when the kick ends.
+
+### The vbp sink pulled the gate lines to ground
+
+The sink beside XN8 was first enabled for the whole servo pulse. Early in the wake the cascode gate bcp is still near 0.86 V, so XPB holds the diode XP6 off, nothing sources vbp, and the sink pulled it to 0.12 V, with the array's gate line below 0.15 V and out near vss until the pulse ended (ss_cold, schematic). The sink now follows the kick alone.
+
+### The servo leg ended with the release window
+
+With the servo leg enabled by the release window's timer, the returning x dragged g and vg down just as the leg turned off at tt, and XP11 with the servo tail alone lifted vg at about 0.7 V/µs, so the gain 1 µs after pd fell was 18.4 dB below its settled value (signoff sim wake tt). The servo pulse now has its own timer of 1.5 pF, about twice the release window, and the gain error at tt reads 0.37 dB.
+
 ### Aims of room that stay out of reach
 
 Each aim below was set for room beyond the specification's limits, and none is a locked row. Each figure is from the extracted netlist at the production code (`signoff sim signoff/rioquell.toml trim` at the corner named), unless it names the schematic.
@@ -249,3 +265,36 @@ From `signoff run signoff/rioquell.toml -j 5`, on the netlist that signoff extra
 | ff_hot | 6 | 7.38 % | 3.58 dB | 16.51 dB | −9.56 dB | −8.95 dB | 5.18 | 0.65 | 17.75 dB | 2.25 µs | −5.92 dBm | 0.12 dB |
 
 S21 at ss_cold keeps 0.78 dB over its limit, S11 at ss_cold 0.49 dB, NF at ff_hot 0.42 dB and the power at tt 0.88 mW, against 0.23 dB, 0.22 dB, 0.01 dB and 0.42 mW before the shorter wiring, the lower bias currents and the rule aimed at NF.
+
+### Aims re-read at the band's edges
+
+With S21 and S11 read at 1.2 GHz (Band figures stopped short of 1.2 GHz), S11 at ss_cold reads −8.40 dB against the aim of −8.5 dB, which it now misses by 0.10 dB rather than 0.01 dB, and S21 at ss_cold 12.72 dB against the aim of 12.5 dB, which it still meets. S11 at tt reads −10.06 dB against the stretch row's −10 dB.
+
+## Power-down and wake
+
+The pin pd, high for off, holds the constant-gm reference in its zero-current state. XPH1 holds the mirror gate at vdd and XNH1 the diode gate at vss, so every mirror is off. XP5, the start-up pull-up, has its gate on pd and XNH2 holds its node low, so the start-up pull-down XN7 stays off against XPH1. XNH3 holds s low through XRS from the servo's sense node, XNH4 holds vg and so g low, which turns M5 off, and XPH2 holds vbp and both PMOS gate lines at vdd. No device is added on in, x, s or out, and the trim code stays applied.
+
+The wake is set by charge over current. Three timers, each a copy of the reference (8 µm of XP1's 400 µm) charging a MIM capacitor from zero, end three pulses after pd falls. Since each timer and each wake leg scale with the reference, a pulse's charge holds over process. The kick, until 0.5 pF is charged, takes M2's gate to about half of vbp through XRW and XNW, so that M2 recharges the source's DC block through R_F, and pulls vbp down with a sink of four times XN8. The release window follows the kick until 0.73 pF is charged, and shorts both 20 kΩ gate resistors through transmission gates. The servo pulse, until 1.5 pF is charged, enables a leg of ten times the servo tail, so that XP11 slews vg and C_c ten times faster. Once charged, no timer draws current, and with pd high each is held empty.
+
+The wake bench starts from the operating point with pd high, drops pd with a 1 ns edge through 1 kΩ, and holds V(s) and V(out) to the active point of the start-up bench within 10 mV. It reads the gain of a −40 dBm probe at 400 MHz in a 20 ns window 1 µs after pd falls, against the same window from the settled LNA, with the probe a piecewise-linear tone whose corners set the fine steps. From `signoff sim signoff/rioquell.toml wake --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 --schematic` at the production code:
+
+| Corner | Off current | V(s) settled | V(out) settled | Gain error at 1 µs | Kick | Release window | Servo pulse |
+|---|---|---|---|---|---|---|---|
+| tt | 0.225 µA | 0.74 µs | 1.64 µs | 0.44 dB | 0.20 µs | 0.29 µs | 0.60 µs |
+| ss_cold | 0.011 µA | 0.83 µs | 2.51 µs | 1.50 dB | 0.27 µs | 0.39 µs | 0.82 µs |
+| ss_hot | 0.380 µA | 0.66 µs | 2.67 µs | 1.11 dB | 0.23 µs | 0.32 µs | 0.64 µs |
+| ff_cold | 0.402 µA | 0.58 µs | 0.96 µs | 0.01 dB | 0.17 µs | 0.25 µs | 0.54 µs |
+| ff_hot | 11.69 µA | 0.95 µs | 1.43 µs | 0.05 dB | 0.15 µs | 0.21 µs | 0.42 µs |
+
+Each pulse is given from pd falling, and its width follows the reference, 1.8 times as long at ss_cold as at ff_hot. The off current at ff_hot is over the aim of 10 µA, since M6, M5 and the array's 0.13 µm PMOS leak there. The loop bench breaks the servo at R_G's vg end with the servo timer held empty, so that the wake leg stays on, at codes 0, 4 and 7 (`signoff sim signoff/rioquell.toml loop --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 --schematic`). Its least margin with the leg on is 68.8° at ff_cold, against 78.1° with the leg off there.
+
+Three attempts at the wake row are recorded, each at ss_cold on the schematic.
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | off state held, one timer of 0.5 pF, the servo leg and the vbp sink on its pulse | V(s) settled in 1.05 µs and V(out) was not settled 3 µs after pd fell, gain error 4.8 dB. in reached 0.44 V at 1 µs, since M2 at its own bias recharges the source's block at about 0.4 mA |
+| 2 | the kick on M2's gate through XRW, first on the one timer and then with the servo leg on a second timer of 1.0 pF | in reached 0.45 V at the kick's end, 0.3 µs after pd fell. On the one timer V(s) was 0.419 V at 1 µs against 0.4615 V, since the array's gate line was still 60 mV high behind its 20 kΩ and its PMOS deficit held vg at the servo's top. With the second timer V(s) was right at 1 µs, but it had sat low until 0.9 µs and V(out) was 0.819 V against 0.703 V |
+| 3 | the release window shorting both gate resistors after the kick, and a third timer of 1.5 pF for the servo leg alone | V(s) settled in 0.83 µs and V(out) in 2.51 µs, gain error 1.50 dB (table above) |
+
+The third attempt leaves V(s) settled within 0.95 µs at every corner. V(out) waits on the output's DC block (The wake waits on the DC blocks), and at the ss corners in is still about 0.15 V short when the kick ends, which shows as the gain error there. A longer kick recharges in further but drives x higher and drags g with it. The wake and wake_gain rows stand in the pending list with these figures, and the extracted figures are those of the CI run.
+
