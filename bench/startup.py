@@ -6,6 +6,11 @@ from rioquell.waveform import settle_time
 
 CODE = 4
 SETTLED = ("s", "out")
+# the wake timers, which a reference that never ran has never charged
+TIMERS = ("xbias.early", "xbias.middle", "xbias.late")
+# the pulses' logic levels with the timers empty
+EMPTY_TIMER_LOGIC = {"kick": True, "xbias.window": True, "xbias.windowb": False, "release": False,
+                     "releaseb": True, "xbias.pulse": True}
 
 
 def from_zero_current(run, name, stop):
@@ -13,23 +18,30 @@ def from_zero_current(run, name, stop):
     # them go at t = 0. With the core alone held, that operating point failed to converge at ss_cold and at
     # two cold crossings, and ngspice then falls back to a transient operating point that finds the active
     # state. The bias lines are the top cell's own nets, so their names hold on the extracted netlist too.
+    # With the wake timers drawn, the same happened at ss_cold and at ss, -20 C and bcs passives unless the timers
+    # and their pulses' logic were held as well, so a start that misses the zero-current state is tried again with
+    # them held empty.
     gates = supply.core_gates(run.view)
     references = supply.reference_probes(run.view)
-    body = "\n".join([
-        lna_fixture(CODE, run.vdd, run.temp),
-        f".ic v({gates[0]})={run.vdd} v({gates[1]})=0 v(xlna.vbp)={run.vdd} v(xlna.bn)=0 v(xlna.vg)=0",
-        ".option itl1=1000 gminsteps=50",
-        ".control", "set filetype=binary",
-        f"save {supply.probes(references)}",
-        f"tran {supply.STEP} {stop:.6g} 0 {supply.MAX_STEP}",
-        f"write {{raw:tran}} {supply.probes(references)}",
-        ".endc",
-    ])
-    waves = supply.waveforms(run.simulate(name, body)["tran"], "tran", references)
-    if waves.reference[0] > supply.REFERENCE_FLOOR:
-        raise supply.NotActive(f"the held start is not the zero-current state, reference at "
-                               f"{1e6 * waves.reference[0]:.3f} uA at t = 0")
-    return waves
+    held = f"v({gates[0]})={run.vdd} v({gates[1]})=0 v(xlna.vbp)={run.vdd} v(xlna.bn)=0 v(xlna.vg)=0"
+    timers = " ".join([*(f"v({run.view.node(timer)})=0" for timer in TIMERS),
+                       *(f"v({run.view.node(net)})={run.vdd if high else 0}" for net, high in EMPTY_TIMER_LOGIC.items())])
+    for attempt, initial in enumerate((held, f"{held} {timers}")):
+        body = "\n".join([
+            lna_fixture(CODE, run.vdd, run.temp),
+            f".ic {initial}",
+            ".option itl1=1000 gminsteps=50",
+            ".control", "set filetype=binary",
+            f"save {supply.probes(references)}",
+            f"tran {supply.STEP} {stop:.6g} 0 {supply.MAX_STEP}",
+            f"write {{raw:tran}} {supply.probes(references)}",
+            ".endc",
+        ])
+        waves = supply.waveforms(run.simulate(f"{name}{attempt or ''}", body)["tran"], "tran", references)
+        if waves.reference[0] <= supply.REFERENCE_FLOOR:
+            return waves
+    raise supply.NotActive(f"the held start is not the zero-current state, reference at "
+                           f"{1e6 * waves.reference[0]:.3f} uA at t = 0")
 
 
 def settle(waves, active, start):

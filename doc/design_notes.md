@@ -136,6 +136,10 @@ The sink beside XN8 was first enabled for the whole servo pulse. Early in the wa
 
 With the servo leg enabled by the release window's timer, the returning x dragged g and vg down just as the leg turned off at tt, and XP11 with the servo tail alone lifted vg at about 0.7 V/µs, so the gain 1 µs after pd fell was 18.4 dB below its settled value (signoff sim wake tt). The servo pulse now has its own timer of 1.5 pF, about twice the release window, and the gain error at tt reads 0.37 dB.
 
+### The zero-current start fell into the active state again
+
+With the wake timers drawn, the held start of the start-up bench's zero-current run failed to converge at ss_cold and at ss, −20 °C with bcs passives, both through gmin and source stepping, and ngspice's fall-back transient operating point found the active state, so the run was refused with the reference at 33 µA at t = 0. The timers and their pulses' logic were left to the operating point there. The bench now tries the start again with the timers held empty and the pulses' levels that go with them, which converges at every corner and crossing, and the zero-current run then also shows the wake pulses that a supply ramp from a dead reference gives.
+
 ### Aims of room that stay out of reach
 
 Each aim below was set for room beyond the specification's limits, and none is a locked row. Each figure is from the extracted netlist at the production code (`signoff sim signoff/rioquell.toml trim` at the corner named), unless it names the schematic.
