@@ -62,10 +62,10 @@ XPH2 vbp pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4
 * reference-scaled wake legs holds over process, and no timer draws current once charged or while pd is high.
 XPT1 early pgate vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; a fiftieth of XP1, 1 uA at tt
 XNT1 early pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; empties the timer while pd is high
-XCT1 early vss cap_cmim w=18.3u l=18.3u ; 0.5 pF, kick near 0.2 us at tt
+XCT1 early vss cap_cmim w=22u l=22u ; 0.73 pF, a kick near 0.3 us at tt, about the time M2 takes to recharge the source's block
 XPT3 middle pgate vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; same as XPT1
 XNT3 middle pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; same as XNT1
-XCT3 middle vss cap_cmim w=22u l=22u ; 0.73 pF, ends the release window a little after the kick
+XCT3 middle vss cap_cmim w=26u l=26u ; 1 pF, ends the release window a little after the kick
 XPT2 late pgate vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; same as XPT1
 XNT2 late pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; same as XNT1
 XCT2 late vss cap_cmim w=32u l=32u ; 1.5 pF, keeps the servo fast until the gate lines are back

@@ -293,7 +293,7 @@ The plan's power-down and wake was read against the landed netlists and the reco
    * - P3
      - in falls to about 37 mV in power-down at every corner but ff_hot, so the source's 1 nF needs 0.55 nC at wake, and a PMOS gate line back before in drives s high and out toward vss.
      - wake row, and the order of the lines
-     - Fixed in part. The wake bench starts from the operating point with pd high. During the kick XRW and XNW take M2's gate to about half of vbp, so M2 recharges the block through R_F, and the array's gate line is released only after the kick. Shorting the array's gate resistor from the start (tried) drove s to 1.04 V and held the servo low for 2 µs at ss_cold. in still ends the kick about 0.15 V short at ss_cold.
+     - Fixed in part. The wake bench starts from the operating point with pd high. During the kick XRW and XNW take M2's gate to about half of vbp, so M2 recharges the block through R_F, and the array's gate line is released only after the kick. Shorting the array's gate resistor from the start (tried) drove s to 1.04 V and held the servo low for 2 µs at ss_cold. The kick's timer at 0.73 pF brings in back in time for the gain 1 µs after pd falls to lie within 0.35 dB of its settled value at every corner on the schematic.
      - wake bench; design notes, Power-down and wake
    * - P4
      - Holding s low by driving M7 on passes about 35 µA through XRT into XN3, and the start-up pull-up XP5, never off, draws up to 1.5 µA.
@@ -307,8 +307,8 @@ The plan's power-down and wake was read against the landed netlists and the reco
      - wake bench; CI time
    * - P6
      - The output's 1 nF DC block into 50 Ω, charged to vdd through R_D in power-down, must fall to about 0.7 V at wake, and it settles with C·(R_D + 50 Ω), about 0.29 µs, so V(out) needs about 1 µs to come within 10 mV even once s is right. The plan's wake table leaves it out.
-     - wake row at every corner but ff_cold
-     - Open. On the schematic V(s) settles within 0.95 µs at every corner, and V(out) within 0.96 µs at ff_cold and 1.43 to 2.67 µs elsewhere. No device may go on out, and a header in R_D's branch would be in series with the signal path.
+     - wake row at ss_cold, ss_hot and ff_hot
+     - Open. On the schematic V(out) settles within 0.79 µs at tt and 0.91 µs at ff_cold, and in 1.40 to 2.33 µs at ss_cold, ss_hot and ff_hot. No device may go on out, and a header in R_D's branch would be in series with the signal path.
      - wake row, pending; design notes, Power-down and wake
    * - P7
      - A vbp sink enabled for the whole servo pulse, with the cascode gate bcp still high early in the wake, pulls vbp to about 0.12 V, and both PMOS gate lines follow it far below their level.

@@ -134,7 +134,7 @@ The sink beside XN8 was first enabled for the whole servo pulse. Early in the wa
 
 ### The servo leg ended with the release window
 
-With the servo leg enabled by the release window's timer, the returning x dragged g and vg down just as the leg turned off at tt, and XP11 with the servo tail alone lifted vg at about 0.7 V/µs, so the gain 1 µs after pd fell was 18.4 dB below its settled value (signoff sim wake tt). The servo pulse now has its own timer of 1.5 pF, about twice the release window, and the gain error at tt reads 0.37 dB.
+With the servo leg enabled by the release window's timer, the returning x dragged g and vg down just as the leg turned off at tt, and XP11 with the servo tail alone lifted vg at about 0.7 V/µs, so the gain 1 µs after pd fell was 18.4 dB below its settled value (signoff sim wake tt). The servo pulse now has its own timer of 1.5 pF, about twice the release window, and the gain error at tt read 0.37 dB with it, before the kick was lengthened.
 
 ### The zero-current start fell into the active state again
 
@@ -278,27 +278,27 @@ With S21 and S11 read at 1.2 GHz (Band figures stopped short of 1.2 GHz), S11 at
 
 The pin pd, high for off, holds the constant-gm reference in its zero-current state. XPH1 holds the mirror gate at vdd and XNH1 the diode gate at vss, so every mirror is off. XP5, the start-up pull-up, has its gate on pd and XNH2 holds its node low, so the start-up pull-down XN7 stays off against XPH1. XNH3 holds s low through XRS from the servo's sense node, XNH4 holds vg and so g low, which turns M5 off, and XPH2 holds vbp and both PMOS gate lines at vdd. No device is added on in, x, s or out, and the trim code stays applied.
 
-The wake is set by charge over current. Three timers, each a copy of the reference (8 µm of XP1's 400 µm) charging a MIM capacitor from zero, end three pulses after pd falls. Since each timer and each wake leg scale with the reference, a pulse's charge holds over process. The kick, until 0.5 pF is charged, takes M2's gate to about half of vbp through XRW and XNW, so that M2 recharges the source's DC block through R_F, and pulls vbp down with a sink of four times XN8. The release window follows the kick until 0.73 pF is charged, and shorts both 20 kΩ gate resistors through transmission gates. The servo pulse, until 1.5 pF is charged, enables a leg of ten times the servo tail, so that XP11 slews vg and C_c ten times faster. Once charged, no timer draws current, and with pd high each is held empty.
+The wake is set by charge over current. Three timers, each a copy of the reference (8 µm of XP1's 400 µm) charging a MIM capacitor from zero, end three pulses after pd falls. Since each timer and each wake leg scale with the reference, a pulse's charge holds over process. The kick, until 0.73 pF is charged, takes M2's gate to about half of vbp through XRW and XNW, so that M2 recharges the source's DC block through R_F, and pulls vbp down with a sink of four times XN8. The release window follows the kick until 1 pF is charged, and shorts both 20 kΩ gate resistors through transmission gates. The servo pulse, until 1.5 pF is charged, enables a leg of ten times the servo tail, so that XP11 slews vg and C_c ten times faster. Once charged, no timer draws current, and with pd high each is held empty.
 
 The wake bench starts from the operating point with pd high, drops pd with a 1 ns edge through 1 kΩ, and holds V(s) and V(out) to the active point of the start-up bench within 10 mV. It reads the gain of a −40 dBm probe at 400 MHz in a 20 ns window 1 µs after pd falls, against the same window from the settled LNA, with the probe a piecewise-linear tone whose corners set the fine steps. From `signoff sim signoff/rioquell.toml wake --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 --schematic` at the production code:
 
 | Corner | Off current | V(s) settled | V(out) settled | Gain error at 1 µs | Kick | Release window | Servo pulse |
 |---|---|---|---|---|---|---|---|
-| tt | 0.225 µA | 0.74 µs | 1.64 µs | 0.44 dB | 0.20 µs | 0.29 µs | 0.60 µs |
-| ss_cold | 0.011 µA | 0.83 µs | 2.51 µs | 1.50 dB | 0.27 µs | 0.39 µs | 0.82 µs |
-| ss_hot | 0.380 µA | 0.66 µs | 2.67 µs | 1.11 dB | 0.23 µs | 0.32 µs | 0.64 µs |
-| ff_cold | 0.402 µA | 0.58 µs | 0.96 µs | 0.01 dB | 0.17 µs | 0.25 µs | 0.54 µs |
-| ff_hot | 11.69 µA | 0.95 µs | 1.43 µs | 0.05 dB | 0.15 µs | 0.21 µs | 0.42 µs |
+| tt | 0.225 µA | 0.81 µs | 0.79 µs | 0.14 dB | 0.29 µs | 0.40 µs | 0.60 µs |
+| ss_cold | 0.011 µA | 1.04 µs | 1.98 µs | 0.24 dB | 0.39 µs | 0.54 µs | 0.82 µs |
+| ss_hot | 0.380 µA | 0.66 µs | 2.33 µs | 0.34 dB | 0.32 µs | 0.44 µs | 0.64 µs |
+| ff_cold | 0.402 µA | 0.74 µs | 0.91 µs | 0.18 dB | 0.25 µs | 0.35 µs | 0.54 µs |
+| ff_hot | 11.69 µA | 0.77 µs | 1.40 µs | 0.11 dB | 0.21 µs | 0.29 µs | 0.42 µs |
 
 Each pulse is given from pd falling, and its width follows the reference, 1.8 times as long at ss_cold as at ff_hot. The off current at ff_hot is over the aim of 10 µA, since M6, M5 and the array's 0.13 µm PMOS leak there. The loop bench breaks the servo at R_G's vg end with the servo timer held empty, so that the wake leg stays on, at codes 0, 4 and 7 (`signoff sim signoff/rioquell.toml loop --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 --schematic`). Its least margin with the leg on is 68.8° at ff_cold, against 78.1° with the leg off there.
 
-Three attempts at the wake row are recorded, each at ss_cold on the schematic.
+The attempts at the wake row are recorded below, each at ss_cold on the schematic but the last.
 
 | Attempt | Change | Result |
 |---|---|---|
 | 1 | off state held, one timer of 0.5 pF, the servo leg and the vbp sink on its pulse | V(s) settled in 1.05 µs and V(out) was not settled 3 µs after pd fell, gain error 4.8 dB. in reached 0.44 V at 1 µs, since M2 at its own bias recharges the source's block at about 0.4 mA |
 | 2 | the kick on M2's gate through XRW, first on the one timer and then with the servo leg on a second timer of 1.0 pF | in reached 0.45 V at the kick's end, 0.3 µs after pd fell. On the one timer V(s) was 0.419 V at 1 µs against 0.4615 V, since the array's gate line was still 60 mV high behind its 20 kΩ and its PMOS deficit held vg at the servo's top. With the second timer V(s) was right at 1 µs, but it had sat low until 0.9 µs and V(out) was 0.819 V against 0.703 V |
-| 3 | the release window shorting both gate resistors after the kick, and a third timer of 1.5 pF for the servo leg alone | V(s) settled in 0.83 µs and V(out) in 2.51 µs, gain error 1.50 dB (table above) |
+| 3 | the release window shorting both gate resistors after the kick, and a third timer of 1.5 pF for the servo leg alone | V(s) settled in 0.83 µs and V(out) in 2.51 µs, gain error 1.50 dB, with in still about 0.15 V short when the kick ended |
+| 4 | the kick's timer at 0.73 pF and the release window's at 1 pF, so that M2 recharges the source's block for longer (timers of 0.5 and 0.73 pF at tt, ss_cold, ss_hot, ff_hot and 1, 1.15 and 1.5 pF with the servo's were also run, and overshot) | the table above, from the same run at the five corners. V(out) settled in 0.79 µs at tt and 0.91 µs at ff_cold, and 1.98 µs at ss_cold |
 
-The third attempt leaves V(s) settled within 0.95 µs at every corner. V(out) waits on the output's DC block (The wake waits on the DC blocks), and at the ss corners in is still about 0.15 V short when the kick ends, which shows as the gain error there. A longer kick recharges in further but drives x higher and drags g with it. The wake and wake_gain rows stand in the pending list with these figures, and the extracted figures are those of the CI run.
-
+The fourth attempt meets the wake row at tt and ff_cold and the wake gain row at every corner on the schematic. At ss_cold, ss_hot and ff_hot V(out) waits on the output's DC block (The wake waits on the DC blocks), whose settling through R_D and the load no pulse of the kit's devices shortens without a device on out. The wake row stands in the pending list with these figures, and the extracted figures are those of the CI run.

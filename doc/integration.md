@@ -8,7 +8,7 @@ The long transients that an integrator asks for are run once outside CI, on the 
 |---|---|---|
 | 6 | 0 | 1 |
 
-Every run that left a copy of its netlist simulated the same one, whose SHA-256 begins 3e8add02b68d.
+Every run that left a copy of its netlist simulated the same one, whose SHA-256 begins eba88a0b7dba.
 
 ## Compression at 400 MHz
 
@@ -17,20 +17,20 @@ A tone at 400 MHz runs for 1.2 µs at each level, and its gain is read over the 
 | Figure | About | Unit | tt | ss_cold |
 |---|---|---|---|---|
 | `code_production` | production code |  | 4 | 5 |
-| `gain_db` | gain at −40 dBm | dB | 17.11 | 15.71 |
-| `p1db_dbm` | input 1 dB compression point | dBm | −21.00 | −20.52 |
+| `gain_db` | gain at −40 dBm | dB | 17.10 | 15.71 |
+| `p1db_dbm` | input 1 dB compression point | dBm | −21.08 | −20.88 |
 | `out_small_v` | DC level of out at −40 dBm | V | 0.610 | 0.700 |
 
 The gain and the DC level of out at each input level that the search ran follow.
 
 | Input level | Gain, tt | V(out), tt | Gain, ss_cold | V(out), ss_cold |
 |---|---|---|---|---|
-| −30 dBm | 17.00 dB | 0.585 V | 15.53 dB | 0.664 V |
-| −26 dBm | 16.82 dB | 0.544 V | 15.29 dB | 0.608 V |
-| −22 dBm | 16.35 dB | 0.452 V | 14.91 dB | 0.482 V |
-| −21 dBm | 16.11 dB | 0.420 V | 14.81 dB | 0.434 V |
-| −20 dBm | 15.73 dB | 0.389 V | 14.61 dB | 0.383 V |
-| −18 dBm | 14.51 dB | 0.344 V | 13.47 dB | 0.309 V |
+| −30 dBm | 17.00 dB | 0.586 V | 15.52 dB | 0.665 V |
+| −26 dBm | 16.81 dB | 0.546 V | 15.26 dB | 0.610 V |
+| −22 dBm | 16.33 dB | 0.455 V | 14.85 dB | 0.487 V |
+| −21 dBm | 16.09 dB | 0.423 V | 14.73 dB | 0.441 V |
+| −20 dBm | 15.71 dB | 0.393 V | 14.54 dB | 0.392 V |
+| −18 dBm | 14.51 dB | 0.348 V | 13.46 dB | 0.316 V |
 
 Every run gave all its figures.
 
@@ -41,11 +41,11 @@ A probe tone of −40 dBm at 400 MHz runs throughout, and a burst of 0 dBm at 90
 | Figure | About | Unit | tt | ss_cold |
 |---|---|---|---|---|
 | `code_production` | production code |  | 4 | 5 |
-| `gain_db` | gain at 400 MHz before the burst | dB | 17.11 | 15.72 |
-| `gain_burst_db` | gain at 400 MHz at the end of the burst | dB | −8.83 | −9.91 |
-| `recovery_ns` | time from the end of the burst until the gain stays within 0.5 dB | ns | 392 | 822 |
-| `overshoot_db` | greatest gain above its level before the burst, after it | dB | 2.89 | 6.24 |
-| `undershoot_db` | greatest gain below its level before the burst, after it | dB | 2.52 | 3.10 |
+| `gain_db` | gain at 400 MHz before the burst | dB | 17.11 | 15.71 |
+| `gain_burst_db` | gain at 400 MHz at the end of the burst | dB | −8.83 | −9.87 |
+| `recovery_ns` | time from the end of the burst until the gain stays within 0.5 dB | ns | 398 | 822 |
+| `overshoot_db` | greatest gain above its level before the burst, after it | dB | 3.03 | 6.29 |
+| `undershoot_db` | greatest gain below its level before the burst, after it | dB | 3.02 | 3.29 |
 
 Every run gave all its figures.
 
@@ -56,11 +56,11 @@ Two tones at 400 and 410 MHz, of equal available power, run for 1 µs, and the t
 | Figure | About | Unit | tt | ss_cold |
 |---|---|---|---|---|
 | `code_production` | production code |  | 4 | 5 |
-| `tone_30dbm_mv` | output tone at −30 dBm per tone | mV | 70.023 | 59.570 |
-| `im3_30dbm_uv` | greater third-order product at −30 dBm per tone | µV | 367.75 | 966.64 |
-| `iip3_30dbm_dbm` | IIP3 at −30 dBm per tone | dBm | −7.21 | −12.11 |
-| `tone_25dbm_mv` | output tone at −25 dBm per tone | mV | 116.262 | 105.168 |
-| `im3_25dbm_uv` | greater third-order product at −25 dBm per tone | µV | 1951.84 | 6294.32 |
-| `iip3_25dbm_dbm` | IIP3 at −25 dBm per tone | dBm | −7.26 | −12.79 |
+| `tone_30dbm_mv` | output tone at −30 dBm per tone | mV | 69.953 | 59.409 |
+| `im3_30dbm_uv` | greater third-order product at −30 dBm per tone | µV | 371.11 | 977.87 |
+| `iip3_30dbm_dbm` | IIP3 at −30 dBm per tone | dBm | −7.26 | −12.18 |
+| `tone_25dbm_mv` | output tone at −25 dBm per tone | mV | 116.113 | 104.677 |
+| `im3_25dbm_uv` | greater third-order product at −25 dBm per tone | µV | 1915.48 | 6599.82 |
+| `iip3_25dbm_dbm` | IIP3 at −25 dBm per tone | dBm | −7.18 | −13.01 |
 
 Every run gave all its figures.
