@@ -3,6 +3,7 @@ import csv
 import json
 import math
 import re
+import runpy
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -17,10 +18,11 @@ import matplotlib.ticker
 import numpy as np
 import skrf
 
-from rioquell import fixture, integration, printed, rf, sweep, trim
+from rioquell import fixture, integration, printed, rf, supply, sweep, trim
 from rioquell.crossings import spec_row
 from rioquell.raw import RawFileError, plot_named, read_raw
 from rioquell.spice import TRIM_SUPPLY, TRIM_TEMP, SimulationError, s_matrix
+from rioquell.waveform import settle_time
 
 CONFIG = "signoff/rioquell.toml"
 BUILD = "build/signoff"
@@ -32,17 +34,20 @@ GENERATOR = "rioquell/datasheet.py"
 RECORD = "doc/integration.md"
 LEF = "build/layout/lna.lef"
 GDS = "build/layout/lna.gds"
+WAKE_BENCH = Path(__file__).resolve().parent.parent / "bench" / "wake.py"
+WAKE_RAW = "wake_transient_tran.raw"
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = {"layout": "extracted", "schematic": "schematic", "configured": None}
-UNITS = {"us": "µs", "deg": "°"}
-DECIMALS = {"dB": 2, "dBm": 2, "%": 2, "us": 2, "mW": 2, "deg": 1}
+UNITS = {"us": "µs", "uA": "µA", "deg": "°"}
+DECIMALS = {"dB": 2, "dBm": 2, "%": 2, "us": 2, "uA": 3, "mW": 2, "deg": 1}
 STRETCH_NOTE = re.compile(r"^stretch row (\w+), (met|missed|measured|not measured)\b")
 
 PRODUCTION_FREQUENCY = 400e6
 SOURCE = ["rsource"]
 # the bench prints three decimals, so its figure and the raw file's agree to rounding
 AGREEMENT_DB = 0.002
+AGREEMENT_US = 0.002
 PLOT_INCHES = (6.0, 4.0)
 PLOT_DPI = 100
 PLOT_BYTES = 60_000
@@ -53,6 +58,13 @@ TRIM_FIGURES = ["code", "share_pct", "nf_max_db", "s21_min_db", "s11_max_db", "c
                 "share_least_pct", "nf_least_db", "rin_mid_ohm", *INTEGRATION_FIGURES,
                 *(f"share_code{code}_pct" for code in trim.CODES), *(f"s21_code{code}_db" for code in trim.CODES)]
 MODEL_FIGURES = ["iip3_dbm", "gain_error_db", "code", "code_production", "gain_db"]
+WAKE_NODES = ("s", "out")
+WAKE_PULSES = ("kick", "release", "servo")
+WAKE_FIGURES = ["code_production", "off_ua", "wake_us", "gain_error_db",
+                *(f"wake_{node}_us" for node in WAKE_NODES), *(f"active_{node}_v" for node in WAKE_NODES),
+                *(f"pulse_{pulse}_us" for pulse in WAKE_PULSES)]
+WAKE_CONSTANTS = ("FALL", "EDGE", "PROBE", "PROBE_LEVEL", "WINDOW_START")
+OFF_AIM_UA = 10.0
 # kT at 290 K in dBm/Hz
 THERMAL_DBM_HZ = -173.98
 NOISE_BANDWIDTH = 1e6
@@ -91,6 +103,9 @@ class Corner:
     s: np.ndarray
     noise_frequency: np.ndarray
     noise_figure: np.ndarray
+    wake: dict
+    wake_time: np.ndarray
+    wake_nodes: dict
 
 
 def read_toml(path):
@@ -333,12 +348,48 @@ def agree(path, name, printed, found):
                              "so they are not from the same run")
 
 
-def read_corner(spec, name):
-    """The trim and model benches' figures at a corner, and the trim bench's curves. Both benches' logs are read
-    before either fails, so that one message names every figure that is missing."""
+def wake_bench():
+    """The wake bench's timing and probe, taken from the bench itself so that the datasheet states what it ran."""
+    try:
+        found = runpy.run_path(str(WAKE_BENCH))
+    except (OSError, SyntaxError, ImportError) as error:
+        raise DatasheetError(f"cannot read {WAKE_BENCH}: {error}") from error
+    missing = [name for name in WAKE_CONSTANTS if name not in found]
+    if missing:
+        raise DatasheetError(f"{WAKE_BENCH} defines no {', '.join(missing)}")
+    return {name: found[name] for name in WAKE_CONSTANTS}
+
+
+def wake_waves(path, figures, fall):
+    """Time from pd falling and V(s) and V(out) of the wake bench's transient, held against the settling times
+    that the bench printed."""
+    vectors = raw_plot(path, "tran")
+    try:
+        time = np.real(np.asarray(vectors["time"]))
+        nodes = {node: np.real(np.asarray(vectors[supply.NODES[node]])) for node in WAKE_NODES}
+    except KeyError as error:
+        raise DatasheetError(f"{path} lacks {error}") from None
+    for node, wave in nodes.items():
+        try:
+            found = 1e6 * settle_time(time, wave, figures[f"active_{node}_v"], supply.BAND, fall)
+        except ValueError as error:
+            raise DatasheetError(f"{path}: {error}") from error
+        printed = figures[f"wake_{node}_us"]
+        if not abs(printed - found) <= AGREEMENT_US:
+            raise DatasheetError(f"{path} gives V({node}) settled {found:.3f} us after pd falls, its bench printed "
+                                 f"{printed:.3f} us, so they are not from the same run")
+    return time - fall, nodes
+
+
+def read_corner(spec, name, fall):
+    """The trim, model and wake benches' figures at a corner, the trim bench's curves and the wake bench's
+    waveforms. Every bench's log is read before any fails, so that one message names every figure that is
+    missing."""
     folder = Path(spec) / "trim" / name
     log = folder / "command.log"
     model_log = Path(spec) / "model" / name / "command.log"
+    wake_folder = Path(spec) / "wake" / name
+    wake_log = wake_folder / "command.log"
     failures = []
     try:
         figures = read_figures(log, TRIM_FIGURES)
@@ -350,6 +401,11 @@ def read_corner(spec, name):
         model = read_figures(model_log, MODEL_FIGURES)
         for figure in ("code", "code_production"):
             code_figure(model, figure, model_log)
+    except DatasheetError as error:
+        failures.append(str(error))
+    try:
+        wake = read_figures(wake_log, WAKE_FIGURES)
+        code_figure(wake, "code_production", wake_log)
     except DatasheetError as error:
         failures.append(str(error))
     if failures:
@@ -365,7 +421,8 @@ def read_corner(spec, name):
     pad = figures["pad_max_ff"]
     if pad != fixture.NO_PAD and not any(abs(pad - 1e15 * each) < 0.01 for each in fixture.PADS):
         raise DatasheetError(f"{log}: pad_max_ff = {pad:g} is not a pad of the list")
-    return Corner(name, figures, model, frequency, s, noise_frequency, figure)
+    wake_time, wake_nodes = wake_waves(wake_folder / WAKE_RAW, wake, fall)
+    return Corner(name, figures, model, frequency, s, noise_frequency, figure, wake, wake_time, wake_nodes)
 
 
 def production_rule():
@@ -588,6 +645,23 @@ def plot_shares(corners, path):
     save(figure, path)
 
 
+def plot_wake(config, corners, path):
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=PLOT_INCHES)
+    for corner in corners:
+        upper.plot(1e6 * corner.wake_time, corner.wake_nodes["s"], label=corner.name)
+        lower.plot(1e6 * corner.wake_time, corner.wake_nodes["out"], label=corner.name)
+    limit = limit_of(config, "wake.wake_us", "maximum")
+    for axes in (upper, lower):
+        axes.grid(True, linewidth=0.3)
+        if limit is not None:
+            axes.axvline(limit, color="black", linestyle="--", linewidth=0.8)
+    upper.set_ylabel("V(s) (V)")
+    lower.set_ylabel("V(out) (V)")
+    lower.set_xlabel("Time from pd falling (µs)")
+    legend_above(figure, len(corners))
+    save(figure, path)
+
+
 def touchstone_name(corner):
     return f"rioquell_{corner.name}_code{int(corner.trim['code_production'])}"
 
@@ -650,6 +724,82 @@ def model_table(corners):
         lines.append(f"| {corner.name} | {measured(model['gain_db'], 'dB')} | "
                      f"{measured(model['gain_error_db'], 'dB')} | {measured(model['iip3_dbm'], 'dBm')} |")
     return lines
+
+
+def wake_table(corners, bench):
+    reading = quantity(1e6 * (bench["WINDOW_START"] - bench["FALL"]), "µs")
+    lines = ["| Corner | Code | Off current | Wake | V(s) settled | V(out) settled | "
+             f"Gain error at {reading} | Kick | Release window | Servo pulse |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for corner in corners:
+        wake = corner.wake
+        cells = [f"{int(wake['code_production'])}", measured(wake["off_ua"], "uA"), measured(wake["wake_us"], "us"),
+                 *(measured(wake[f"wake_{node}_us"], "us") for node in WAKE_NODES),
+                 measured(wake["gain_error_db"], "dB"),
+                 *(measured(wake[f"pulse_{pulse}_us"], "us") for pulse in WAKE_PULSES)]
+        lines.append(f"| {corner.name} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def name_list(names):
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
+def off_sentence(corners):
+    greatest = max(corners, key=lambda corner: corner.wake["off_ua"])
+    current = measured(greatest.wake["off_ua"], "uA")
+    over = [corner.name for corner in corners if corner.wake["off_ua"] > OFF_AIM_UA]
+    aim = (f"The off current is aimed at {quantity(OFF_AIM_UA, 'µA')} at every corner, while the off_current row "
+           "holds it at tt in the results above.")
+    if not over:
+        return f"{aim} Every corner meets the aim, and the off current is greatest at {greatest.name}, {current}."
+    return (f"{aim} The off current exceeds the aim at {name_list(over)}, and is greatest at {greatest.name}, "
+            f"{current}.")
+
+
+def wake_sentence(corners):
+    longest = max(corners, key=lambda corner: corner.wake["wake_us"])
+    last = max(WAKE_NODES, key=lambda node: longest.wake[f"wake_{node}_us"])
+    block = quantity(fixture.BLOCK * 1e9, "nF")
+    wake = measured(longest.wake["wake_us"], "us")
+    return (f"These wake times hold for {block} DC blocks at in and out behind 50 Ω. A larger block lengthens the "
+            "wake in proportion, since the output's block settles through R_D and the load once M6 carries its "
+            f"current (design notes, Power-down and wake). The longest wake is {wake} at {longest.name}, where "
+            f"V({last}) settles last.")
+
+
+def power_down_section(config, corners, bench, run, plot):
+    edge = quantity(bench["EDGE"] * 1e9, "ns")
+    level = quantity(bench["PROBE_LEVEL"], "dBm")
+    probe = quantity(bench["PROBE"] / 1e6, "MHz")
+    reading = quantity(1e6 * (bench["WINDOW_START"] - bench["FALL"]), "µs")
+    band = quantity(supply.BAND * 1e3, "mV")
+    netlist = configured_netlist(config, "wake.wake_us")
+    limit = limit_of(config, "wake.wake_us", "maximum")
+    caption = "Each curve is from the wake bench's transient at the corner's production code."
+    if limit is not None:
+        caption += f" The dashed line is the wake row's limit of {quantity(limit, 'us')}."
+    return [
+        "## Power-down", "",
+        "With pd high the constant-gm reference is held in its zero-current state, so every mirror is off. The "
+        "summing node, the follower's gate and the PMOS gate lines are held at the rails, no device is added on in, "
+        "x, s or out, and the trim code stays applied. When pd falls, three timers, each a copy of the reference "
+        "charging a capacitor from zero, end three pulses. The kick lets M2 recharge the source's DC block through "
+        "R_F, the release window shorts the gate resistors of M2 and the array, and the servo pulse speeds the "
+        "servo's slew of the follower's gate. Each pulse's width follows the reference, and no timer draws current "
+        "once charged or while pd is high.", "",
+        f"The wake bench of the run of {run} starts each corner from the operating point with pd high, the state "
+        f"after an unlimited sleep, and drives pd low with a {edge} edge through 1 kΩ. The wake is the time from pd "
+        f"falling until V(s) and V(out) stay within {band} of their levels at the active point, and the table gives "
+        f"each node apart. The gain error is the difference between the gain of a {level} probe at {probe} read "
+        f"{reading} after pd falls and that of the settled LNA. Each pulse is given from pd falling. The figures are "
+        f"from the {netlist} netlist at the production code.", "",
+        *wake_table(corners, bench), "",
+        off_sentence(corners), "",
+        wake_sentence(corners), "",
+        f"![V(s) and V(out) after pd falls at each corner]({plot})", "",
+        caption,
+    ]
 
 
 def pad_text(value):
@@ -757,7 +907,7 @@ def integration_section(corners, record, run):
     bandwidth = quantity(NOISE_BANDWIDTH / 1e6, "MHz")
     return [
         "## Integration", "",
-        "The in and out pins need DC blocks off the chip, 1 nF in the benches. The trim pins t0 to t2 take "
+        "The in and out pins need DC blocks off the chip, 1 nF in the benches. The trim pins t0 to t2 and pd take "
         "static CMOS levels from vss to vdd and no clock, and the complements of the bits are made inside the IP. "
         "The IP holds no logic or memory, so the chip that carries it must hold the code, for example in fuses "
         "or a register, from power-up on.", "",
@@ -811,6 +961,7 @@ PINS = [
     ("t0", "input", "Trim bit 0, one canceling unit."),
     ("t1", "input", "Trim bit 1, two canceling units."),
     ("t2", "input", "Trim bit 2, four canceling units, the most significant bit."),
+    ("pd", "input", "Power-down, high for off, a static CMOS level. The trim code stays applied while off."),
     ("vdd", "supply", "Supply of every block."),
     ("vss", "ground", "Ground of every block."),
 ]
@@ -824,11 +975,12 @@ BLOCKS = [
                  "part of the canceling current from x through C_T."),
     ("buffer", "Resistively loaded common-source stage M6 with R_D, DC-coupled from s, driving out."),
     ("bias", "Constant-gm reference with start-up, the mirrors of every stage, and a servo that holds s at the "
-             "gate-source voltage of a replica of M6 through R_G."),
+             "gate-source voltage of a replica of M6 through R_G. It holds the LNA off while pd is high and times "
+             "its wake."),
 ]
 
 
-def render(config, corners, values, statuses, verdict, pending, run, folder, plots, files, rule, record):
+def render(config, corners, values, statuses, verdict, pending, run, folder, plots, files, rule, record, bench):
     supplies = [corner["vdd"] for corner in config.corners]
     temperatures = [corner["temp"] for corner in config.corners]
     middle = trim.MID_CODE
@@ -911,6 +1063,7 @@ def render(config, corners, values, statuses, verdict, pending, run, folder, plo
         "code that it predicts. Its gain is compared with the simulated netlist at the same frequency, and its "
         "IIP3 is taken for two tones of the available power of the whole-LNA two-tone transient's first level.", "",
         *model_table(corners), "",
+        *power_down_section(config, corners, bench, run, plots["wake"]), "",
         *integration_section(corners, record, run), "",
         "## Files", "",
         "The IP ships with the views below. The GDS and the LEF abstract are written by `make gds`, the figures "
@@ -936,9 +1089,10 @@ def generate(config_path, build, pending_path, out, touchstone_folder, record_pa
         rule = production_rule()
     except DatasheetError as error:
         failures.append(str(error))
+    bench = wake_bench()
     for corner in config.corners:
         try:
-            corners.append(read_corner(spec, corner["name"]))
+            corners.append(read_corner(spec, corner["name"], bench["FALL"]))
         except DatasheetError as error:
             failures.append(str(error))
     try:
@@ -953,15 +1107,16 @@ def generate(config_path, build, pending_path, out, touchstone_folder, record_pa
 
     run = f"`{display(config.path)}`, `{display(folder)}`"
     plots = {"sparameters": "datasheet_sparameters.png", "noise": "datasheet_noise_figure.png",
-             "shares": "datasheet_shares.png"}
+             "shares": "datasheet_shares.png", "wake": "datasheet_wake.png"}
     files = [Path(touchstone_folder) / f"{touchstone_name(corner)}.s2p" for corner in corners]
     text = render(config, corners, values, statuses, verdict, pending, run, display(folder), plots, files, rule,
-                  record)
+                  record, bench)
 
     out.parent.mkdir(parents=True, exist_ok=True)
     plot_sparameters(config, corners, out.parent / plots["sparameters"])
     plot_noise_figure(config, corners, out.parent / plots["noise"])
     plot_shares(corners, out.parent / plots["shares"])
+    plot_wake(config, corners, out.parent / plots["wake"])
     Path(touchstone_folder).mkdir(parents=True, exist_ok=True)
     for corner in corners:
         write_touchstone(corner, touchstone_folder, f"signoff run {display(config.path)} in {display(folder)}")

@@ -15,6 +15,11 @@ command = "PYTHONPATH=. python3 bench/trim.py"
 cell = "lna"
 
 [[bench]]
+name = "wake"
+command = "PYTHONPATH=. python3 bench/wake.py"
+cell = "lna"
+
+[[bench]]
 name = "model"
 command = "PYTHONPATH=. python3 bench/model.py"
 cell = ["lna", "match"]

@@ -47,6 +47,22 @@ unit = "dBm"
 about = "IIP3, model"
 
 [[spec]]
+name = "off_current"
+figure = "wake.off_ua"
+max = 1.0
+unit = "uA"
+about = "supply current with pd high"
+corners = ["tt"]
+reason = "held at the typical corner alone"
+
+[[spec]]
+name = "wake"
+figure = "wake.wake_us"
+max = 1.0
+unit = "us"
+about = "wake from pd falling"
+
+[[spec]]
 name = "code_swept"
 figure = "trim.code"
 stretch = true
