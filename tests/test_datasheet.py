@@ -14,7 +14,9 @@ RUN = Path("runs") / "case"
 ARGUMENTS = ["--config", "case.toml", "--build", "runs", "--pending", "pending", "--out", "doc/datasheet.md",
              "--touchstone", "touchstone", "--record", "integration.md"]
 TRIM_TT = RUN / "spec" / "trim" / "tt"
-PLOTS = ["datasheet_sparameters.png", "datasheet_noise_figure.png", "datasheet_shares.png"]
+WAKE_TT = RUN / "spec" / "wake" / "tt"
+WAKE_SS_COLD = RUN / "spec" / "wake" / "ss_cold"
+PLOTS = ["datasheet_sparameters.png", "datasheet_noise_figure.png", "datasheet_shares.png", "datasheet_wake.png"]
 
 
 @pytest.fixture
@@ -238,6 +240,16 @@ def test_unusable_rule_fails(case, monkeypatch, processes, message):
     (lambda: replace_line("pending", "case:spec:iip3", "case:spec:gain  reason"), "spec row gain"),
     (lambda: replace_line(TRIM_TT / "command.log", "psrr_10m_db", ""), "lacks psrr_10m_db"),
     (lambda: replace_line(TRIM_TT / "command.log", "s11_pad_max_db", "s11_pad_max_db = -8.9x"), "not a number"),
+    (lambda: remove(WAKE_SS_COLD / "command.log"), "wake/ss_cold/command.log"),
+    (lambda: remove(WAKE_TT / "wake_transient_tran.raw"), "wake/tt/wake_transient_tran.raw"),
+    (lambda: truncate(WAKE_SS_COLD / "wake_transient_tran.raw"), "wake/ss_cold/wake_transient_tran.raw"),
+    (lambda: replace_line(WAKE_TT / "command.log", "pulse_servo_us", ""), "lacks pulse_servo_us"),
+    (lambda: replace_line(WAKE_SS_COLD / "command.log", "off_ua", "off_ua = nan"), "not finite"),
+    (lambda: replace_line(WAKE_TT / "command.log", "code_production", "code_production = 9"), "not a trim code"),
+    (lambda: replace_line(WAKE_TT / "command.log", "wake_out_us", "wake_out_us = 1.320"), "not from the same run"),
+    (lambda: replace_line(WAKE_SS_COLD / "command.log", "active_s_v", "active_s_v = 0.4140"),
+     "not from the same run"),
+    (lambda: shutil.copy(TRIM_TT / "trim_sp_sp.raw", WAKE_TT / "wake_transient_tran.raw"), "0 plots named 'tran"),
     (lambda: remove("integration.md"), "cannot read integration.md"),
     (lambda: replace_line("integration.md", "| `recovery_ns` |", ""), "no recovery_ns for recovery"),
     (lambda: replace_line("integration.md", "| `p1db_dbm` |", "| `p1db_dbm` | P1dB | dBm | −20.5 dBm | −18.5 |"),
@@ -306,3 +318,71 @@ def test_ripple_budget_takes_the_worse_corner_in_both_orders(case, at_tt, at_ss_
     replace_line(TRIM_TT / "command.log", "psrr_100m_db", f"psrr_100m_db = {at_tt}")
     replace_line(RUN / "spec" / "trim" / "ss_cold" / "command.log", "psrr_100m_db", f"psrr_100m_db = {at_ss_cold}")
     assert f"| 100 MHz | {corner} |" in generate()
+
+
+def test_pin_table_gives_power_down(case):
+    assert ("| pd | input | Power-down, high for off, a static CMOS level. The trim code stays applied while off. |"
+            in generate())
+
+
+def test_wake_table_takes_each_corner_from_its_log(case):
+    text = generate()
+    assert ("| Corner | Code | Off current | Wake | V(s) settled | V(out) settled | Gain error at 1 µs | Kick | "
+            "Release window | Servo pulse |") in text
+    assert "| tt | 4 | 0.225 µA | 1.22 µs | 0.56 µs | 1.22 µs | 0.37 dB | 0.20 µs | 0.29 µs | 0.60 µs |" in text
+    assert ("| ss_cold | 5 | 0.011 µA | 1.81 µs | 0.96 µs | 1.81 µs | 1.50 dB | 0.27 µs | 0.39 µs | 0.82 µs |"
+            in text)
+    assert "The wake bench of the run of `case.toml`, `runs/case` starts each corner" in text
+    assert "The figures are from the extracted netlist at the production code." in text
+    assert result_line(text, "off_current").endswith(
+        "| ≤ 1 µA | 0.225 µA | tt | extracted | `case.toml`, `runs/case` | met |")
+
+
+def test_wake_states_its_blocks_and_aim(case):
+    text = generate()
+    assert ("These wake times hold for 1 nF DC blocks at in and out behind 50 Ω. A larger block lengthens the wake in "
+            "proportion, since the output's block settles through R_D and the load") in text
+    assert "The off current is aimed at 10 µA at every corner" in text
+    assert "Every corner meets the aim, and the off current is greatest at tt, 0.225 µA." in text
+    assert "The dashed line is the wake row's limit of 1 µs." in text
+
+
+@pytest.mark.parametrize("at_tt, at_ss_cold, sentence", [
+    ("0.2254", "12.5000", "The off current exceeds the aim at ss_cold, and is greatest at ss_cold, 12.500 µA."),
+    ("12.5000", "0.2254", "The off current exceeds the aim at tt, and is greatest at tt, 12.500 µA."),
+    ("11.0000", "10.5000", "The off current exceeds the aim at tt and ss_cold, and is greatest at tt, 11.000 µA."),
+    ("3.0000", "4.0000", "Every corner meets the aim, and the off current is greatest at ss_cold, 4.000 µA."),
+])
+def test_greatest_off_current_in_both_orders(case, at_tt, at_ss_cold, sentence):
+    replace_line(WAKE_TT / "command.log", "off_ua", f"off_ua = {at_tt}")
+    replace_line(WAKE_SS_COLD / "command.log", "off_ua", f"off_ua = {at_ss_cold}")
+    assert sentence in generate()
+
+
+@pytest.mark.parametrize("at_tt, at_ss_cold, sentence", [
+    ("1.220", "1.814", "The longest wake is 1.81 µs at ss_cold, where V(out) settles last."),
+    ("2.500", "1.814", "The longest wake is 2.50 µs at tt, where V(out) settles last."),
+])
+def test_longest_wake_in_both_orders(case, at_tt, at_ss_cold, sentence):
+    replace_line(WAKE_TT / "command.log", "wake_us", f"wake_us = {at_tt}")
+    replace_line(WAKE_SS_COLD / "command.log", "wake_us", f"wake_us = {at_ss_cold}")
+    assert sentence in generate()
+
+
+def test_wake_plot_starts_at_pd_falling():
+    log = CASE / RUN / "spec" / "wake" / "tt" / "command.log"
+    figures = datasheet.read_figures(log, datasheet.WAKE_FIGURES)
+    time, nodes = datasheet.wake_waves(log.parent / "wake_transient_tran.raw", figures, 100e-9)
+    assert time[0] == pytest.approx(-100e-9) and time[-1] == pytest.approx(3e-6)
+    assert nodes["s"][0] == pytest.approx(0.001) and nodes["s"][-1] == pytest.approx(0.414, abs=1e-4)
+    assert nodes["out"][0] == pytest.approx(1.2) and nodes["out"][-1] == pytest.approx(0.612, abs=1e-4)
+
+
+def test_wake_bench_that_cannot_be_read_fails(case, monkeypatch, tmp_path):
+    monkeypatch.setattr(datasheet, "WAKE_BENCH", tmp_path / "wake.py")
+    with pytest.raises(datasheet.DatasheetError, match="cannot read"):
+        generate()
+    (tmp_path / "wake.py").write_text("EDGE = 1e-9\n")
+    with pytest.raises(datasheet.DatasheetError, match="defines no FALL, PROBE, PROBE_LEVEL, WINDOW_START"):
+        generate()
+    assert not Path("doc/datasheet.md").exists()
