@@ -1,12 +1,3 @@
-"""Sweeps whose band figures hold both edges of their band as their own points.
-
-ngspice 45 steps an `sp` or `.noise` sweep by decades from its start by whole points of the decade and stops at the
-last point not past its stop, so `sp dec 40 50e6 1.2e9` ends at 1.186 GHz. Its `.ac` sweep by decades is stretched to
-end on its stop instead, and an `.ac` or `sp` sweep of `lin 2` holds its start alone. So every band figure is taken
-from a sweep by decades together with one short run at the edges that the decade grid lacks, built by `Sweep.lines`,
-and read by `Sweep.join`, which refuses a sweep that lacks an edge.
-"""
-
 import math
 from dataclasses import dataclass
 
@@ -19,6 +10,8 @@ POINTS_PER_DECADE = 40
 RTOL = 1e-6
 
 
+# ngspice 45 ends an sp or .noise sweep by decades at the last grid point not past its stop, stretches an .ac
+# sweep to end on it, and runs only the start of a lin 2 sweep, so the edges a grid lacks are run on their own.
 @dataclass(frozen=True)
 class Sweep:
     """A band from `low` to `high` in Hz, swept by decades over `span`, the band itself unless a wider span is
