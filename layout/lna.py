@@ -70,6 +70,32 @@ SIZES = {
     "xbias.xp5": ("pmos", 0.5, 20, 1),
     "xbias.xn6": ("nmos", 1, 1, 1),
     "xbias.xn7": ("nmos", 2, 0.5, 2),
+    "xbias.xnpd": ("nmos", 1, 0.13, 1),
+    "xbias.xppd": ("pmos", 2, 0.13, 1),
+    "xbias.xph1": ("pmos", 2, 0.13, 1),
+    "xbias.xph2": ("pmos", 2, 0.13, 1),
+    **{f"xbias.xnh{k}": ("nmos", 1, 0.13, 1) for k in range(1, 5)},
+    **{f"xbias.xpt{k}": ("pmos", 8, 1, 1) for k in range(1, 4)},
+    **{f"xbias.xnt{k}": ("nmos", 1, 0.13, 1) for k in range(1, 4)},
+    "xbias.xct1": ("cmim", 18.3, 18.3),
+    "xbias.xct3": ("cmim", 22, 22),
+    "xbias.xct2": ("cmim", 32, 32),
+    **{f"xbias.xpn{k}": ("pmos", 2, 0.13, 1) for k in range(1, 9)},
+    **{f"xbias.xnn{k}": ("nmos", 1, 0.13, 1) for k in range(1, 9)},
+    "xbias.xnp": ("nmos", 1, 0.13, 1),
+    "xbias.xnr": ("nmos", 1, 0.13, 1),
+    "xbias.xpp": ("pmos", 2, 0.13, 1),
+    "xbias.xpr": ("pmos", 2, 0.13, 1),
+    "xbias.xnw1": ("nmos", 2, 0.13, 1),
+    "xbias.xnw2": ("nmos", 10, 1.5, 1),
+    "xbias.xnw3": ("nmos", 2, 0.13, 1),
+    "xbias.xnw4": ("nmos", 22.4, 1, 1),
+    "xmatch.xrw": ("rppd", 0.5, 38, 0),
+    "xmatch.xnw": ("nmos", 2, 0.13, 1),
+    "xmatch.xns": ("nmos", 2, 0.13, 1),
+    "xmatch.xps": ("pmos", 2, 0.13, 1),
+    "xcancel.xns": ("nmos", 2, 0.13, 1),
+    "xcancel.xps": ("pmos", 2, 0.13, 1),
 }
 
 
@@ -353,11 +379,11 @@ b2 = Band(ties1.y + 2.2, {"pgate": (8.0, 0.3), "bn": (12.0, 0.3), "r": (14.0, 0.
 xp3 = mos("xbias.xp3", PX, b2, "bn", "pgate")
 xp4 = mos("xbias.xp4", P2, b2, "r", "pgate")
 ties2 = Band(b2.y + max(xp3.wf, xp4.wf) + 0.8, {"vdd": (0.5, 0.6)})
-b3 = Band(ties2.y + 2.2, {"mirror": (2.0, 0.3), "vg": (3.0, 0.3), "wake": (4.0, 0.2), "vss": (4.5, 0.2),
+b3 = Band(ties2.y + 2.2, {"mirror": (2.0, 0.3), "vg": (3.0, 0.3), "wake": (4.0, 0.2), "pd": (4.5, 0.2),
                           "tap": (5.0, 0.2), "vdd": (12.0, 0.6)})
 xp10 = mos("xbias.xp10", PX, b3, "mirror", "mirror")
 xp11 = mos("xbias.xp11", PX + xp10.width + GAP, b3, "vg", "mirror")
-xp5 = mos("xbias.xp5", P2, b3, "wake", "vss")
+xp5 = mos("xbias.xp5", P2, b3, "wake", "pd")
 xp12 = mos("xbias.xp12", P2 + xp5.width + GAP, b3, "tap", "tap")
 B3_TOP = b3.y + max(xp10.wf, xp11.wf)
 for x in (0.0, MID, RIGHT):
@@ -469,14 +495,15 @@ via(*rd_vdd, "m1", "m4")
 via(*r4_bcp, "m1", "m4")
 
 # channel between mirrors and nmos rows
-CROSSING = ["pgate", "ngate", "bn", "r", "vg", "mirror", "tap", "wake", "vss"]
+CROSSING = ["pgate", "ngate", "bn", "r", "vg", "mirror", "tap", "wake", "vss", "pd"]
 chx = Band(max(B3_TOP + 0.5, tf5.y + 12.0) + 0.6, {net: (0.3 + 0.45 * k, 0.2) for k, net in enumerate(CROSSING)})
 P_SIDE = {"pgate": [b1, b2], "ngate": [b1], "bn": [b2], "r": [b2], "vg": [b3], "mirror": [b3], "tap": [b3],
-          "wake": [b3], "vss": [b3]}
+          "wake": [b3], "pd": [b3]}
 N_SIDE = {"pgate": [f4, f5], "ngate": [f3, f4, f5], "bn": [f5], "r": [f1, f4], "vg": [f4], "mirror": [f4],
           "tap": [f4], "wake": [f5]}
 for k, net in enumerate(CROSSING):
-    trunk(net, RIGHT - 6.5 + 0.7 * k, P_SIDE[net] + [chx])
+    if net in P_SIDE:
+        trunk(net, RIGHT - 6.5 + 0.7 * k, P_SIDE[net] + [chx])
     if net in N_SIDE:
         trunk(net, FX + 3.7 + 0.7 * k, N_SIDE[net] + [chx])
 
@@ -621,6 +648,11 @@ side["xcancel.xcp"] = HALF + 1.2
 row2 = max(side["xcancel.xcp"], side["xbias.xc3"] + 3.0 + side["xbias.xc4"]) + 3.0
 row3 = row2 + max(side["xfollower.xcc"], side["xfollower.xct"]) + 3.0
 xcc = side["xmatch.xcp"] + 3.0
+# the wake timers fill the right side, around the tail's coupling capacitor and beside the decoupling capacitors
+C1_RIGHT = xcc + side["xbias.xc2"] + 3.0 + side["xbias.xc1"]
+CT_RIGHT = xcc + side["xfollower.xcc"] + 2.0 + side["xfollower.xct"]
+CT_TOP = row2 + side["xfollower.xct"]
+C4_RIGHT = 2 * side["xcancel.xcp"] + 5.0 + side["xbias.xc4"]
 PLATES = {
     "xcancel.xcp": [(0, 0), (side["xcancel.xcp"], 0)],
     "xbias.xc3": [(2 * side["xcancel.xcp"] + 5.0, 0)],
@@ -630,6 +662,9 @@ PLATES = {
     "xfollower.xct": [(xcc + side["xfollower.xcc"] + 2.0, row2)],
     "xbias.xc2": [(xcc, row3)],
     "xbias.xc1": [(xcc + side["xbias.xc2"] + 3.0, row3)],
+    "xbias.xct2": [(C1_RIGHT + 2.0, CT_TOP + 2.0)],
+    "xbias.xct3": [(CT_RIGHT + 2.0, CT_TOP - side["xbias.xct3"])],
+    "xbias.xct1": [(C4_RIGHT + 2.0, CT_TOP - side["xbias.xct3"] - 2.0 - side["xbias.xct1"])],
 }
 plate = {}
 top_plate = {}
@@ -696,6 +731,113 @@ bottom(c3[0] + 7.2, 0, f2, "vdd")
 bottom(COLS_N[0] + 3.8, row3 + 2.4)
 bottom(plate["xbias.xc1"][0] + 8.4, 0, t3n, "vss")
 
+# power-down logic
+# The inverters, NOR gates and timer legs sit right of the reference's resistors, under the decoupling
+# capacitors, on the vss rail and the vdd track of the follower, away from in, x, s and out.
+LOGIC_X = C4_RIGHT - side["xbias.xc4"] + 10.2
+lt = Band(rail.y + 1.9, {"vss": (0.5, 0.6)})
+UPPER_N = ["pd", "pdb", "ngate", "wake", "sense", "vg", "early", "middle", "late", "kick", "pulse", "window",
+           "windowb", "release", "releaseb", "servo", "vbp"]
+UPPER_P = ["pd", "pdb", "pgate", "vbp", "early", "middle", "late", "kick", "pulse", "window", "windowb", "release",
+           "releaseb"]
+ln = Band(lt.y + 2.1, {"vss": (0.4, 0.2), "servoboost": (0.85, 0.2), "vbpboost": (0.85, 0.2),
+                       **{net: (2.7 + 0.45 * k, 0.2) for k, net in enumerate(UPPER_N)}})
+lp = Band(ln.y + 11.3, {"vdd": (0.4, 0.2), **{f"nor{k}": (0.85, 0.2) for k in range(1, 5)},
+                        **{net: (2.7 + 0.45 * k, 0.2) for k, net in enumerate(UPPER_P)}})
+lpt = Band(lp.y + 8.8, {"vdd": (0.5, 0.6)})
+NMOS_ROW = [("xnpd", "pdb", "pd", "vss"), ("xnh1", "ngate", "pd", "vss"), ("xnh2", "wake", "pd", "vss"),
+            ("xnh3", "sense", "pd", "vss"), ("xnh4", "vg", "pd", "vss"), ("xnt1", "early", "pd", "vss"),
+            ("xnt3", "middle", "pd", "vss"), ("xnt2", "late", "pd", "vss"), ("xnn1", "kick", "pd", "vss"),
+            ("xnn2", "kick", "early", "vss"), ("xnn3", "pulse", "pd", "vss"), ("xnn4", "pulse", "late", "vss"),
+            ("xnn7", "window", "pd", "vss"), ("xnn8", "window", "middle", "vss"), ("xnp", "windowb", "window", "vss"),
+            ("xnn5", "release", "windowb", "vss"), ("xnn6", "release", "kick", "vss"),
+            ("xnr", "releaseb", "release", "vss")]
+PMOS_ROW = [("xppd", "pdb", "pd", "vdd"), ("xph1", "pgate", "pdb", "vdd"), ("xph2", "vbp", "pdb", "vdd"),
+            ("xpt1", "early", "pgate", "vdd"), ("xpt3", "middle", "pgate", "vdd"), ("xpt2", "late", "pgate", "vdd"),
+            ("xpn1", "nor1", "pd", "vdd"), ("xpn2", "kick", "early", "nor1"), ("xpn3", "nor2", "pd", "vdd"),
+            ("xpn4", "pulse", "late", "nor2"), ("xpn7", "nor4", "pd", "vdd"), ("xpn8", "window", "middle", "nor4"),
+            ("xpp", "windowb", "window", "vdd"), ("xpn5", "nor3", "windowb", "vdd"),
+            ("xpn6", "release", "kick", "nor3"), ("xpr", "releaseb", "release", "vdd")]
+x = LOGIC_X
+for name, hi, gate, lo in NMOS_ROW:
+    device = mos(f"xbias.{name}", x, ln, hi, gate, lo)
+    x += device.width + GAP
+# the wake legs stand apart from the PMOS row's well, since their long devices rise past it
+x += 1.2
+for name, hi, gate, lo in (("xnw2", "servoboost", "ngate", "vss"), ("xnw1", "servo", "pulse", "servoboost"),
+                           ("xnw3", "vbp", "kick", "vbpboost"), ("xnw4", "vbpboost", "ngate", "vss")):
+    device = mos(f"xbias.{name}", x, ln, hi, gate, lo)
+    x += device.width + GAP
+LOGIC_RIGHT = x
+taps("ptap1", LOGIC_X, lt.y, LOGIC_RIGHT - LOGIC_X, 1.0, lt, "vss")
+# a column of substrate taps keeps the top of the 22.4 um leg within reach of a tie
+taps("ptap1", LOGIC_RIGHT + 0.4, lt.y, 1.0, 25.0, lt, "vss")
+x = LOGIC_X
+for name, hi, gate, lo in PMOS_ROW:
+    device = mos(f"xbias.{name}", x, lp, hi, gate, lo)
+    x += device.width + GAP
+PMOS_RIGHT = x - GAP
+taps("ntap1", LOGIC_X, lpt.y, PMOS_RIGHT - LOGIC_X, 1.0, lpt, "vdd")
+rect("nwell", LOGIC_X - 0.6, lp.y - 1.0, PMOS_RIGHT + 0.6, lpt.y + 1.4)
+trunk("vss", LOGIC_X - 1.0, [rail, lt, ln], width=0.4)
+trunk("vdd", LOGIC_X - 2.0, [f2, lp, lpt], width=0.4)
+for k, (net, band, rows) in enumerate((("pgate", f4, [lp]), ("ngate", f4, [ln]), ("wake", f5, [ln]),
+                                       ("sense", f4, [ln]), ("vg", f4, [ln]), ("servo", f4, [ln]),
+                                       ("vbp", f3, [ln, lp]))):
+    trunk(net, LOGIC_X + 0.4 + 0.7 * k, [band] + rows)
+for k, net in enumerate(("pdb", "pulse", "window", "windowb")):
+    trunk(net, LOGIC_X + 5.3 + 0.7 * k, [ln, lp])
+
+# wake timers
+# the bottom plates, vss, join the bias capacitor XC1 through Metal5 across the gaps
+ct1, ct2, ct3, c1 = plate["xbias.xct1"], plate["xbias.xct2"], plate["xbias.xct3"], plate["xbias.xc1"]
+rect("m5", c1[2] - 1.0, c1[1] + 4.0, ct2[0] + 1.0, c1[1] + 6.0)
+rect("m5", ct3[0] + 4.0, ct3[3] - 1.0, ct3[0] + 6.0, ct2[1] + 1.0)
+rect("m5", ct1[0] + 4.0, ct1[3] - 1.0, ct1[0] + 6.0, ct3[1] + 1.0)
+for net, x, y, owner in (("early", ct1[0] + 11.2, ct1[1] - 1.05, "xbias.xct1"),
+                         ("late", ct2[2] + 1.05, ct2[1] + 2.0, "xbias.xct2"),
+                         ("middle", ct3[2] + 1.05, ct3[1] + 4.0, "xbias.xct3")):
+    island(net, x, y, owner)
+    trunk(net, x, [ln, lp], ends=[y])
+
+# switch row over the gate resistors
+# XRP's transmission gates sit at its ends, and XRW continues the row from pg_m to XNW
+top_band = Band(XRP_Y + 1.7, {"pg": (0.4, 0.2), "pg_m": (0.4, 0.2), "boost": (0.4, 0.2), "vbp": (1.2, 0.2),
+                              "release": (2.9, 0.2), "releaseb": (3.35, 0.2), "kick": (3.8, 0.2),
+                              "vss": (4.45, 0.2), "vdd": (5.2, 0.2), "pd": (5.85, 0.2)})
+TOP_EDGE = top_band.y + 6.5
+for block, x in (("xcancel", COLS_P[0] + 2.1), ("xmatch", P_RIGHT - 13.8)):
+    taps("ptap1", x, top_band.y - 0.3, 1.0, 5.1, top_band, "vss")
+    mos(f"{block}.xns", x + 1.6, top_band, "vbp", "release", "pg" if block == "xcancel" else "pg_m")
+    mos(f"{block}.xps", x + 3.6, top_band, "vbp", "releaseb", "pg" if block == "xcancel" else "pg_m")
+    taps("ntap1", x + 5.0, top_band.y - 0.3, 1.0, 5.9, top_band, "vdd")
+    rect("nwell", x + 3.0, top_band.y - 0.9, x + 6.4, TOP_EDGE)
+rw_pg, rw_boost = resistor("xmatch.xrw", pgm_head[0] + 1.8, XRP_Y - 0.25, rotated=True)
+rect("m1", pgm_head[0], XRP_Y - 0.15, rw_pg[0], XRP_Y + 0.15)
+via(*rw_boost, "m1", "m3")
+rect("m3", rw_boost[0] - 0.145, rw_boost[1], rw_boost[0] + 0.145, top_band.nets["boost"][0])
+top_band.at("boost", rw_boost[0])
+xnw = mos("xmatch.xnw", rw_boost[0] + 1.0, top_band, "boost", "kick")
+taps("ptap1", xnw.x + 1.4, top_band.y - 0.63, 1.0, 5.5, top_band, "vss")
+rect("m1", xnw.x, top_band.y - 0.63, xnw.x + 1.9, top_band.y - 0.33)
+trunk("pg", COLS_P[0] + 0.9, [top_band], ends=[XRP_Y])
+trunk("pg_m", P_RIGHT - 3.0, [top_band], ends=[XRP_Y])
+trunk("vbp", COLS_P[0] + SPX + 5.0, [top_band], ends=[XRP_Y])
+trunk("vss", COLS_P[0] + 4.0, prows + [top_band])
+trunk("vss", COLS_N[-1] + 6.4, [c5n, top_band], width=0.6)
+trunk("vdd", COLS_P[0] + SPX + 2.0, [top_band], ends=[c5 + 7.5])
+for k, net in enumerate(("pd", "kick", "release", "releaseb")):
+    trunk(net, LOGIC_RIGHT - 3.5 + 0.7 * k, [ln, lp, top_band])
+
+# power-down pin
+# Metal3 at the left edge 0.45 um above t2, on a Metal4 lane along the edge down to the channel, where its track
+# runs to XP5's trunk, and up to the switch row, which carries it to the logic
+PD_Y = ch.nets["t2"][0] + 0.45
+rect("m3", LEFT_EDGE, PD_Y - 0.1, 1.8, PD_Y + 0.1)
+cut("via3", 1.4, PD_Y)
+label("pd", "m3", LEFT_EDGE + 0.5, PD_Y, (LEFT_EDGE, PD_Y - 0.1, 1.5, PD_Y + 0.1))
+trunk("pd", 1.4, [chx, top_band], ends=[PD_Y])
+
 # vss strap
 # TopMetal1 in the gap between the coupling capacitor and the decoupling capacitors, over the vss rail
 GAP_LEFT, GAP_RIGHT = plate["xcancel.xcp", 1][2], c3[0]
@@ -714,7 +856,7 @@ cuts("topvia1", strap[0], rail.y, strap[2], column[3])
 
 # vdd strap
 # TopMetal1 along the upper edge over the array's PMOS half, fed from the tops of its two vdd trunks
-strap = (LEFT_EDGE, c5 + 2.0, top_plate["xbias.xc2"][0] - TM1_SPACE, plate["xbias.xc1"][3])
+strap = (LEFT_EDGE, c5 + 2.0, top_plate["xbias.xc2"][0] - TM1_SPACE, TOP_EDGE)
 rect("tm1", *strap)
 label("vdd", "tm1", (strap[0] + strap[2]) / 2, strap[3] - 1.0, strap)
 for x in COLS_P:
@@ -762,7 +904,7 @@ layout.write("build/layout/lna.gds")
 # lef abstract
 LEF_LAYER = {"m1": "Metal1", "m2": "Metal2", "m3": "Metal3", "m4": "Metal4", "m5": "Metal5", "tm1": "TopMetal1"}
 PORTS = {"in": ("INPUT", "SIGNAL"), "out": ("OUTPUT", "SIGNAL"), "t0": ("INPUT", "SIGNAL"),
-         "t1": ("INPUT", "SIGNAL"), "t2": ("INPUT", "SIGNAL"), "vdd": ("INOUT", "POWER"),
+         "t1": ("INPUT", "SIGNAL"), "t2": ("INPUT", "SIGNAL"), "pd": ("INPUT", "SIGNAL"), "vdd": ("INOUT", "POWER"),
          "vss": ("INOUT", "GROUND")}
 # gaps below this are closed in the obstructions, which keeps them to a few thousand rectangles
 CLOSE = 0.5
