@@ -732,19 +732,19 @@ bottom(COLS_N[0] + 3.8, row3 + 2.4)
 bottom(plate["xbias.xc1"][0] + 8.4, 0, t3n, "vss")
 
 # power-down logic
-# The inverters, NOR gates and timer legs sit right of the reference's resistors, under the decoupling
-# capacitors, on the vss rail and the vdd track of the follower, away from in, x, s and out.
+# The inverters, NOR gates and wake legs sit right of the follower's resistors, partly under XC3, and take the
+# vss rail and the follower's vdd track, away from in, x, s and out.
 LOGIC_X = C4_RIGHT - side["xbias.xc4"] + 10.2
-lt = Band(rail.y + 1.9, {"vss": (0.5, 0.6)})
+logic_taps = Band(rail.y + 1.9, {"vss": (0.5, 0.6)})
 UPPER_N = ["pd", "pdb", "ngate", "wake", "sense", "vg", "early", "middle", "late", "kick", "pulse", "window",
            "windowb", "release", "releaseb", "servo", "vbp"]
 UPPER_P = ["pd", "pdb", "pgate", "vbp", "early", "middle", "late", "kick", "pulse", "window", "windowb", "release",
            "releaseb"]
-ln = Band(lt.y + 2.1, {"vss": (0.4, 0.2), "servoboost": (0.85, 0.2), "vbpboost": (0.85, 0.2),
-                       **{net: (2.7 + 0.45 * k, 0.2) for k, net in enumerate(UPPER_N)}})
-lp = Band(ln.y + 11.3, {"vdd": (0.4, 0.2), **{f"nor{k}": (0.85, 0.2) for k in range(1, 5)},
-                        **{net: (2.7 + 0.45 * k, 0.2) for k, net in enumerate(UPPER_P)}})
-lpt = Band(lp.y + 8.8, {"vdd": (0.5, 0.6)})
+logic_nmos = Band(logic_taps.y + 2.1, {"vss": (0.4, 0.2), "servoboost": (0.85, 0.2), "vbpboost": (0.85, 0.2),
+                                       **{net: (2.7 + 0.45 * k, 0.2) for k, net in enumerate(UPPER_N)}})
+logic_pmos = Band(logic_nmos.y + 11.3, {"vdd": (0.4, 0.2), **{f"nor{k}": (0.85, 0.2) for k in range(1, 5)},
+                                        **{net: (2.7 + 0.45 * k, 0.2) for k, net in enumerate(UPPER_P)}})
+logic_wells = Band(logic_pmos.y + 8.8, {"vdd": (0.5, 0.6)})
 NMOS_ROW = [("xnpd", "pdb", "pd", "vss"), ("xnh1", "ngate", "pd", "vss"), ("xnh2", "wake", "pd", "vss"),
             ("xnh3", "sense", "pd", "vss"), ("xnh4", "vg", "pd", "vss"), ("xnt1", "early", "pd", "vss"),
             ("xnt3", "middle", "pd", "vss"), ("xnt2", "late", "pd", "vss"), ("xnn1", "kick", "pd", "vss"),
@@ -760,74 +760,76 @@ PMOS_ROW = [("xppd", "pdb", "pd", "vdd"), ("xph1", "pgate", "pdb", "vdd"), ("xph
             ("xpn6", "release", "kick", "nor3"), ("xpr", "releaseb", "release", "vdd")]
 x = LOGIC_X
 for name, hi, gate, lo in NMOS_ROW:
-    device = mos(f"xbias.{name}", x, ln, hi, gate, lo)
+    device = mos(f"xbias.{name}", x, logic_nmos, hi, gate, lo)
     x += device.width + GAP
 # the wake legs stand apart from the PMOS row's well, since their long devices rise past it
 x += 1.2
 for name, hi, gate, lo in (("xnw2", "servoboost", "ngate", "vss"), ("xnw1", "servo", "pulse", "servoboost"),
                            ("xnw3", "vbp", "kick", "vbpboost"), ("xnw4", "vbpboost", "ngate", "vss")):
-    device = mos(f"xbias.{name}", x, ln, hi, gate, lo)
+    device = mos(f"xbias.{name}", x, logic_nmos, hi, gate, lo)
     x += device.width + GAP
 LOGIC_RIGHT = x
-taps("ptap1", LOGIC_X, lt.y, LOGIC_RIGHT - LOGIC_X, 1.0, lt, "vss")
+taps("ptap1", LOGIC_X, logic_taps.y, LOGIC_RIGHT - LOGIC_X, 1.0, logic_taps, "vss")
 # a column of substrate taps keeps the top of the 22.4 um leg within reach of a tie
-taps("ptap1", LOGIC_RIGHT + 0.4, lt.y, 1.0, 25.0, lt, "vss")
+taps("ptap1", LOGIC_RIGHT + 0.4, logic_taps.y, 1.0, 25.0, logic_taps, "vss")
 x = LOGIC_X
 for name, hi, gate, lo in PMOS_ROW:
-    device = mos(f"xbias.{name}", x, lp, hi, gate, lo)
+    device = mos(f"xbias.{name}", x, logic_pmos, hi, gate, lo)
     x += device.width + GAP
 PMOS_RIGHT = x - GAP
-taps("ntap1", LOGIC_X, lpt.y, PMOS_RIGHT - LOGIC_X, 1.0, lpt, "vdd")
-rect("nwell", LOGIC_X - 0.6, lp.y - 1.0, PMOS_RIGHT + 0.6, lpt.y + 1.4)
-trunk("vss", LOGIC_X - 1.0, [rail, lt, ln], width=0.4)
-trunk("vdd", LOGIC_X - 2.0, [f2, lp, lpt], width=0.4)
-for k, (net, band, rows) in enumerate((("pgate", f4, [lp]), ("ngate", f4, [ln]), ("wake", f5, [ln]),
-                                       ("sense", f4, [ln]), ("vg", f4, [ln]), ("servo", f4, [ln]),
-                                       ("vbp", f3, [ln, lp]))):
+taps("ntap1", LOGIC_X, logic_wells.y, PMOS_RIGHT - LOGIC_X, 1.0, logic_wells, "vdd")
+rect("nwell", LOGIC_X - 0.6, logic_pmos.y - 1.0, PMOS_RIGHT + 0.6, logic_wells.y + 1.4)
+trunk("vss", LOGIC_X - 1.0, [rail, logic_taps, logic_nmos], width=0.4)
+trunk("vdd", LOGIC_X - 2.0, [f2, logic_pmos, logic_wells], width=0.4)
+BIAS_NETS = [("pgate", f4, [logic_pmos]), ("ngate", f4, [logic_nmos]), ("wake", f5, [logic_nmos]),
+             ("sense", f4, [logic_nmos]), ("vg", f4, [logic_nmos]), ("servo", f4, [logic_nmos]),
+             ("vbp", f3, [logic_nmos, logic_pmos])]
+for k, (net, band, rows) in enumerate(BIAS_NETS):
     trunk(net, LOGIC_X + 0.4 + 0.7 * k, [band] + rows)
 for k, net in enumerate(("pdb", "pulse", "window", "windowb")):
-    trunk(net, LOGIC_X + 5.3 + 0.7 * k, [ln, lp])
+    trunk(net, LOGIC_X + 5.3 + 0.7 * k, [logic_nmos, logic_pmos])
 
 # wake timers
 # the bottom plates, vss, join the bias capacitor XC1 through Metal5 across the gaps
-ct1, ct2, ct3, c1 = plate["xbias.xct1"], plate["xbias.xct2"], plate["xbias.xct3"], plate["xbias.xc1"]
-rect("m5", c1[2] - 1.0, c1[1] + 4.0, ct2[0] + 1.0, c1[1] + 6.0)
-rect("m5", ct3[0] + 4.0, ct3[3] - 1.0, ct3[0] + 6.0, ct2[1] + 1.0)
-rect("m5", ct1[0] + 4.0, ct1[3] - 1.0, ct1[0] + 6.0, ct3[1] + 1.0)
-for net, x, y, owner in (("early", ct1[0] + 11.2, ct1[1] - 1.05, "xbias.xct1"),
-                         ("late", ct2[2] + 1.05, ct2[1] + 2.0, "xbias.xct2"),
-                         ("middle", ct3[2] + 1.05, ct3[1] + 4.0, "xbias.xct3")):
+early_box, late_box, middle_box = plate["xbias.xct1"], plate["xbias.xct2"], plate["xbias.xct3"]
+tail_box = plate["xbias.xc1"]
+rect("m5", tail_box[2] - 1.0, tail_box[1] + 4.0, late_box[0] + 1.0, tail_box[1] + 6.0)
+rect("m5", middle_box[0] + 4.0, middle_box[3] - 1.0, middle_box[0] + 6.0, late_box[1] + 1.0)
+rect("m5", early_box[0] + 4.0, early_box[3] - 1.0, early_box[0] + 6.0, middle_box[1] + 1.0)
+for net, x, y, owner in (("early", early_box[0] + 11.2, early_box[1] - 1.05, "xbias.xct1"),
+                         ("late", late_box[2] + 1.05, late_box[1] + 2.0, "xbias.xct2"),
+                         ("middle", middle_box[2] + 1.05, middle_box[1] + 4.0, "xbias.xct3")):
     island(net, x, y, owner)
-    trunk(net, x, [ln, lp], ends=[y])
+    trunk(net, x, [logic_nmos, logic_pmos], ends=[y])
 
 # switch row over the gate resistors
-# XRP's transmission gates sit at its ends, and XRW continues the row from pg_m to XNW
-top_band = Band(XRP_Y + 1.7, {"pg": (0.4, 0.2), "pg_m": (0.4, 0.2), "boost": (0.4, 0.2), "vbp": (1.2, 0.2),
+# each XRP's transmission gate sits near its pg end, and XRW continues the row from pg_m to XNW
+switch_row = Band(XRP_Y + 1.7, {"pg": (0.4, 0.2), "pg_m": (0.4, 0.2), "boost": (0.4, 0.2), "vbp": (1.2, 0.2),
                               "release": (2.9, 0.2), "releaseb": (3.35, 0.2), "kick": (3.8, 0.2),
                               "vss": (4.45, 0.2), "vdd": (5.2, 0.2), "pd": (5.85, 0.2)})
-TOP_EDGE = top_band.y + 6.5
+TOP_EDGE = switch_row.y + 6.5
 for block, x in (("xcancel", COLS_P[0] + 2.1), ("xmatch", P_RIGHT - 13.8)):
-    taps("ptap1", x, top_band.y - 0.3, 1.0, 5.1, top_band, "vss")
-    mos(f"{block}.xns", x + 1.6, top_band, "vbp", "release", "pg" if block == "xcancel" else "pg_m")
-    mos(f"{block}.xps", x + 3.6, top_band, "vbp", "releaseb", "pg" if block == "xcancel" else "pg_m")
-    taps("ntap1", x + 5.0, top_band.y - 0.3, 1.0, 5.9, top_band, "vdd")
-    rect("nwell", x + 3.0, top_band.y - 0.9, x + 6.4, TOP_EDGE)
-rw_pg, rw_boost = resistor("xmatch.xrw", pgm_head[0] + 1.8, XRP_Y - 0.25, rotated=True)
-rect("m1", pgm_head[0], XRP_Y - 0.15, rw_pg[0], XRP_Y + 0.15)
-via(*rw_boost, "m1", "m3")
-rect("m3", rw_boost[0] - 0.145, rw_boost[1], rw_boost[0] + 0.145, top_band.nets["boost"][0])
-top_band.at("boost", rw_boost[0])
-xnw = mos("xmatch.xnw", rw_boost[0] + 1.0, top_band, "boost", "kick")
-taps("ptap1", xnw.x + 1.4, top_band.y - 0.63, 1.0, 5.5, top_band, "vss")
-rect("m1", xnw.x, top_band.y - 0.63, xnw.x + 1.9, top_band.y - 0.33)
-trunk("pg", COLS_P[0] + 0.9, [top_band], ends=[XRP_Y])
-trunk("pg_m", P_RIGHT - 3.0, [top_band], ends=[XRP_Y])
-trunk("vbp", COLS_P[0] + SPX + 5.0, [top_band], ends=[XRP_Y])
-trunk("vss", COLS_P[0] + 4.0, prows + [top_band])
-trunk("vss", COLS_N[-1] + 6.4, [c5n, top_band], width=0.6)
-trunk("vdd", COLS_P[0] + SPX + 2.0, [top_band], ends=[c5 + 7.5])
+    taps("ptap1", x, switch_row.y - 0.3, 1.0, 5.1, switch_row, "vss")
+    mos(f"{block}.xns", x + 1.6, switch_row, "vbp", "release", "pg" if block == "xcancel" else "pg_m")
+    mos(f"{block}.xps", x + 3.6, switch_row, "vbp", "releaseb", "pg" if block == "xcancel" else "pg_m")
+    taps("ntap1", x + 5.0, switch_row.y - 0.3, 1.0, 5.9, switch_row, "vdd")
+    rect("nwell", x + 3.0, switch_row.y - 0.9, x + 6.4, TOP_EDGE)
+xrw_pg, xrw_boost = resistor("xmatch.xrw", pgm_head[0] + 1.8, XRP_Y - 0.25, rotated=True)
+rect("m1", pgm_head[0], XRP_Y - 0.15, xrw_pg[0], XRP_Y + 0.15)
+via(*xrw_boost, "m1", "m3")
+rect("m3", xrw_boost[0] - 0.145, xrw_boost[1], xrw_boost[0] + 0.145, switch_row.nets["boost"][0])
+switch_row.at("boost", xrw_boost[0])
+xnw = mos("xmatch.xnw", xrw_boost[0] + 1.0, switch_row, "boost", "kick")
+taps("ptap1", xnw.x + 1.4, switch_row.y - 0.63, 1.0, 5.5, switch_row, "vss")
+rect("m1", xnw.x, switch_row.y - 0.63, xnw.x + 1.9, switch_row.y - 0.33)
+trunk("pg", COLS_P[0] + 0.9, [switch_row], ends=[XRP_Y])
+trunk("pg_m", P_RIGHT - 3.0, [switch_row], ends=[XRP_Y])
+trunk("vbp", COLS_P[0] + SPX + 5.0, [switch_row], ends=[XRP_Y])
+trunk("vss", COLS_P[0] + 4.0, prows + [switch_row])
+trunk("vss", COLS_N[-1] + 6.4, [c5n, switch_row], width=0.6)
+trunk("vdd", COLS_P[0] + SPX + 2.0, [switch_row], ends=[c5 + 7.5])
 for k, net in enumerate(("pd", "kick", "release", "releaseb")):
-    trunk(net, LOGIC_RIGHT - 3.5 + 0.7 * k, [ln, lp, top_band])
+    trunk(net, LOGIC_RIGHT - 3.5 + 0.7 * k, [logic_nmos, logic_pmos, switch_row])
 
 # power-down pin
 # Metal3 at the left edge 0.45 um above t2, on a Metal4 lane along the edge down to the channel, where its track
@@ -836,7 +838,7 @@ PD_Y = ch.nets["t2"][0] + 0.45
 rect("m3", LEFT_EDGE, PD_Y - 0.1, 1.8, PD_Y + 0.1)
 cut("via3", 1.4, PD_Y)
 label("pd", "m3", LEFT_EDGE + 0.5, PD_Y, (LEFT_EDGE, PD_Y - 0.1, 1.5, PD_Y + 0.1))
-trunk("pd", 1.4, [chx, top_band], ends=[PD_Y])
+trunk("pd", 1.4, [chx, switch_row], ends=[PD_Y])
 
 # vss strap
 # TopMetal1 in the gap between the coupling capacitor and the decoupling capacitors, over the vss rail
