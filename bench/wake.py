@@ -118,8 +118,8 @@ def main():
     print(f"wake_us = {1e6 * wake:.3f}")
     # a node not settled by the run's end gets the whole run after pd falls, a lower bound that fails the row
     for node in SETTLED:
-        settled = settle_time(waves.time, waves.nodes[node], active[node], supply.BAND, FALL)
-        print(f"wake_{node}_us = {1e6 * min(settled, waves.time[-1] - FALL):.3f}")
+        node_wake = settle_time(waves.time, waves.nodes[node], active[node], supply.BAND, FALL)
+        print(f"wake_{node}_us = {1e6 * min(node_wake, waves.time[-1] - FALL):.3f}")
     for name, width in widths.items():
         print(f"pulse_{name}_us = {1e6 * width:.3f}")
     print(f"gain_awake_db = {awake:.3f}")
