@@ -299,7 +299,7 @@ The plan's power-down and wake was read against the landed netlists and the reco
      - Holding s low by driving M7 on passes about 35 µA through XRT into XN3, and the start-up pull-up XP5, never off, draws up to 1.5 µA.
      - off-current row
      - Fixed. s is held through XRS by XNH3 from sense to vss, and XP5's gate is on pd. The off current reads 0.23 µA at tt and 11.7 µA at ff_hot on the schematic, over the 10 µA aim there.
-     - off_current row at tt; wake bench at every corner; planted fault startup_pullup
+     - off_current row at tt; wake bench at every corner; planted fault hold_node
    * - P5
      - A 400 MHz probe through the whole wake at 20 ps steps costs about 22 CPU minutes a corner on the extracted netlist.
      - CI past its time

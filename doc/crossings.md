@@ -6,9 +6,9 @@ The crossings are corners inside the specification's ranges of process, supply, 
 
 | Runs | Failed | Misses | Netlists |
 |---|---|---|---|
-| 28 | 0 | 9 | 1 |
+| 28 | 0 | 7 | 1 |
 
-Every run that left a copy of its netlist simulated the same one, whose SHA-256 begins eba88a0b7dba.
+Every run that left a copy of its netlist simulated the same one, whose SHA-256 begins 16578d0ce030.
 
 ## Corners
 
@@ -48,10 +48,10 @@ Every run gave all its figures.
 
 | Figure | Unit | Limit | sf_cold | sf_hot | fs_cold | fs_hot | ff_hot_low_supply | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|---|---|---|---|
-| from the end of a 1 us supply ramp until the summing node and output stay within 10 mV of their final values | µs | ≤ 5 | 2.825 | 2.754 | 2.321 | 1.969 | 2.198 | 2.424 | 2.563 |
-| settling after a 1 us supply ramp | µs | none | 2.42 | 2.094 | 2.321 | 1.969 | 1.626 | 2.424 | 2.563 |
+| from the end of a 1 us supply ramp until the summing node and output stay within 10 mV of their final values | µs | ≤ 5 | 2.825 | 2.754 | 2.295 | 1.995 | 2.198 | 2.439 | 2.508 |
+| settling after a 1 us supply ramp | µs | none | 2.589 | 2.119 | 2.295 | 1.995 | 1.641 | 2.439 | 2.508 |
 | settling after a 1 ms supply ramp | µs | none | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| settling after a release from the zero-current state | µs | none | 2.825 | 2.754 | 2.239 | 1.958 | 2.198 | 0.938 | 2.475 |
+| settling after a release from the zero-current state | µs | none | 2.825 | 2.754 | 2.222 | 1.647 | 2.198 | 1.001 | 2.448 |
 | runs that never reach the active point |  | none | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | reference current at the active point | µA | none | 39.584 | 59.996 | 38.918 | 58.878 | 70.4 | 43.796 | 57.47 |
 
@@ -79,18 +79,16 @@ Every run gave all its figures.
 
 | Figure | Unit | Limit | sf_cold | sf_hot | fs_cold | fs_hot | ff_hot_low_supply | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|---|---|---|---|
-| from pd falling until the summing node and output stay within 10 mV of their final values, from the off state's operating point, with the 1 nF DC blocks | µs | ≤ 1 | 1.703, missed | 1.942, missed | 1.958, missed | 2.154, missed | 1.367, missed | 1.109, missed | 0.985 |
-| gain of a -40 dBm probe at 400 MHz read 1 us after pd falls, against its settled value, magnitude of the difference | dB | ≤ 0.5 | 0.249 | 0.428 | 1.139, missed | 0.698, missed | 0.101 | 1.215, missed | 0.18 |
+| from pd falling until the summing node and output stay within 10 mV of their final values, from the off state's operating point, with the 1 nF DC blocks | µs | ≤ 1 | 1.314, missed | 1.062, missed | 0.821 | 1.735, missed | 1.459, missed | 1.116, missed | 2.296, missed |
+| gain of a -40 dBm probe at 400 MHz read 1 us after pd falls, against its settled value, magnitude of the difference | dB | ≤ 0.5 | 0.485 | 0.072 | 0.26 | 0.3 | 0.0 | 0.484 | 0.766, missed |
 | supply current with pd high | µA | none | 0.0508 | 1.4979 | 0.0524 | 3.9565 | 10.1119 | 0.0097 | 11.8147 |
 
-- At sf_cold, row wake (from pd falling until the summing node and output stay within 10 mV of their final values, from the off state's operating point, with the 1 nF DC blocks) reads 1.703 µs, above the limit of ≤ 1 µs, from the run in `build/crossings/wake/sf_cold`.
-- At sf_hot, row wake (from pd falling until the summing node and output stay within 10 mV of their final values, from the off state's operating point, with the 1 nF DC blocks) reads 1.942 µs, above the limit of ≤ 1 µs, from the run in `build/crossings/wake/sf_hot`.
-- At fs_cold, row wake (from pd falling until the summing node and output stay within 10 mV of their final values, from the off state's operating point, with the 1 nF DC blocks) reads 1.958 µs, above the limit of ≤ 1 µs, from the run in `build/crossings/wake/fs_cold`.
-- At fs_hot, row wake (from pd falling until the summing node and output stay within 10 mV of their final values, from the off state's operating point, with the 1 nF DC blocks) reads 2.154 µs, above the limit of ≤ 1 µs, from the run in `build/crossings/wake/fs_hot`.
-- At ff_hot_low_supply, row wake (from pd falling until the summing node and output stay within 10 mV of their final values, from the off state's operating point, with the 1 nF DC blocks) reads 1.367 µs, above the limit of ≤ 1 µs, from the run in `build/crossings/wake/ff_hot_low_supply`.
-- At ss_cold_bcs, row wake (from pd falling until the summing node and output stay within 10 mV of their final values, from the off state's operating point, with the 1 nF DC blocks) reads 1.109 µs, above the limit of ≤ 1 µs, from the run in `build/crossings/wake/ss_cold_bcs`.
-- At fs_cold, row wake_gain (gain of a -40 dBm probe at 400 MHz read 1 us after pd falls, against its settled value, magnitude of the difference) reads 1.139 dB, above the limit of ≤ 0.5 dB, from the run in `build/crossings/wake/fs_cold`.
-- At fs_hot, row wake_gain (gain of a -40 dBm probe at 400 MHz read 1 us after pd falls, against its settled value, magnitude of the difference) reads 0.698 dB, above the limit of ≤ 0.5 dB, from the run in `build/crossings/wake/fs_hot`.
-- At ss_cold_bcs, row wake_gain (gain of a -40 dBm probe at 400 MHz read 1 us after pd falls, against its settled value, magnitude of the difference) reads 1.215 dB, above the limit of ≤ 0.5 dB, from the run in `build/crossings/wake/ss_cold_bcs`.
+- At sf_cold, row wake (from pd falling until the summing node and output stay within 10 mV of their final values, from the off state's operating point, with the 1 nF DC blocks) reads 1.314 µs, above the limit of ≤ 1 µs, from the run in `build/crossings/wake/sf_cold`.
+- At sf_hot, row wake (from pd falling until the summing node and output stay within 10 mV of their final values, from the off state's operating point, with the 1 nF DC blocks) reads 1.062 µs, above the limit of ≤ 1 µs, from the run in `build/crossings/wake/sf_hot`.
+- At fs_hot, row wake (from pd falling until the summing node and output stay within 10 mV of their final values, from the off state's operating point, with the 1 nF DC blocks) reads 1.735 µs, above the limit of ≤ 1 µs, from the run in `build/crossings/wake/fs_hot`.
+- At ff_hot_low_supply, row wake (from pd falling until the summing node and output stay within 10 mV of their final values, from the off state's operating point, with the 1 nF DC blocks) reads 1.459 µs, above the limit of ≤ 1 µs, from the run in `build/crossings/wake/ff_hot_low_supply`.
+- At ss_cold_bcs, row wake (from pd falling until the summing node and output stay within 10 mV of their final values, from the off state's operating point, with the 1 nF DC blocks) reads 1.116 µs, above the limit of ≤ 1 µs, from the run in `build/crossings/wake/ss_cold_bcs`.
+- At ff_hot_wcs, row wake (from pd falling until the summing node and output stay within 10 mV of their final values, from the off state's operating point, with the 1 nF DC blocks) reads 2.296 µs, above the limit of ≤ 1 µs, from the run in `build/crossings/wake/ff_hot_wcs`.
+- At ff_hot_wcs, row wake_gain (gain of a -40 dBm probe at 400 MHz read 1 us after pd falls, against its settled value, magnitude of the difference) reads 0.766 dB, above the limit of ≤ 0.5 dB, from the run in `build/crossings/wake/ff_hot_wcs`.
 
 Every run gave all its figures.

@@ -78,6 +78,8 @@ Each figure below is from one run of `signoff run signoff/lna.toml -j 2` with si
 | Wiring capacitance of degen, M6's source | 82 fF, of which 47 fF to out |
 | Wiring capacitance in all | 3.07 pF |
 
+The kick's and the release window's timers, XCT1 and XCT3, were then enlarged to 22 and 26 µm squares (0.73 and 1 pF), in the same places. `signoff run signoff/lna.toml --only drc,lvs,lef,pex -j 2` on that layout passed all four checks, with the cell at 25 372 µm².
+
 ## Use
 
 | Command | Does |
