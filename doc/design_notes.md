@@ -302,3 +302,8 @@ The attempts at the wake row are recorded below, each at ss_cold on the schemati
 | 4 | the kick's timer at 0.73 pF and the release window's at 1 pF, so that M2 recharges the source's block for longer (timers of 0.5 and 0.73 pF at tt, ss_cold, ss_hot, ff_hot and 1, 1.15 and 1.5 pF with the servo's were also run, and overshot) | the table above, from the same run at the five corners. V(out) settled in 0.79 µs at tt and 0.91 µs at ff_cold, and 1.98 µs at ss_cold |
 
 The fourth attempt meets the wake row at tt and ff_cold and the wake gain row at every corner on the schematic. At ss_cold, ss_hot and ff_hot V(out) waits on the output's DC block (The wake waits on the DC blocks), whose settling through R_D and the load no pulse of the kit's devices shortens without a device on out. The wake row stands in the pending list with these figures, and the extracted figures are those of the CI run.
+
+### Blocker recovery (open)
+
+`make integration` on the schematic with the power-down in place wrote the integration record unchanged: after a 0 dBm burst at 900 MHz the probe's gain is back within 0.5 dB in 398 ns at tt and 822 ns at ss_cold, with 3.03 dB and 6.29 dB of overshoot, against the aim of 500 ns and 1 dB at ss_cold. A run of the recovery deck at ss_cold that saved the bias lines shows the cause. During the burst the array's rectification lifts s by about 90 mV, the servo turns vg down by 0.12 V and out falls to 0.19 V, and after it s sits 30 mV low while XP11 with the servo tail lifts vg back and the output's DC block settles. One attempt is recorded, the same deck with the servo timer held empty so that the wake leg stays on: recovery 423 ns, but 7.41 dB of overshoot and 0.86 dB less gain before the burst, since XP11 at ten times its current leaves saturation with vg 0.11 V below vdd at ss_cold. It was not kept, and the aim stays out of reach.
+
