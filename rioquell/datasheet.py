@@ -47,7 +47,8 @@ PRODUCTION_FREQUENCY = 400e6
 SOURCE = ["rsource"]
 # the bench prints three decimals, so its figure and the raw file's agree to rounding
 AGREEMENT_DB = 0.002
-AGREEMENT_US = 0.002
+# the bench prints the active levels to 0.1 mV, which moves the crossing of a slow tail by some nanoseconds
+AGREEMENT_US = 0.02
 PLOT_INCHES = (6.0, 4.0)
 PLOT_DPI = 100
 PLOT_BYTES = 60_000

@@ -27,7 +27,7 @@ Cancellation needs a set ratio between the gains of the two paths, which the 3-b
 | cancel | Second complementary common-source stage driven from in, in unit segments with source switches, into the summing node s. Three units are always on and the trim pins add 1, 2 and 4. |
 | follower | NMOS source follower M5, driven from x through C_c, into s, with the tail M7, which also takes part of the canceling current from x through C_T. |
 | buffer | Resistively loaded common-source stage M6 with R_D, DC-coupled from s, driving out. |
-| bias | Constant-gm reference with start-up, the mirrors of every stage, and a servo that holds s at the gate-source voltage of a replica of M6 through R_G. |
+| bias | Constant-gm reference with start-up, the mirrors of every stage, and a servo that holds s at the gate-source voltage of a replica of M6 through R_G. It holds the LNA off while pd is high and times its wake. |
 
 ## Pins
 
@@ -38,6 +38,7 @@ Cancellation needs a set ratio between the gains of the two paths, which the 3-b
 | t0 | input | Trim bit 0, one canceling unit. |
 | t1 | input | Trim bit 1, two canceling units. |
 | t2 | input | Trim bit 2, four canceling units, the most significant bit. |
+| pd | input | Power-down, high for off, a static CMOS level. The trim code stays applied while off. |
 | vdd | supply | Supply of every block. |
 | vss | ground | Ground of every block. |
 
@@ -63,39 +64,43 @@ The results below are held at these corners.
 
 ## Results
 
-Each row of the specification is taken from `build/signoff/rioquell/spec/values.csv` and its status from `build/signoff/rioquell/report.json`, whose verdict is SIGNOFF OPEN. The worst figure is the one nearest its limit or beyond it. Rows without a limit give their range. A stretch row gates nothing.
+Each row of the specification is taken from `build/signoff/rioquell/spec/values.csv` and its status from `build/signoff/rioquell/report.json`, whose verdict is SIGNOFF FAIL. The worst figure is the one nearest its limit or beyond it. Rows without a limit give their range. A stretch row gates nothing.
 
 | Row | Figure | Limit | Worst | Where | Netlist | Run | Status |
 |---|---|---|---|---|---|---|---|
-| `s21` | S21, 50 MHz to 1.2 GHz, chosen code | ≥ 12 dB | 12.78 dB | ss_cold | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
+| `s21` | S21, 50 MHz to 1.2 GHz, chosen code | ≥ 12 dB | 12.70 dB | ss_cold | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
 | `nf` | spot NF from .noise, 100 MHz to 1 GHz, chosen code | ≤ 4 dB | 3.58 dB | ff_hot | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
-| `s11` | S11, 50 MHz to 1.2 GHz, chosen code | ≤ −8 dB | −8.49 dB | ss_cold | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
-| `share` | matching pair's share of output noise at 400 MHz, chosen code | ≤ 15 % | 7.38 % | ff_hot | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
-| `share_mismatch` | the same share over mismatch, code chosen at 1.2 V and 27 C, held at the extremes | ≤ 15 % | 4.02 % | tt, 85 °C, 1.32 V, sample 8 | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
-| `nf_mismatch` | spot NF over mismatch, 100 MHz to 1 GHz, chosen code | ≤ 4 dB | 3.85 dB | tt, 85 °C, 1.08 V, sample 8 | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
-| `share_midcode` | matching pair's share of output noise at 400 MHz, untrimmed mid-code 4 | none | 1.25 to 5.26 % | 5 values | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | measured (stretch) |
-| `k` | Rollett K, 10 MHz to 10 GHz, worst over the codes | ≥ 1 | 4.891 | ff_cold | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
-| `delta` | \|delta\| of the S-matrix, 10 MHz to 10 GHz, worst over the codes | ≤ 1 | 0.7056 | ss_cold | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
+| `s11` | S11, 50 MHz to 1.2 GHz, chosen code | ≤ −8 dB | −8.32 dB | ss_cold | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
+| `share` | matching pair's share of output noise at 400 MHz, chosen code | ≤ 15 % | 7.36 % | ff_hot | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
+| `share_mismatch` | the same share over mismatch, code chosen at 1.2 V and 27 C, held at the extremes | ≤ 15 % | 3.68 % | tt, 85 °C, 1.32 V, sample 2 | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
+| `nf_mismatch` | spot NF over mismatch, 100 MHz to 1 GHz, chosen code | ≤ 4 dB | 3.83 dB | tt, 85 °C, 1.08 V, sample 2 | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
+| `share_midcode` | matching pair's share of output noise at 400 MHz, untrimmed mid-code 4 | none | 1.27 to 5.25 % | 5 values | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | measured (stretch) |
+| `k` | Rollett K, 10 MHz to 10 GHz, worst over the codes | ≥ 1 | 4.842 | ff_cold | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
+| `delta` | \|delta\| of the S-matrix, 10 MHz to 10 GHz, worst over the codes | ≤ 1 | 0.7078 | ss_cold | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
 | `power` | supply power, taken from a transient | ≤ 12 mW | 11.12 mW | tt | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
-| `iip3` | IIP3 for tones at 400 and 410 MHz, model fitted to block simulations | ≥ −12 dBm | −11.12 dBm | ss_cold | schematic | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
+| `iip3` | IIP3 for tones at 400 and 410 MHz, model fitted to block simulations | ≥ −12 dBm | −11.13 dBm | ss_cold | schematic | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
 | `model_gain` | model gain at 400 MHz against the simulated netlist, magnitude of the difference | ≤ 0.5 dB | 0.18 dB | tt | schematic | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
 | `code_model` | trim code predicted by the model | none | 1 to 4 | 5 values | schematic | `signoff/rioquell.toml`, `build/signoff/rioquell` | measured (stretch) |
 | `code_swept` | trim code chosen by the eight-code sweep | none | 1 to 3 | 5 values | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | measured (stretch) |
-| `nf_typical` | spot NF, 100 MHz to 1 GHz, typical corner | ≤ 2.8 dB (stretch) | 3.10 dB | tt | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | missed (stretch) |
-| `s11_typical` | S11, 50 MHz to 1.2 GHz, chosen code, typical corner | ≤ −10 dB (stretch) | −10.16 dB | tt | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met (stretch) |
+| `nf_typical` | spot NF, 100 MHz to 1 GHz, typical corner | ≤ 2.8 dB (stretch) | 3.09 dB | tt | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | missed (stretch) |
+| `s11_typical` | S11, 50 MHz to 1.2 GHz, chosen code, typical corner | ≤ −10 dB (stretch) | −9.96 dB | tt | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | missed (stretch) |
 | `function_typical` | whole circuit in transient, 400 MHz tone, mid-code | ≥ 12 dB | 16.90 dB | tt | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
-| `function` | whole circuit in transient, 400 MHz tone, mid-code | ≥ 12 dB | 15.15 dB | ss_cold | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
-| `startup` | from the end of a 1 us supply ramp until the summing node and output stay within 10 mV of their final values | ≤ 5 µs | 3.91 µs | ss_cold | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
+| `function` | whole circuit in transient, 400 MHz tone, mid-code | ≥ 12 dB | 15.14 dB | ss_cold | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
+| `startup` | from the end of a 1 us supply ramp until the summing node and output stay within 10 mV of their final values | ≤ 5 µs | 3.58 µs | ss_hot | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
 | `loop_pm` | phase margin of the R_F shunt-feedback loop, worst over the codes, 180 where its gain stays below one | ≥ 45° | 144.6° | ss_cold | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
-| `servo_pm` | phase margin of the servo that holds the summing node at the buffer replica's V_GS, worst over the codes | ≥ 45° | 77.8° | ff_cold | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
+| `servo_pm` | phase margin of the servo that holds the summing node at the buffer replica's V_GS, worst over the codes | ≥ 45° | 77.6° | ff_cold | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
 | `power_above` | supply power one code above the production code, so that a part read one code high still meets the power limit | ≤ 12 mW | 11.86 mW | tt | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
-| `s11_pad` | S11 with 150 fF of pad at in, 50 MHz to 1.2 GHz, production code | ≤ −8 dB | −7.87 dB | ss_cold | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | pending |
+| `s11_pad` | S11 with 150 fF of pad at in, 50 MHz to 1.2 GHz, production code | ≤ −8 dB | −7.80 dB | ss_cold | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | pending |
+| `off_current` | supply current with pd high, from the operating point of the off state and checked against a transient | ≤ 1 µA | 0.219 µA | tt | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
+| `wake` | from pd falling until the summing node and output stay within 10 mV of their final values, from the off state's operating point, with the 1 nF DC blocks | ≤ 1 µs | 2.35 µs | ss_hot | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | pending |
+| `wake_gain` | gain of a -40 dBm probe at 400 MHz read 1 us after pd falls, against its settled value, magnitude of the difference | ≤ 0.5 dB | 0.58 dB | ss_cold | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | missed |
 
 The items below stand in the sign-off's pending list, with the reasons that it gives.
 
 | Item | Reason |
 |---|---|
 | row `s11_pad` | S11 with 150 fF of pad at in reads -7.87 dB at ss_cold on the extracted netlist (signoff sim signoff/rioquell.toml trim --corner ss_cold --samples 0), against the row's -8 dB, after three recorded attempts (design notes, S11 with a pad at ss_cold) |
+| row `wake` | V(out) settles 1.98 us after pd falls at ss_cold, 2.33 us at ss_hot and 1.40 us at ff_hot on the schematic (signoff sim signoff/rioquell.toml wake --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 --schematic), against the row's 1 us, after four recorded attempts, since the output's 1 nF DC block settles through R_D and the 50 ohm load with about 0.29 us (design notes, Power-down and wake) |
 
 ## Curves
 
@@ -135,24 +140,24 @@ The results above are taken at the production code from the simulated S11. The t
 
 | Corner | Input resistance at code 4 | Production code | Share | NF | Least-share code | Share, least | NF, least | Model's codes |
 |---|---|---|---|---|---|---|---|---|
-| tt | 47.37 Ω | 4 | 2.05 % | 3.10 dB | 2 | 1.34 % | 3.55 dB | 4, 2 |
-| ss_cold | 52.89 Ω | 5 | 1.25 % | 2.78 dB | 3 | 1.34 % | 3.21 dB | 5, 4 |
-| ss_hot | 52.89 Ω | 5 | 1.82 % | 3.45 dB | 3 | 1.43 % | 3.93 dB | 5, 4 |
-| ff_cold | 41.95 Ω | 6 | 3.77 % | 2.54 dB | 1 | 1.20 % | 3.45 dB | 6, 1 |
-| ff_hot | 41.95 Ω | 6 | 7.38 % | 3.58 dB | 1 | 1.49 % | 4.47 dB | 6, 1 |
+| tt | 47.4 Ω | 4 | 2.06 % | 3.09 dB | 2 | 1.36 % | 3.55 dB | 4, 2 |
+| ss_cold | 52.9 Ω | 5 | 1.27 % | 2.79 dB | 3 | 1.36 % | 3.22 dB | 5, 4 |
+| ss_hot | 52.9 Ω | 5 | 1.84 % | 3.46 dB | 3 | 1.46 % | 3.94 dB | 5, 4 |
+| ff_cold | 41.99 Ω | 6 | 3.79 % | 2.54 dB | 1 | 1.22 % | 3.44 dB | 6, 1 |
+| ff_hot | 41.99 Ω | 6 | 7.36 % | 3.58 dB | 1 | 1.50 % | 4.47 dB | 6, 1 |
 
 The magnitude of S21 at 400 MHz by code, at the supply and temperature of step 1 on each corner's process and passives, is what the tester sees.
 
 | Code | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | 0 | 13.96 dB | 13.53 dB | 13.53 dB | 14.47 dB | 14.47 dB |
-| 1 | 14.98 dB | 14.55 dB | 14.55 dB | 15.49 dB | 15.49 dB |
-| 2 | 15.78 dB | 15.35 dB | 15.35 dB | 16.28 dB | 16.28 dB |
+| 1 | 14.98 dB | 14.55 dB | 14.55 dB | 15.48 dB | 15.48 dB |
+| 2 | 15.78 dB | 15.34 dB | 15.34 dB | 16.28 dB | 16.28 dB |
 | 3 | 16.40 dB | 15.97 dB | 15.97 dB | 16.91 dB | 16.91 dB |
 | 4 | 16.90 dB | 16.46 dB | 16.46 dB | 17.41 dB | 17.41 dB |
 | 5 | 17.29 dB | 16.84 dB | 16.84 dB | 17.81 dB | 17.81 dB |
 | 6 | 17.61 dB | 17.15 dB | 17.15 dB | 18.13 dB | 18.13 dB |
-| 7 | 17.86 dB | 17.40 dB | 17.40 dB | 18.38 dB | 18.38 dB |
+| 7 | 17.86 dB | 17.39 dB | 17.39 dB | 18.38 dB | 18.38 dB |
 
 ## Model
 
@@ -160,27 +165,51 @@ The model of gain, noise and linearity is fitted to block simulations at each co
 
 | Corner | Gain at 400 MHz | Gain error against the netlist | IIP3 |
 |---|---|---|---|
-| tt | 17.08 dB | 0.18 dB | −6.97 dBm |
-| ss_cold | 15.69 dB | 0.17 dB | −11.12 dBm |
-| ss_hot | 15.98 dB | 0.16 dB | −7.77 dBm |
-| ff_cold | 18.88 dB | 0.15 dB | −8.41 dBm |
-| ff_hot | 18.59 dB | 0.12 dB | −5.92 dBm |
+| tt | 17.08 dB | 0.18 dB | −6.98 dBm |
+| ss_cold | 15.69 dB | 0.17 dB | −11.13 dBm |
+| ss_hot | 15.98 dB | 0.16 dB | −7.78 dBm |
+| ff_cold | 18.88 dB | 0.14 dB | −8.43 dBm |
+| ff_hot | 18.58 dB | 0.12 dB | −5.91 dBm |
+
+## Power-down
+
+With pd high the constant-gm reference is held in its zero-current state, so every mirror is off. The summing node, the follower's gate and the PMOS gate lines are held at the rails, no device is added on in, x, s or out, and the trim code stays applied. When pd falls, three timers, each a copy of the reference charging a capacitor from zero, end three pulses. The kick lets M2 recharge the source's DC block through R_F, the release window shorts the gate resistors of M2 and the array, and the servo pulse speeds the servo's slew of the follower's gate. Each pulse's width follows the reference, and no timer draws current once charged or while pd is high.
+
+The wake bench of the run of `signoff/rioquell.toml`, `build/signoff/rioquell` starts each corner from the operating point with pd high, the state after an unlimited sleep, and drives pd low with a 1 ns edge through 1 kΩ. The wake is the time from pd falling until V(s) and V(out) stay within 10 mV of their levels at the active point, and the table gives each node apart. The gain error is the difference between the gain of a −40 dBm probe at 400 MHz read 1 µs after pd falls and that of the settled LNA. Each pulse is given from pd falling. The figures are from the extracted netlist at the production code.
+
+| Corner | Code | Off current | Wake | V(s) settled | V(out) settled | Gain error at 1 µs | Kick | Release window | Servo pulse |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 4 | 0.219 µA | 1.14 µs | 0.89 µs | 1.14 µs | 0.38 dB | 0.35 µs | 0.46 µs | 0.66 µs |
+| ss_cold | 5 | 0.010 µA | 2.00 µs | 1.20 µs | 2.00 µs | 0.58 dB | 0.48 µs | 0.63 µs | 0.90 µs |
+| ss_hot | 5 | 0.378 µA | 2.35 µs | 1.19 µs | 2.35 µs | 0.09 dB | 0.41 µs | 0.52 µs | 0.73 µs |
+| ff_cold | 6 | 0.375 µA | 1.39 µs | 0.79 µs | 1.39 µs | 0.29 dB | 0.30 µs | 0.39 µs | 0.58 µs |
+| ff_hot | 6 | 11.634 µA | 1.48 µs | 0.55 µs | 1.48 µs | 0.12 dB | 0.25 µs | 0.33 µs | 0.47 µs |
+
+The off current is aimed at 10 µA at every corner, while the off_current row holds it at tt in the results above. The off current exceeds the aim at ff_hot, and is greatest at ff_hot, 11.634 µA.
+
+These wake times hold for 1 nF DC blocks at in and out behind 50 Ω. A larger block lengthens the wake in proportion, since the output's block settles through R_D and the load once M6 carries its current (design notes, Power-down and wake). The longest wake is 2.35 µs at ss_hot, where V(out) settles last.
+
+![V(s) and V(out) after pd falls at each corner](datasheet_wake.png)
+
+Each curve is from the wake bench's transient at the corner's production code. The dashed line is the wake row's limit of 1 µs.
 
 ## Integration
 
-The in and out pins need DC blocks off the chip, 1 nF in the benches. The trim pins t0 to t2 take static CMOS levels from vss to vdd and no clock, and the complements of the bits are made inside the IP. The IP holds no logic or memory, so the chip that carries it must hold the code, for example in fuses or a register, from power-up on.
+The in and out pins need DC blocks off the chip, 1 nF in the benches. The trim pins t0 to t2 and pd take static CMOS levels from vss to vdd and no clock, and the complements of the bits are made inside the IP. The IP holds no logic or memory, so the chip that carries it must hold the code, for example in fuses or a register, from power-up on.
 
 ### Ports and supply
 
 The trim bench of the sign-off run above gives each corner's figures at its production code and its own supply and temperature. S12 and S22 come from its S-parameter run, and S11 with the pad from a second run with 150 fF from in to ground, as a bond pad adds to the wiring. Each is the greatest from 50 MHz to 1.2 GHz. The supply figures are the gain from a small signal on vdd to the load, from an AC run with the RF source quiet and the source, DC blocks and load as above. A positive figure means that ripple on vdd reaches the load amplified.
 
-| Corner | S12, greatest | S22, greatest | S11 with the pad, greatest | Supply to load, 1 MHz | Supply to load, 10 MHz | Supply to load, 100 MHz |
-|---|---|---|---|---|---|---|
-| tt | −42.88 dB | −5.33 dB | −9.41 dB | −2.40 dB | 5.73 dB | 6.15 dB |
-| ss_cold | −41.74 dB | −4.38 dB | −7.87 dB | −2.77 dB | 3.96 dB | 4.34 dB |
-| ss_hot | −42.16 dB | −4.93 dB | −8.10 dB | −1.98 dB | 4.58 dB | 4.85 dB |
-| ff_cold | −44.97 dB | −5.76 dB | −8.98 dB | −2.84 dB | 7.26 dB | 7.66 dB |
-| ff_hot | −45.18 dB | −6.57 dB | −8.95 dB | −1.40 dB | 7.58 dB | 7.89 dB |
+| Corner | S12, greatest | S22, greatest | S11 with the pad, greatest | Largest pad of the list | Supply to load, 1 MHz | Supply to load, 10 MHz | Supply to load, 100 MHz |
+|---|---|---|---|---|---|---|---|
+| tt | −42.81 dB | −5.33 dB | −9.33 dB | 150 fF | −2.38 dB | 5.75 dB | 6.14 dB |
+| ss_cold | −41.67 dB | −4.38 dB | −7.80 dB | 80 fF | −2.75 dB | 3.97 dB | 4.33 dB |
+| ss_hot | −42.09 dB | −4.93 dB | −8.02 dB | 150 fF | −1.96 dB | 4.59 dB | 4.85 dB |
+| ff_cold | −44.89 dB | −5.75 dB | −8.91 dB | 150 fF | −2.81 dB | 7.28 dB | 7.64 dB |
+| ff_hot | −45.11 dB | −6.56 dB | −8.89 dB | 150 fF | −1.40 dB | 7.58 dB | 7.88 dB |
+
+The largest pad from in to ground of 0, 50, 80, 100, 120 and 150 fF that keeps S11 at or below −8 dB from 50 MHz to 1.2 GHz at every corner is 80 fF, set by ss_cold, the least over the corners of the trim bench's pad_max_ff in the run of `signoff/rioquell.toml`, `build/signoff/rioquell`. Each corner's figure is the largest pad of the list in the table above, found from S11 without a pad with the pad's admittance added at in, which agrees with the run with the pad at every point of the band within 0.001 dB.
 
 ### Supply ripple and decoupling
 
@@ -188,11 +217,11 @@ The gates of M2 and of the array's PMOS units follow in, not vdd, above their co
 
 | Ripple frequency | Binding corner | Ripple tolerated on vdd | Attenuation needed | RC of the filter |
 |---|---|---|---|---|
-| 1 MHz | ss_cold | 5.04 µV | 45.95 dB | 31.569 µs |
-| 10 MHz | ss_cold | 2.32 µV | 52.68 dB | 6.850 µs |
-| 100 MHz | ss_cold | 2.22 µV | 53.06 dB | 0.716 µs |
+| 1 MHz | ss_cold | 4.99 µV | 46.05 dB | 31.920 µs |
+| 10 MHz | ss_cold | 2.30 µV | 52.77 dB | 6.923 µs |
+| 100 MHz | ss_cold | 2.21 µV | 53.13 dB | 0.721 µs |
 
-The binding case is 1 MHz at ss_cold, which needs an RC of 31.569 µs, for example 31.57 µF behind 1 Ω, which is a capacitor off the chip. The IP therefore needs a supply of its own, from a regulator that rejects the chip's ripple, with decoupling from vdd to vss next to the IP, since the benches drive vdd from an ideal source.
+The binding case is 1 MHz at ss_cold, which needs an RC of 31.920 µs, for example 31.92 µF behind 1 Ω, which is a capacitor off the chip. The IP therefore needs a supply of its own, from a regulator that rejects the chip's ripple, with decoupling from vdd to vss next to the IP, since the benches drive vdd from an ideal source.
 
 ### Large signals
 
@@ -200,8 +229,8 @@ Compression, blocker recovery and the two-tone intercept at higher levels are lo
 
 | Corner | Production code | Gain at −40 dBm | Input P1dB | Recovery within 0.5 dB | Overshoot after the burst | IIP3, −30 dBm per tone | IIP3, −25 dBm per tone |
 |---|---|---|---|---|---|---|---|
-| tt | 4 | 17.11 dB | −21.00 dBm | 392 ns | 2.89 dB | −7.21 dBm | −7.26 dBm |
-| ss_cold | 5 | 15.71 dB | −20.52 dBm | 822 ns | 6.24 dB | −12.11 dBm | −12.79 dBm |
+| tt | 4 | 17.10 dB | −21.08 dBm | 398 ns | 3.03 dB | −7.26 dBm | −7.18 dBm |
+| ss_cold | 5 | 15.71 dB | −20.88 dBm | 822 ns | 6.29 dB | −12.18 dBm | −13.01 dBm |
 
 ## Files
 
