@@ -20,6 +20,7 @@ import skrf
 
 from rioquell import fixture, integration, printed, rf, supply, sweep, trim
 from rioquell.crossings import spec_row
+from rioquell.model import REFERENCE_DBM
 from rioquell.raw import RawFileError, plot_named, read_raw
 from rioquell.spice import TRIM_SUPPLY, TRIM_TEMP, SimulationError, s_matrix
 from rioquell.waveform import settle_time
@@ -1062,7 +1063,8 @@ def render(config, corners, values, statuses, verdict, pending, run, folder, plo
         "## Model", "",
         "The model of gain, noise and linearity is fitted to block simulations at each corner, at the production "
         "code that it predicts. Its gain is compared with the simulated netlist at the same frequency, and its "
-        "IIP3 is taken for two tones of the available power of the whole-LNA two-tone transient's first level.", "",
+        f"IIP3 is taken for two tones of {quantity(REFERENCE_DBM, 'dBm')} each, the available power of the "
+        "whole-LNA two-tone transient's first level.", "",
         *model_table(corners), "",
         *power_down_section(config, corners, bench, run, plots["wake"]), "",
         *integration_section(corners, record, run), "",

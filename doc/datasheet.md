@@ -161,7 +161,7 @@ The magnitude of S21 at 400 MHz by code, at the supply and temperature of step 1
 
 ## Model
 
-The model of gain, noise and linearity is fitted to block simulations at each corner, at the production code that it predicts. Its gain is compared with the simulated netlist at the same frequency, and its IIP3 is taken for two tones of the available power of the whole-LNA two-tone transient's first level.
+The model of gain, noise and linearity is fitted to block simulations at each corner, at the production code that it predicts. Its gain is compared with the simulated netlist at the same frequency, and its IIP3 is taken for two tones of −35 dBm each, the available power of the whole-LNA two-tone transient's first level.
 
 | Corner | Gain at 400 MHz | Gain error against the netlist | IIP3 |
 |---|---|---|---|
