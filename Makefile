@@ -11,7 +11,10 @@ OFFSET ?=
 CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot
 CROSSINGS_CONFIG = bench/crossings.toml
 CROSSINGS_RUNS = build/crossings
-CROSSINGS = python3 -m rioquell.crossings --config $(CROSSINGS_CONFIG) --benches op,startup,trim,wake --runs $(CROSSINGS_RUNS)
+# the crossing where NF comes nearest its limit runs on the extracted netlist, the others on the schematic
+CROSSINGS_EXTRACTED = ss_hot_bcs
+CROSSINGS = python3 -m rioquell.crossings --config $(CROSSINGS_CONFIG) --benches op,startup,trim,wake \
+	--extracted $(CROSSINGS_EXTRACTED) --runs $(CROSSINGS_RUNS)
 INTEGRATION_CONFIG = bench/integration.toml
 INTEGRATION_RUNS = build/integration
 INTEGRATION = python3 -m rioquell.integration --config $(INTEGRATION_CONFIG) --runs $(INTEGRATION_RUNS)
@@ -64,7 +67,7 @@ selfbias: venv
 	$(SIMULATE) selfbias --corner $(CORNERS) --samples 0 $(VIEW_FLAG)
 
 # run once outside CI, two runs at a time since the machine is shared
-crossings: venv
+crossings: venv gds
 	rm -rf $(CROSSINGS_RUNS)
 	logs=$$($(CROSSINGS) runs) && $(MAKE) --no-print-directory -j 2 $$logs
 	$(CROSSINGS) write doc/crossings.md
@@ -72,7 +75,8 @@ crossings: venv
 # a run that fails keeps its log and leaves no values, and the record writes it as failed
 $(CROSSINGS_RUNS)/%.log:
 	mkdir -p $(@D)
-	-signoff sim $(CROSSINGS_CONFIG) $(*D) --corner $(*F) -j 1 --schematic --samples 0 --out $(CROSSINGS_RUNS)/$* > $@ 2>&1
+	-signoff sim $(CROSSINGS_CONFIG) $(*D) --corner $(*F) -j 1 $(if $(filter $(*F),$(CROSSINGS_EXTRACTED)),,--schematic) \
+		--samples 0 --out $(CROSSINGS_RUNS)/$* > $@ 2>&1
 
 compression recovery twotone: venv
 	signoff sim $(INTEGRATION_CONFIG) $@ --corner tt,ss_cold --samples 0 $(VIEW_FLAG)

@@ -13,9 +13,13 @@ from rioquell.trim import CODES
 CODE_FIGURE = "trim.code"
 INNER_CODES = (CODES[1], CODES[-2])
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-NETLIST = "schematic"
+SCHEMATIC = "schematic"
+EXTRACTED = "extracted"
+# signoff writes "configured" for the netlists that the configuration gives a cell, for the LNA the extracted one
+NETLIST_WORDS = {SCHEMATIC: "schematic", EXTRACTED: "configured"}
+NETLIST_TITLES = {SCHEMATIC: "the schematic", EXTRACTED: "the extracted netlist"}
 PASSIVES = (("res", "Resistors"), ("cap", "Capacitors"), ("hbt", "HBT"))
-UNITS = {"us": "µs", "uA": "µA", "deg": "°"}
+UNITS = {"us": "µs", "uA": "µA", "deg": "°", "ohm": "Ω"}
 
 
 class CrossingsError(ValueError):
@@ -39,6 +43,10 @@ class Config:
     path: Path
     corners: list
     rows: list
+    extracted: tuple = ()
+
+    def netlist(self, corner):
+        return EXTRACTED if corner in self.extracted else SCHEMATIC
 
 
 @dataclass
@@ -46,6 +54,7 @@ class Run:
     bench: str
     corner: str
     folder: Path
+    view: str = SCHEMATIC
     values: dict = field(default_factory=dict)
     failure: str = ""
     netlist: str = ""
@@ -57,6 +66,11 @@ class Record:
     misses: list
     failures: list
     netlists: dict
+    views: dict = field(default_factory=dict)
+
+    def mixed(self):
+        """True where the runs on one netlist, the schematic or the extracted one, simulated different ones."""
+        return mixed(self.netlists, self.views)
 
 
 def read_toml(path):
@@ -90,8 +104,9 @@ def spec_row(entry):
                "samples" not in entry and "corners" not in entry)
 
 
-def read_config(path, root):
-    """The crossings are the corners of the configuration's own file, not those of the files it includes."""
+def read_config(path, root, extracted=()):
+    """The crossings are the corners of the configuration's own file, not those of the files it includes. Those
+    named in `extracted` run on the extracted netlist, the others on the schematic."""
     corners = read_toml(path).get("corner", [])
     if not corners:
         raise CrossingsError(f"{path} defines no corner of its own")
@@ -102,7 +117,10 @@ def read_config(path, root):
     names = [corner["name"] for corner in corners]
     if len(set(names)) != len(names):
         raise CrossingsError(f"{path} names a corner twice")
-    return Config(Path(path), corners, read_rows(path, root))
+    unknown = [name for name in extracted if name not in names]
+    if unknown:
+        raise CrossingsError(f"{path} has no crossing {', '.join(unknown)} to run on the extracted netlist")
+    return Config(Path(path), corners, read_rows(path, root), tuple(extracted))
 
 
 def figures(config, bench):
@@ -116,8 +134,9 @@ def figures(config, bench):
     return found
 
 
-def read_values(path, corner, rows):
-    """Figures of one run's values file, by figure name. Rows that share a figure must agree."""
+def read_values(path, corner, rows, view=SCHEMATIC):
+    """Figures of one run's values file, by figure name, each on the netlist of `view`. Rows that share a figure
+    must agree."""
     by_name = {row.name: row for row in rows}
     try:
         with open(path, newline="") as file:
@@ -138,8 +157,9 @@ def read_values(path, corner, rows):
             raise CrossingsError(f"{path} line {line_number}: row {name} is not in the configuration")
         if where != corner:
             raise CrossingsError(f"{path} line {line_number}: value at {where}, not {corner}")
-        if netlist != NETLIST:
-            raise CrossingsError(f"{path} line {line_number}: value on the {netlist}, not the {NETLIST}")
+        if netlist != NETLIST_WORDS[view]:
+            raise CrossingsError(f"{path} line {line_number}: value on the {netlist} netlist, not "
+                                 f"{NETLIST_TITLES[view]}")
         try:
             value = float(text)
         except ValueError:
@@ -177,9 +197,10 @@ def netlist_digest(folder):
 def read_run(runs, bench, corner, config, wanted):
     folder = Path(runs) / bench / corner
     log = Path(runs) / bench / f"{corner}.log"
-    run = Run(bench, corner, folder, netlist=netlist_digest(folder))
+    view = config.netlist(corner)
+    run = Run(bench, corner, folder, view, netlist=netlist_digest(folder))
     try:
-        run.values = read_values(folder / "spec" / "values.csv", corner, config.rows)
+        run.values = read_values(folder / "spec" / "values.csv", corner, config.rows, view)
     except CrossingsError as error:
         run.failure = f"{error}, {log_reason(log)}"
         return run
@@ -239,8 +260,9 @@ def display(figure, text):
     return text.replace("-", "−")
 
 
-def command(config_path, bench, corner, runs):
-    return (f"signoff sim {config_path} {bench} --corner {corner} -j 1 --schematic --samples 0 "
+def command(config_path, bench, corner, runs, view=SCHEMATIC):
+    flag = " --schematic" if view == SCHEMATIC else ""
+    return (f"signoff sim {config_path} {bench} --corner {corner} -j 1{flag} --samples 0 "
             f"--out {Path(runs) / bench / corner}")
 
 
@@ -270,49 +292,62 @@ def bench_section(config, bench, runs):
         lines.append(f"| {about} | {unit(rows)} | {limit_text(figure, rows)} | " + " | ".join(cells) + " |")
 
     failures = [f"The run at {run.corner} failed with {run.failure}." for run in results if run.failure]
-    netlists = {}
+    netlists, views = {}, {}
     for run in results:
         if run.netlist:
             netlists.setdefault(run.netlist, []).append(f"{bench} at {run.corner}")
+            views.setdefault(run.netlist, set()).add(run.view)
     lines.append("")
     lines += [f"- {miss}" for miss in misses] or ["No figure misses a limit."]
     lines.append("")
     lines += [f"- {failure}" for failure in failures] or ["Every run gave all its figures."]
     lines.append("")
-    return lines, misses, failures, netlists
+    return lines, misses, failures, netlists, views
 
 
-def netlist_lines(netlists):
+def mixed(netlists, views):
+    ran = set().union(*views.values())
+    return len(netlists) != len(ran) or any(len(names) != 1 for names in views.values())
+
+
+def netlist_lines(netlists, views):
     if not netlists:
         return ["No run left a copy of its netlist."]
     if len(netlists) == 1:
         return [f"Every run that left a copy of its netlist simulated the same one, whose SHA-256 begins "
                 f"{next(iter(netlists))}."]
+    if not mixed(netlists, views):
+        return [f"Every run on {NETLIST_TITLES[next(iter(views[digest]))]} that left a copy of its netlist "
+                f"simulated the same one, whose SHA-256 begins {digest}." for digest in netlists]
     lines = [f"The runs simulated {len(netlists)} different netlists, so the tables mix circuits and stand for none "
-             "of them.", "", "| SHA-256 begins | Runs |", "|---|---|"]
-    lines += [f"| {digest} | {', '.join(runs)} |" for digest, runs in netlists.items()]
+             "of them.", "", "| SHA-256 begins | Netlist | Runs |", "|---|---|---|"]
+    lines += [f"| {digest} | {', '.join(sorted(views[digest]))} | {', '.join(runs)} |"
+              for digest, runs in netlists.items()]
     return lines
 
 
 def corner_table(config):
-    lines = ["| Crossing | Process | Supply | Temperature | " + " | ".join(title for _, title in PASSIVES) + " |",
-             "|---|---|---|---|" + "---|" * len(PASSIVES)]
+    lines = ["| Crossing | Process | Supply | Temperature | " + " | ".join(title for _, title in PASSIVES)
+             + " | Netlist |",
+             "|---|---|---|---|" + "---|" * len(PASSIVES) + "---|"]
     for corner in config.corners:
         passives = [corner.get(key, "typical") for key, _ in PASSIVES]
         lines.append(f"| {corner['name']} | {corner['process']} | {number(corner['vdd'])} V | "
-                     f"{number(corner['temp'])} °C | " + " | ".join(passives) + " |")
+                     f"{number(corner['temp'])} °C | " + " | ".join(passives) + f" | {config.netlist(corner['name'])} |")
     return lines
 
 
 def render(config, benches, runs, generator):
-    sections, misses, failures, netlists = [], [], [], {}
+    sections, misses, failures, netlists, views = [], [], [], {}, {}
     for bench in benches:
-        lines, found, failed, simulated = bench_section(config, bench, runs)
+        lines, found, failed, simulated, viewed = bench_section(config, bench, runs)
         sections += lines
         misses += found
         failures += failed
         for digest, labels in simulated.items():
             netlists.setdefault(digest, []).extend(labels)
+        for digest, names in viewed.items():
+            views.setdefault(digest, set()).update(names)
 
     count = len(benches) * len(config.corners)
     code = ""
@@ -320,23 +355,27 @@ def render(config, benches, runs, generator):
         code = (f"The trim code is chosen at {number(TRIM_SUPPLY)} V and {number(TRIM_TEMP)} °C on the crossing's "
                 f"process and passives, and must lie one step inside the ends of its range, from {INNER_CODES[0]} "
                 f"to {INNER_CODES[1]}. ")
+    ran = (f"Each bench ran once at each crossing on the schematic, as "
+           f"`{command(config.path, 'BENCH', 'CROSSING', runs)}`")
+    if config.extracted:
+        ran += (", and on the netlist extracted from the layout where the table of corners says so, as the same "
+                "command without `--schematic`")
     lines = [
         "# Crossings", "",
         f"This file is generated by `make crossings`, which runs `{generator}` after the runs. "
         "Change the configuration or the generator, not this file.", "",
         "The crossings are corners inside the specification's ranges of process, supply, temperature and passives "
-        "that its sign-off corners leave out. Each bench ran once at each crossing on the schematic, as "
-        f"`{command(config.path, 'BENCH', 'CROSSING', runs)}`, and each column of a table is that run. "
+        f"that its sign-off corners leave out. {ran}, and each column of a table is that run. "
         "A figure is set against the specification's limit where the specification holds it at every corner. "
         f"{code}A run that gave no value is written as failed.", "",
         "| Runs | Failed | Misses | Netlists |", "|---|---|---|---|",
         f"| {count} | {len(failures)} | {len(misses)} | {len(netlists)} |", "",
-        *netlist_lines(netlists), "",
+        *netlist_lines(netlists, views), "",
         "## Corners", "",
         *corner_table(config), "",
         *sections,
     ]
-    return Record("\n".join(lines).rstrip("\n") + "\n", misses, failures, netlists)
+    return Record("\n".join(lines).rstrip("\n") + "\n", misses, failures, netlists, views)
 
 
 def main(argv=None):
@@ -344,6 +383,7 @@ def main(argv=None):
     parser.add_argument("--config", required=True)
     parser.add_argument("--benches", required=True)
     parser.add_argument("--runs", required=True)
+    parser.add_argument("--extracted", default="", help="crossings to run on the extracted netlist, comma-separated")
     actions = parser.add_subparsers(dest="action", required=True)
     actions.add_parser("runs")
     write = actions.add_parser("write")
@@ -351,8 +391,9 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     benches = [bench for bench in arguments.benches.split(",") if bench]
+    extracted = [name for name in arguments.extracted.split(",") if name]
     try:
-        config = read_config(arguments.config, Path.cwd())
+        config = read_config(arguments.config, Path.cwd(), extracted)
         for bench in benches:
             figures(config, bench)
     except CrossingsError as error:
@@ -369,7 +410,7 @@ def main(argv=None):
     Path(arguments.out).write_text(record.text)
     print(f"crossings: {len(record.failures)} failed runs, {len(record.misses)} misses and "
           f"{len(record.netlists)} netlists, see {arguments.out}")
-    if record.failures or record.misses or len(record.netlists) != 1:
+    if record.failures or record.misses or record.mixed():
         sys.exit(1)
 
 

@@ -203,3 +203,58 @@ def test_bench_without_rows_stops_the_generator(case):
     with pytest.raises(SystemExit) as stop:
         crossings.main(["--config", "config.toml", "--benches", "trim,sp", "--runs", "runs", "runs"])
     assert "bench sp" in str(stop.value.code)
+
+
+def run_on_extracted(folder, corner):
+    """Makes a crossing's runs look as signoff leaves them on the extracted netlist: values marked as on the
+    configured netlist, and a netlist copy that differs from the schematic's."""
+    for bench in BENCHES:
+        path = folder / "runs" / bench / corner / "spec" / "values.csv"
+        path.write_text(path.read_text().replace(",schematic\n", ",configured\n"))
+        path = folder / "runs" / bench / corner / "netlists" / "lna.schematic.spice"
+        path.write_text("* lna, extracted\n" + path.read_text())
+
+
+def test_crossing_on_the_extracted_netlist_reads_its_own_netlist(case):
+    run_on_extracted(case, "fast_hot")
+    result = crossings.render(crossings.read_config("config.toml", ".", ["fast_hot"]), BENCHES, "runs", GENERATOR)
+    assert not result.failures and not result.misses and not result.mixed()
+    assert "| fast_hot | ff | 1.32 V | 85 °C | wcs | wcs | wcs | extracted |" in result.text
+    assert "as the same command without `--schematic`" in result.text
+
+
+def test_crossing_on_the_extracted_netlist_refuses_schematic_values(case):
+    result = crossings.render(crossings.read_config("config.toml", ".", ["fast_hot"]), BENCHES, "runs", GENERATOR)
+    assert len(result.failures) == 2
+    assert all("fast_hot" in failure and "not the extracted netlist" in failure for failure in result.failures)
+
+
+def test_schematic_crossing_refuses_extracted_values(case):
+    run_on_extracted(case, "fast_hot")
+    result = record()
+    assert len(result.failures) == 2
+    assert all("not the schematic" in failure for failure in result.failures)
+
+
+def test_one_netlist_for_each_view_is_no_mix(case):
+    run_on_extracted(case, "fast_hot")
+    result = crossings.render(crossings.read_config("config.toml", ".", ["fast_hot"]), BENCHES, "runs", GENERATOR)
+    assert len(result.netlists) == 2 and not result.mixed()
+    assert "Every run on the schematic that left a copy" in result.text
+    assert "Every run on the extracted netlist that left a copy" in result.text
+
+
+def test_extracted_netlists_that_differ_are_a_mix(case):
+    run_on_extracted(case, "fast_hot")
+    path = case / "runs" / "trim" / "fast_hot" / "netlists" / "lna.schematic.spice"
+    path.write_text(path.read_text().replace(".ends lna", "XR1 in out 50\n.ends lna"))
+    with pytest.raises(SystemExit) as stop:
+        crossings.main([*ARGUMENTS, "--extracted", "fast_hot", "write", "record.md"])
+    assert stop.value.code == 1
+    assert "simulated 3 different netlists" in (case / "record.md").read_text()
+
+
+def test_unknown_extracted_crossing_stops_the_generator(case):
+    with pytest.raises(SystemExit) as stop:
+        crossings.main([*ARGUMENTS, "--extracted", "nowhere", "runs"])
+    assert "no crossing nowhere" in str(stop.value.code)

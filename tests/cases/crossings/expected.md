@@ -12,10 +12,10 @@ Every run that left a copy of its netlist simulated the same one, whose SHA-256 
 
 ## Corners
 
-| Crossing | Process | Supply | Temperature | Resistors | Capacitors | HBT |
-|---|---|---|---|---|---|---|
-| slow_cold | ss | 1.08 V | −20 °C | typical | typical | typical |
-| fast_hot | ff | 1.32 V | 85 °C | wcs | wcs | wcs |
+| Crossing | Process | Supply | Temperature | Resistors | Capacitors | HBT | Netlist |
+|---|---|---|---|---|---|---|---|
+| slow_cold | ss | 1.08 V | −20 °C | typical | typical | typical | schematic |
+| fast_hot | ff | 1.32 V | 85 °C | wcs | wcs | wcs | schematic |
 
 ## trim
 
