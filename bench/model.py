@@ -363,8 +363,8 @@ def main():
             at_corner = characterise(run, Conditions(run.vdd, run.temp, "model"))
         voltages, netlist_gains, blocks, networks, figures, shares, _ = at_corner
         trim_shares, trim_networks, reading = trimmed[5], trimmed[3], trimmed[6]
-        # the part is judged at the code that the production procedure reads from the netlist's own S11
-        production_code = trim.production_code(reading)
+        # the part is judged at the code that the production procedure reads from the netlist's own S11 and S21
+        production_code = trim.production_code(reading, trimmed[1][trim.MID_CODE])
     except (operating.FalseOperatingPoint, SimulationError, model.ModelError, ValueError) as error:
         sys.exit(f"model: {error}")
 

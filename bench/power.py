@@ -19,8 +19,8 @@ def power(run, code, name):
 def main():
     run = Run.from_environment()
     try:
-        # the part is judged at the code that the production procedure reads from its S11 at mid-code
-        code = trim.production_code(production.mid_code_reflection(run, "power_reading"))
+        # the part is judged at the code that the production procedure reads from its S11 and S21 at mid-code
+        code = trim.production_code(*production.mid_code_reading(run, "power_reading"))
         active = supply.active_point(run, code, "power_active")
         watts, current, final = power(run, code, "power_ramp")
         # a part read one code high must still meet the limit

@@ -131,8 +131,8 @@ def main():
         shares, s21, s11 = search(run, patterns)
         least = trim.best_code(shares)
         resistance = trim.input_resistance(s11)
-        # a part gets the code that the production procedure reads from its S11, and is judged there
-        production_code = trim.production_code(s11)
+        # a part gets the code that the production procedure reads from its S11 and S21, and is judged there
+        production_code = trim.production_code(s11, s21[trim.MID_CODE])
         code = trim.offset_code(production_code, offset)
         state = operating.held_state(run, trim.MID_CODE, run.vdd, run.temp, "trim_held")
         noise_plots, chosen_plots, mid_plots, integration_plots = at_corner(run, state, code)

@@ -94,7 +94,7 @@ def main():
     run = Run.from_environment()
     try:
         # the trim code stays applied through power-down
-        code = trim.production_code(production.mid_code_reflection(run, "wake_reading"))
+        code = trim.production_code(*production.mid_code_reading(run, "wake_reading"))
         active = supply.active_point(run, code, "wake_active")
         state = operating.held_state(run, code, run.vdd, run.temp, "wake_held")
         off_current, off_voltages = off_state(run, code)

@@ -429,20 +429,23 @@ def read_corner(spec, name, fall):
 
 def production_rule():
     """The constants of the production trim, from the trim bench's module."""
-    names = ("PROCESSES", "MID_CODE")
+    names = ("PROCESSES", "SLOW", "MID_CODE")
     missing = [name for name in names if not hasattr(trim, name)]
     if missing:
         raise DatasheetError(f"rioquell.trim defines no {', '.join(missing)}, which the production trim needs")
     rule = {name: getattr(trim, name) for name in names}
     for entry in rule["PROCESSES"]:
         try:
-            name, reading, code = entry
+            name, gain, resistance, code = entry
         except (TypeError, ValueError):
-            raise DatasheetError(f"rioquell.trim.PROCESSES holds {entry!r}, not a process, a reading and a code")
-        if not (isinstance(reading, (int, float)) and math.isfinite(reading) and reading > 0):
-            raise DatasheetError(f"rioquell.trim.PROCESSES gives {name} a reading of {reading!r}")
+            raise DatasheetError(f"rioquell.trim.PROCESSES holds {entry!r}, not a process, two readings and a code")
+        for reading in (gain, resistance):
+            if not (isinstance(reading, (int, float)) and math.isfinite(reading) and reading > 0):
+                raise DatasheetError(f"rioquell.trim.PROCESSES gives {name} a reading of {reading!r}")
         if code not in trim.CODES:
             raise DatasheetError(f"rioquell.trim.PROCESSES gives {name} code {code!r}")
+    if rule["SLOW"] not in [entry[0] for entry in rule["PROCESSES"]]:
+        raise DatasheetError(f"rioquell.trim.SLOW names {rule['SLOW']!r}, which PROCESSES lacks")
     return rule
 
 
@@ -689,19 +692,20 @@ def corner_lines(config):
 
 
 def process_table(rule):
-    lines = ["| Process | Input resistance at mid-code | Code |", "|---|---|---|"]
-    for name, reading, code in rule["PROCESSES"]:
-        lines.append(f"| {name} | {quantity(reading, 'Ω')} | {code} |")
+    lines = ["| Process | S21 at mid-code | Input resistance at mid-code | Code |", "|---|---|---|---|"]
+    for name, gain, resistance, code in rule["PROCESSES"]:
+        lines.append(f"| {name} | {quantity(gain, 'dB')} | {quantity(resistance, 'Ω')} | {code} |")
     return lines
 
 
 def trim_table(corners):
-    lines = ["| Corner | Input resistance at code 4 | Production code | Share | NF | Least-share code | "
+    lines = ["| Corner | S21 at code 4 | Input resistance at code 4 | Production code | Share | NF | Least-share code | "
              "Share, least | NF, least | Model's codes |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for corner in corners:
         figures = corner.trim
-        lines.append(f"| {corner.name} | {measured(figures['rin_mid_ohm'], 'Ω')} | {int(figures['code_production'])} | "
+        lines.append(f"| {corner.name} | {measured(figures[f's21_code{trim.MID_CODE}_db'], 'dB')} | "
+                     f"{measured(figures['rin_mid_ohm'], 'Ω')} | {int(figures['code_production'])} | "
                      f"{measured(figures['share_pct'], '%')} | {measured(figures['nf_max_db'], 'dB')} | "
                      f"{int(figures['code'])} | {measured(figures['share_least_pct'], '%')} | "
                      f"{measured(figures['nf_least_db'], 'dB')} | "
@@ -1035,24 +1039,28 @@ def render(config, corners, values, statuses, verdict, pending, run, folder, plo
         f"![Layout of the LNA]({LAYOUT})", "",
         "The layout plot is made from the GDS by `make plot` (Layout, section Use).", "",
         "## Production trim", "",
-        "The code is chosen on a tester from the input resistance at mid-code. The null of the matching pair's "
-        "noise moves with the process through the pair's transconductance, which also sets the input resistance, "
-        "while the ratio of the two signal paths in S21 hardly moves and cannot show it.", "",
+        "The code is chosen on a tester from S21 and the input resistance at mid-code. The null of the matching "
+        "pair's noise moves with the process through the pair's transconductance. S21 shows a slow part, since "
+        "the passives hardly move it, while R_F moves the input resistance as much as the transconductance "
+        "does, so a slow part with low-resistance passives reads near the typical part's resistance.", "",
         f"1. Power the part at {conditions}, the supply forced and sensed at the part, with the source and load "
         "of the operating conditions.",
-        f"2. Set code {middle} and measure S11 at {frequency}, calibrated at the input pin. The reading moves by "
-        "about −21 Ω/V with the supply at tt (design review, V2).",
-        "3. Compute the input resistance R = Re(50 Ω·(1 + S11)/(1 − S11)).",
-        "4. Find the process whose reading in the table below lies nearest R, and take its code. A resistance "
-        f"halfway between two readings takes the code nearer code {middle}.",
-        "5. Hold that code on t0 to t2 for the life of the part.", "",
+        f"2. Set code {middle} and measure S11 and S21 at {frequency}, calibrated at both pins. At tt, S21 moves "
+        "by about 0.07 dB for 10 mV of supply and the input resistance by about −21 Ω/V (design notes, "
+        "Production trim procedure).",
+        "3. Compute the gain G = 20·log10|S21| and the input resistance R = Re(50 Ω·(1 + S11)/(1 − S11)).",
+        f"4. If G lies nearest the {rule['SLOW']} reading of S21 in the table below, take the {rule['SLOW']} code.",
+        "5. Otherwise find the process whose input resistance in the table lies nearest R, and take its code. A "
+        f"reading halfway between two takes the code nearer code {middle}.",
+        "6. Hold that code on t0 to t2 for the life of the part.", "",
         *process_table(rule), "",
         "Each code is the highest, and so of least NF, that leaves a part read one code off inside the "
         "specification: one code higher keeps S11 at 1.2 GHz at its process's corners and, at tt, the supply "
         "power, and one code lower keeps S21. At ff the code also stays one step inside the range. The share of the "
         "matching pair's noise stays far inside its limit at every code and does not steer the code. The rule "
-        "corrects the process, and not the mismatch of a part, which moves its input resistance by under 2 Ω.", "",
-        "The results above are taken at the production code from the simulated S11. The table gives it with "
+        "corrects the process, and not the mismatch of a part, which moves S21 at mid-code by under 0.3 dB and "
+        "its input resistance by under 2 Ω.", "",
+        "The results above are taken at the production code from the simulated S11 and S21. The table gives it with "
         "the code of least simulated share at the same supply and temperature, each with the share and the "
         "greatest spot NF at the corner's own supply and temperature, and the model's production and "
         "least-share codes.", "",

@@ -10,8 +10,8 @@ from rioquell.waveform import settle_time
 
 def production_code(run):
     """The code that the production trim gives the part, and the input resistance it reads at mid-code."""
-    s11 = production.mid_code_reflection(run, "production")
-    return trim.production_code(s11), trim.input_resistance(s11)
+    s11, s21 = production.mid_code_reading(run, "production")
+    return trim.production_code(s11, s21), trim.input_resistance(s11)
 
 
 def fixture(code, supply, generators, down="dc 0"):

@@ -14,17 +14,27 @@ def reflection(vectors):
     return 2 * complex(np.asarray(vectors["v(port1)"])[0]) - 1
 
 
-def mid_code_reflection(run, name):
-    """S11 at 400 MHz at mid-code at the trim supply and temperature, which the production procedure reads."""
+def transmission(vectors):
+    """S21 from an .ac run of the noise fixture, where 1 V behind 50 ohm into a 50 ohm load makes S21 twice the load
+    voltage."""
+    if "v(load)" not in vectors:
+        raise ValueError("the run saved no v(load)")
+    return 2 * complex(np.asarray(vectors["v(load)"])[0])
+
+
+def mid_code_reading(run, name):
+    """S11 and S21 at 400 MHz at mid-code at the trim supply and temperature, which the production procedure reads."""
     state = operating.held_state(run, trim.MID_CODE, TRIM_SUPPLY, TRIM_TEMP, f"{name}_held")
     body = "\n".join([
         lna_fixture(trim.MID_CODE, TRIM_SUPPLY, TRIM_TEMP), operating.nodeset(state),
         ".control", "set filetype=binary",
         *operating.op_lines("op"),
         f"ac lin 1 {READING_FREQUENCY} {READING_FREQUENCY}",
-        "write {raw:ac} v(port1)",
+        "write {raw:ac} v(port1) v(load)",
         ".endc",
     ])
     plots = run.simulate(name, body, temp=TRIM_TEMP)
     operating.check_plots(plots, ["op"], state, TRIM_SUPPLY)
-    return reflection(plot_named(plots["ac"], "ac").vectors)
+    vectors = plot_named(plots["ac"], "ac").vectors
+    return reflection(vectors), transmission(vectors)
+

@@ -6,13 +6,18 @@ MID_CODE = 4
 FIXED_UNITS = 3
 
 # The code is aimed at the least NF that a part read one code off still meets every row with, and not at the
-# least share, which holds at every code. A tester tells the process from the input resistance at mid-code, which
-# the matching pair's transconductance sets. Each reading is the trim bench's rin_mid_ohm on the extracted netlist at
-# the trim supply and temperature on that process, and each code the highest whose neighbours keep S11 at 1.2 GHz
-# and S21 at the process's corners, and at tt the power, inside the specification (design notes, Production trim
-# procedure).
-PROCESSES = (("ff", 41.95, 6), ("tt", 47.37, 4), ("ss", 52.89, 5))
-# a reading outside this range is not a working part on a matched fixture
+# least share, which holds at every code. A tester reads S21 and the input resistance at mid-code. S21 moves by
+# under 0.05 dB with the passives and by 0.44 dB from tt to ss, so it tells a slow part whatever its passives. The
+# input resistance does not, since R_F moves it as much as the matching pair's transconductance does, and a slow
+# part with low-resistance passives reads near tt's. A part whose gain the rule does not find slow takes the code
+# of the process whose input resistance lies nearest. Each reading is the trim bench's s21_code4_db and rin_mid_ohm
+# on the extracted netlist at the trim supply and temperature at the process's sign-off corners, and each code the
+# highest whose neighbours keep S11 at 1.2 GHz and S21 at those corners, and at tt the power, inside the
+# specification (design notes, Production trim procedure).
+PROCESSES = (("ff", 17.41, 41.99, 6), ("tt", 16.90, 47.40, 4), ("ss", 16.46, 52.90, 5))
+SLOW = "ss"
+# readings outside these ranges are not a working part on a matched fixture
+GAIN_RANGE = (6.0, 30.0)
 RESISTANCE_RANGE = (25.0, 100.0)
 
 
@@ -54,18 +59,36 @@ def input_resistance(s11, reference=50.0):
     return (reference * (1 + s11) / (1 - s11)).real
 
 
-def production_process(resistance):
-    """The process whose reading at mid-code lies nearest the input resistance, as (name, reading, code). A
-    resistance halfway between two readings goes to the process whose code is nearer mid-code."""
-    low, high = RESISTANCE_RANGE
-    if not (math.isfinite(resistance) and low <= resistance <= high):
-        raise ValueError(f"input resistance of {resistance:.4g} ohm lies outside {low} to {high} ohm")
-    return min(PROCESSES, key=lambda process: (abs(resistance - process[1]), abs(process[2] - MID_CODE)))
+def gain_db(s21):
+    """Magnitude of S21 in dB."""
+    s21 = complex(s21)
+    if not cmath.isfinite(s21) or s21 == 0:
+        raise ValueError(f"S21 of {s21:.4g} is not a transmission")
+    return 20 * math.log10(abs(s21))
 
 
-def production_code(s11):
-    """Code for a part from its S11 at 400 MHz at mid-code."""
-    return production_process(input_resistance(s11))[2]
+def _nearest(processes, reading, index):
+    return min(processes, key=lambda process: (abs(reading - process[index]), abs(process[3] - MID_CODE)))
+
+
+def production_process(gain, resistance):
+    """The process, as (name, gain, resistance, code), that the rule reads from S21 in dB and the input resistance
+    at mid-code. A part is slow where its gain lies nearest the slow process's, and otherwise takes the process
+    whose resistance lies nearest. A reading halfway between two goes to the process whose code is nearer
+    mid-code."""
+    for value, (low, high), what in ((gain, GAIN_RANGE, "S21 of {:.4g} dB"),
+                                     (resistance, RESISTANCE_RANGE, "input resistance of {:.4g} ohm")):
+        if not (math.isfinite(value) and low <= value <= high):
+            raise ValueError(f"{what.format(value)} lies outside {low} to {high}")
+    by_gain = _nearest(PROCESSES, gain, 1)
+    if by_gain[0] == SLOW:
+        return by_gain
+    return _nearest(PROCESSES, resistance, 2)
+
+
+def production_code(s11, s21):
+    """Code for a part from its S11 and S21 at 400 MHz at mid-code."""
+    return production_process(gain_db(s21), input_resistance(s11))[3]
 
 
 def offset_code(code, offset):

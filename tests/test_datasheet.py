@@ -27,7 +27,7 @@ def case(tmp_path, monkeypatch):
     (folder / "doc").mkdir()
     (folder / "doc" / "layout.png").write_bytes(b"")
     monkeypatch.chdir(folder)
-    monkeypatch.setattr(trim, "PROCESSES", (("ff", 42.0, 5), ("tt", 46.0, 4), ("ss", 50.0, 4)))
+    monkeypatch.setattr(trim, "PROCESSES", (("ff", 17.5, 42.0, 5), ("tt", 17.0, 46.0, 4), ("ss", 16.5, 50.0, 4)))
     return folder
 
 
@@ -173,9 +173,10 @@ def test_plots_are_small(case):
 
 def test_production_trim_takes_its_rule_from_the_trim_module(case):
     text = generate()
-    assert "| ff | 42 Ω | 5 |" in text
-    assert "| ss | 50 Ω | 4 |" in text
-    assert "| tt | 46.2 Ω | 4 | 1.43 % | 6.02 dB | 3 | 1.60 % | 6.05 dB | 4, 3 |" in text
+    assert "| ff | 17.5 dB | 42 Ω | 5 |" in text
+    assert "| ss | 16.5 dB | 50 Ω | 4 |" in text
+    assert "| tt | 14.90 dB | 46.2 Ω | 4 | 1.43 % | 6.02 dB | 3 | 1.60 % | 6.05 dB | 4, 3 |" in text
+    assert "If G lies nearest the ss reading of S21" in text
     assert "| 4 | 14.90 dB | 13.00 dB |" in text
     assert "| ss_cold | 15.00 dB | 0.35 dB | −14.80 dBm |" in text
 
@@ -194,10 +195,11 @@ def test_missing_rule_fails(case, monkeypatch):
 
 
 @pytest.mark.parametrize("processes, message", [
-    ((("tt", 0.0, 4),), "a reading of 0.0"),
-    ((("tt", float("nan"), 4),), "a reading of nan"),
-    ((("tt", 46.0, 8),), "code 8"),
-    ((("tt", 46.0),), "not a process, a reading and a code"),
+    ((("ss", 16.5, 0.0, 4),), "a reading of 0.0"),
+    ((("ss", float("nan"), 46.0, 4),), "a reading of nan"),
+    ((("ss", 16.5, 46.0, 8),), "code 8"),
+    ((("ss", 46.0, 4),), "not a process, two readings and a code"),
+    ((("tt", 17.0, 46.0, 4),), "rioquell.trim.SLOW names 'ss'"),
 ])
 def test_unusable_rule_fails(case, monkeypatch, processes, message):
     monkeypatch.setattr(trim, "PROCESSES", processes)

@@ -24,3 +24,12 @@ def test_reflection_keeps_the_sign_of_a_reactance():
 def test_reflection_needs_the_port_voltage():
     with pytest.raises(ValueError):
         production.reflection({"v(load)": np.array([0.5 + 0j])})
+
+
+def test_transmission_is_twice_the_load_voltage():
+    assert production.transmission({"v(load)": np.array([complex(3.5, -1.0)])}) == pytest.approx(complex(7.0, -2.0))
+
+
+def test_transmission_needs_the_load_voltage():
+    with pytest.raises(ValueError):
+        production.transmission({"v(port1)": np.array([0.5 + 0j])})
