@@ -320,3 +320,21 @@ The plan's power-down and wake was read against the landed netlists and the reco
      - wake gain at tt
      - Fixed. The servo pulse runs on its own timer, about twice as long as the release window.
      - wake bench at tt
+
+Crossings on the extracted netlist
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 14 24 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - ss with bcs passives read 46.29 Ω, near tt, took code 4 and NF 4.03 dB at 1.08 V, 85 °C.
+     - NF row
+     - Fixed. S21 at mid-code finds slow parts. Code 5 reads 3.81 dB.
+     - Crossings record, ss_hot_bcs

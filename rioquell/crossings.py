@@ -11,6 +11,8 @@ from rioquell.spice import TRIM_SUPPLY, TRIM_TEMP
 from rioquell.trim import CODES
 
 CODE_FIGURE = "trim.code"
+# figures that are codes, printed as whole numbers
+CODES_PRINTED = (CODE_FIGURE, "trim.code_production")
 INNER_CODES = (CODES[1], CODES[-2])
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 SCHEMATIC = "schematic"
@@ -255,7 +257,7 @@ def judge(figure, rows, value):
 
 
 def display(figure, text):
-    if figure == CODE_FIGURE:
+    if figure in CODES_PRINTED:
         return f"{float(text):g}"
     return text.replace("-", "−")
 

@@ -258,3 +258,8 @@ def test_unknown_extracted_crossing_stops_the_generator(case):
     with pytest.raises(SystemExit) as stop:
         crossings.main([*ARGUMENTS, "--extracted", "nowhere", "runs"])
     assert "no crossing nowhere" in str(stop.value.code)
+
+
+@pytest.mark.parametrize("figure", ["trim.code", "trim.code_production"])
+def test_codes_print_as_whole_numbers(figure):
+    assert crossings.display(figure, "5.0") == "5"

@@ -140,6 +140,26 @@ With the servo leg enabled by the release window's timer, the returning x dragge
 
 With the wake timers drawn, the held start of the start-up bench's zero-current run failed to converge at ss_cold and at ss, −20 °C with bcs passives, both through gmin and source stepping, and ngspice's fall-back transient operating point found the active state, so the run was refused with the reference at 33 µA at t = 0. The timers and their pulses' logic were left to the operating point there. The bench now tries the start again with the timers held empty and the pulses' levels that go with them, which converges at every corner and crossing, and the zero-current run then also shows the wake pulses that a supply ramp from a dead reference gives.
 
+### NF at ss, 85 °C and 1.08 V with bcs passives
+
+The crossing of ss transistors with bcs passives at 1.08 V and 85 °C, run on the extracted netlist, read NF at 4.025 dB against the 4.0 dB limit (`signoff sim bench/crossings.toml trim --corner ss_hot_bcs --samples 0`, extracted), and 3.95 dB on the schematic at the same code (the same with `--schematic` and TRIM_OFFSET=-1 under the present rule). The production rule then read the process from the input resistance at mid-code alone. R_F, an rppd resistor, moves that resistance as much as the matching pair's transconductance does, so the part read 46.29 Ω, nearer the tt reading of 47.37 Ω than the ss one of 52.89 Ω, and took tt's code 4 where ss's code 5 was due. With one canceling unit fewer the NF rose just over the limit. The readings of each pairing of transistors and passives at 1.2 V and 27 °C show the gain telling the transistors apart where the resistance does not.
+
+| Transistors | Passives | S21 at code 4 | Input resistance at code 4 | Code from the resistance alone |
+|---|---|---|---|---|
+| tt | typical | 16.90 dB | 47.40 Ω | 4 |
+| tt | bcs | 16.85 dB | 44.16 Ω | 6 |
+| tt | wcs | 16.90 dB | 50.74 Ω | 5 |
+| ss | typical | 16.46 dB | 49.53 Ω | 4 |
+| ss | bcs | 16.42 dB | 46.29 Ω | 4 |
+| ss | wcs | 16.46 dB | 52.90 Ω | 5 |
+| ff | typical | 17.46 dB | 45.22 Ω | 4 |
+| ff | bcs | 17.41 dB | 41.99 Ω | 6 |
+| ff | wcs | 17.47 dB | 48.51 Ω | 4 |
+
+The readings are the trim bench's on the extracted netlist, at corners of 1.2 V and 27 °C with each pairing, set in a configuration that includes `signoff/rioquell.toml` and is not kept in the project. The pairings' figures below come from the same bench at corners of each pairing at 1.08 and 1.32 V and −20 and 85 °C, with the code held by TRIM_OFFSET.
+
+Two rules were tried. The first read every part's process from S21 alone, giving tt, ss and ff the codes 4, 5 and 6 whatever the passives. Each pairing whose code it moved met S21, S11, NF and the share at its four extremes, with S11 at the 150 fF pad at −7.82 dB for ff with wcs passives at 1.08 V and −20 °C. But tt with bcs passives read NF at 3.97 dB at 1.08 V and 85 °C at code 4, where the resistance's code 6 leaves room, and two of the ten tt mismatch samples read S21 at 17.18 and 17.19 dB, past the boundary with ff at 17.16 dB, so those parts would take code 6 and draw about 12.6 mW. It was not taken. The rule taken finds the slow part from S21 and leaves every other part to the input resistance as before, so only ss with typical or bcs passives changes code, from 4 to 5. At code 5 those two pairings read, over their four extremes, NF at most 3.81 dB, S21 at least 12.99 dB, S11 at most −8.84 dB and S11 with the pad at most −8.28 dB. The crossing now reads 3.81 dB at code 5 (Crossings record), and ss_cold_bcs takes code 5 as well. The five sign-off corners and the ten tt samples keep their codes. On the schematic S21 at mid-code reads about 0.2 dB above the extracted netlist, so the crossings run there take their codes from readings that the rule was not fitted to, and ss_cold_bcs reads 16.65 dB, 0.03 dB on the slow side of the boundary. Code 4 met every trim row at that crossing in the earlier crossings record, and code 5 meets them now.
+
 ### Aims of room that stay out of reach
 
 Each aim below was set for room beyond the specification's limits, and none is a locked row. Each figure is from the extracted netlist at the production code (`signoff sim signoff/rioquell.toml trim` at the corner named), unless it names the schematic.
@@ -147,7 +167,7 @@ Each aim below was set for room beyond the specification's limits, and none is a
 | Aim | Best figure | Attempts |
 |---|---|---|
 | NF ≤ 2.8 dB at tt | 3.10 dB. C_c at 4 pF with R7 at 100 Ω read 2.93 dB, but that point fails the IIP3 limit at ss_cold | NF at tt above the stretch goal, IIP3 at ss_cold fell with the tail current |
-| NF ≤ 3.6 dB at every crossing | 3.66 dB at fs, 85 °C and 1.08 V, and 3.64 dB at sf, 85 °C and 1.08 V, on the schematic at code 4 (Crossings record) | the same as NF at tt, whose code these crossings take |
+| NF ≤ 3.6 dB at every crossing | 3.81 dB at ss, 85 °C and 1.08 V with bcs passives, on the extracted netlist at code 5, and 3.66 dB at fs, 85 °C and 1.08 V, and 3.64 dB at sf, 85 °C and 1.08 V, on the schematic at code 4 (Crossings record) | the same as NF at tt, whose code the sf and fs crossings take, and NF at ss, 85 °C and 1.08 V with bcs passives |
 | S11 ≤ −8.5 dB at every corner | −8.49 dB at ss_cold, and −8.62 dB before R7 went to 70 Ω | S11 with a pad at ss_cold, IIP3 at ss_cold fell with the tail current |
 | Two-tone IIP3 ≥ −12 dBm at −30 dBm per tone at ss_cold | −12.11 dBm on the schematic (Integration record), −11.95 dBm with R7 drawn 14.3 µm wide | IIP3 at ss_cold fell with the tail current, whose five tail settings are the attempts |
 
@@ -214,15 +234,15 @@ The model (`bench/model.py`, `rioquell/model.py`) holds each block at the whole 
 
 ## Production trim procedure
 
-A tester has in, out, the supply and the trim pins. The share of the matching pair's noise, which an earlier rule aimed the code at, stays far inside its limit at every code and process on the extracted netlist, while each code up lowers the NF by about 0.15 to 0.2 dB, raises S11 at 1.2 GHz by about 0.3 to 0.5 dB and adds about 0.74 mW. So the code is aimed at the least NF that still leaves a part read one code off inside the specification. The tester reads the input resistance R from S11 at 400 MHz at code 4, at 1.2 V and 27 °C, which tells the process through the matching pair's transconductance, and takes the code of the process whose reading lies nearest R. Each code is the highest whose next code up keeps S11 at 1.2 GHz at or below −8 dB at the process's corners, and at tt the supply power at or below 12 mW, and whose next code down keeps S21 at or above 12 dB. At ff the code also stays one step inside the range, where the crossings record needs it.
+A tester has in, out, the supply and the trim pins. The share of the matching pair's noise, which an earlier rule aimed the code at, stays far inside its limit at every code and process on the extracted netlist, while each code up lowers the NF by about 0.15 to 0.2 dB, raises S11 at 1.2 GHz by about 0.3 to 0.5 dB and adds about 0.74 mW. So the code is aimed at the least NF that still leaves a part read one code off inside the specification. The tester reads S11 and S21 at 400 MHz at code 4, at 1.2 V and 27 °C. A part whose gain, 20·log10|S21|, lies nearest the ss reading is ss, and any other takes the code of the process whose input resistance lies nearest its own. S21 at mid-code moves by at most 0.05 dB with the passives and by 0.44 dB from tt to ss, while R_F moves the input resistance as much as the matching pair's transconductance does, so only the gain tells a slow part whatever its passives (NF at ss, 85 °C and 1.08 V with bcs passives). Each code is the highest whose next code up keeps S11 at 1.2 GHz at or below −8 dB at the process's corners, and at tt the supply power at or below 12 mW, and whose next code down keeps S21 at or above 12 dB. At ff the code also stays one step inside the range, where the crossings record needs it.
 
-| Process | Input resistance at code 4 | S11 at 1.2 GHz, codes 4 to 7, slow or hot corner | Code |
-|---|---|---|---|
-| ff | 41.95 Ω | −10.58, −9.98, −9.47, −9.03 dB (ff_hot) | 6 |
-| tt | 47.37 Ω | −10.06, −9.57, −9.13, −8.74 dB | 4 |
-| ss | 52.89 Ω | −8.70, −8.40, −8.11, −7.83 dB (ss_cold) | 5 |
+| Process | S21 at code 4 | Input resistance at code 4 | S11 at 1.2 GHz, codes 4 to 7, slow or hot corner | Code |
+|---|---|---|---|---|
+| ff | 17.41 dB | 41.99 Ω | −10.58, −9.98, −9.47, −9.03 dB (ff_hot) | 6 |
+| tt | 16.90 dB | 47.40 Ω | −10.06, −9.57, −9.13, −8.74 dB | 4 |
+| ss | 16.46 dB | 52.90 Ω | −8.70, −8.40, −8.11, −7.83 dB (ss_cold) | 5 |
 
-The readings are the trim bench's rin_mid_ohm and the S11 the sp bench's s11_1g2_codeN_db, both on the extracted netlist (`signoff sim signoff/rioquell.toml trim --corner tt,ss_cold,ff_cold --samples 0` and `signoff sim signoff/rioquell.toml sp --corner tt,ss_cold,ff_hot --samples 0`). At tt code 4 draws 11.12 mW and code 5 11.86 mW, so code 5 at tt would leave code 6 at about 12.6 mW (`signoff sim signoff/rioquell.toml power --corner tt --samples 0`). The rule corrects the process and not a part's mismatch, which moves the input resistance by under 2 Ω against 2.7 Ω from the tt reading to the boundary with ff and with ss.
+The readings are the trim bench's s21_code4_db and rin_mid_ohm at tt, ss_cold and ff_cold in `signoff run signoff/rioquell.toml`, and the S11 the sp bench's s11_1g2_codeN_db (`signoff sim signoff/rioquell.toml sp --corner tt,ss_cold,ff_hot --samples 0`), all on the extracted netlist. At tt, S21 moves by about 0.07 dB for 10 mV of supply, where the input resistance moves by about −21 Ω/V: at 650 MHz S21 reads 15.89, 16.33 and 16.72 dB at 1.14, 1.2 and 1.26 V (`make sim CORNER=tt VDD=1.14 VIEW=ext`, and the same at 1.2 and 1.26 V), and 5 °C more moves it by under 0.01 dB. At tt code 4 draws 11.12 mW and code 5 11.86 mW, so code 5 at tt would leave code 6 at about 12.6 mW (`signoff sim signoff/rioquell.toml power --corner tt --samples 0`). The rule corrects the process and not a part's mismatch. Over the ten samples at tt, S21 at mid-code reads 16.84 to 17.19 dB, whose lowest lies 0.16 dB above the boundary with ss, and the input resistance 46.63 to 48.75 Ω, against boundaries at 44.70 and 50.15 Ω, so every sample takes code 4 (`signoff sim signoff/rioquell.toml trim --corner tt --samples 10`, extracted).
 
 ### Codes either side of the production code
 
