@@ -78,7 +78,7 @@ Every figure below comes from `signoff run signoff/rioquell.toml`, run by `make 
 | Spot NF at typical (stretch) | ≤ 2.8 dB | 3.09 dB, not met | trim |
 | S11 at typical (stretch) | ≤ −10 dB | −9.96 dB, not met | trim |
 
-The model's IIP3 is taken for two tones of −35 dBm each, the first level of the whole-LNA two-tone transient (`make iip3`), with which it agrees within 0.6 dB at tt and ss_cold at code 4 (design notes, Two-tone IIP3 and the model). The code that the model predicts, by least share and by the production rule, is printed beside the trim bench's. The drawn LNA passes DRC, LVS and the LEF check in `signoff run signoff/lna.toml`, whose transient row reads at least 15.15 dB at ss_cold on the extracted netlist (Layout notes). The crossings of the specification's ranges outside the five corners, run on the schematic and, at ss, 85 °C and 1.08 V with bcs passives, on the extracted netlist, meet every limit but the wake's (Crossings record). NF reads at most 3.81 dB, at that crossing and the code 5 that the production trim gives it. The wake reads 1.06 to 2.30 µs at seven of the eight crossings, and the gain 1 µs after pd falls lies 0.77 dB off its settled value at ff, 85 °C and 1.32 V with wcs passives. Both rows stand in the pending list for the corners as well. The aims of room that stay out of reach are listed in the design notes (Aims of room that stay out of reach), and the long transients that an integrator asks for are in the integration record, which the datasheet reads.
+The model's IIP3 is taken for two tones of −35 dBm each, the first level of the whole-LNA two-tone transient (`make iip3`), with which it agrees within 0.6 dB at tt and ss_cold at code 4 (design notes, Two-tone IIP3 and the model). The code that the model predicts, by least share and by the production rule, is printed beside the trim bench's. The drawn LNA passes DRC, LVS and the LEF check in `signoff run signoff/lna.toml`, whose transient row reads at least 15.14 dB at ss_cold on the extracted netlist (Layout notes). The crossings of the specification's ranges outside the five corners, run on the schematic and, at ss, 85 °C and 1.08 V with bcs passives, on the extracted netlist, meet every limit but the wake's (Crossings record). NF reads at most 3.81 dB, at that crossing and the code 5 that the production trim gives it. The wake reads 1.06 to 2.30 µs at seven of the eight crossings, and the gain 1 µs after pd falls lies 0.77 dB off its settled value at ff, 85 °C and 1.32 V with wcs passives. Both rows stand in the pending list for the corners as well. The aims of room that stay out of reach are listed in the design notes (Aims of room that stay out of reach), and the long transients that an integrator asks for are in the integration record, which the datasheet reads.
 
 ## Use
 

@@ -64,7 +64,7 @@ The results below are held at these corners.
 
 ## Results
 
-Each row of the specification is taken from `build/signoff/rioquell/spec/values.csv` and its status from `build/signoff/rioquell/report.json`, whose verdict is SIGNOFF FAIL. The worst figure is the one nearest its limit or beyond it. Rows without a limit give their range. A stretch row gates nothing.
+Each row of the specification is taken from `build/signoff/rioquell/spec/values.csv` and its status from `build/signoff/rioquell/report.json`, whose verdict is SIGNOFF OPEN. The worst figure is the one nearest its limit or beyond it. Rows without a limit give their range. A stretch row gates nothing.
 
 | Row | Figure | Limit | Worst | Where | Netlist | Run | Status |
 |---|---|---|---|---|---|---|---|
@@ -93,14 +93,15 @@ Each row of the specification is taken from `build/signoff/rioquell/spec/values.
 | `s11_pad` | S11 with 150 fF of pad at in, 50 MHz to 1.2 GHz, production code | ≤ −8 dB | −7.80 dB | ss_cold | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | pending |
 | `off_current` | supply current with pd high, from the operating point of the off state and checked against a transient | ≤ 1 µA | 0.219 µA | tt | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | met |
 | `wake` | from pd falling until the summing node and output stay within 10 mV of their final values, from the off state's operating point, with the 1 nF DC blocks | ≤ 1 µs | 2.35 µs | ss_hot | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | pending |
-| `wake_gain` | gain of a -40 dBm probe at 400 MHz read 1 us after pd falls, against its settled value, magnitude of the difference | ≤ 0.5 dB | 0.58 dB | ss_cold | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | missed |
+| `wake_gain` | gain of a -40 dBm probe at 400 MHz read 1 us after pd falls, against its settled value, magnitude of the difference | ≤ 0.5 dB | 0.58 dB | ss_cold | extracted | `signoff/rioquell.toml`, `build/signoff/rioquell` | pending |
 
 The items below stand in the sign-off's pending list, with the reasons that it gives.
 
 | Item | Reason |
 |---|---|
-| row `s11_pad` | S11 with 150 fF of pad at in reads -7.87 dB at ss_cold on the extracted netlist (signoff sim signoff/rioquell.toml trim --corner ss_cold --samples 0), against the row's -8 dB, after three recorded attempts (design notes, S11 with a pad at ss_cold) |
-| row `wake` | V(out) settles 1.98 us after pd falls at ss_cold, 2.33 us at ss_hot and 1.40 us at ff_hot on the schematic (signoff sim signoff/rioquell.toml wake --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 --schematic), against the row's 1 us, after four recorded attempts, since the output's 1 nF DC block settles through R_D and the 50 ohm load with about 0.29 us (design notes, Power-down and wake) |
+| row `s11_pad` | S11 with 150 fF of pad at in reads -7.80 dB at ss_cold on the extracted netlist (signoff run signoff/rioquell.toml, the run before this list's last change), against the row's -8 dB, after three recorded attempts (design notes, S11 with a pad at ss_cold); it read -7.87 dB before the power-down was drawn |
+| row `wake` | V(out) settles 1.14 us after pd falls at tt, 2.00 us at ss_cold, 2.35 us at ss_hot, 1.39 us at ff_cold and 1.48 us at ff_hot on the extracted netlist (signoff run signoff/rioquell.toml), against the row's 1 us, after four recorded attempts, since the output's 1 nF DC block settles through R_D and the 50 ohm load with about 0.29 us (design notes, Power-down and wake) |
+| row `wake_gain` | the probe's gain 1 us after pd falls is 0.58 dB short of its settled value at ss_cold on the extracted netlist (signoff run signoff/rioquell.toml), against the row's 0.5 dB, and within 0.38 dB at the other corners, after the four recorded attempts of the wake (design notes, Power-down and wake) |
 
 ## Curves
 
@@ -120,31 +121,32 @@ The layout plot is made from the GDS by `make plot` (Layout, section Use).
 
 ## Production trim
 
-The code is chosen on a tester from the input resistance at mid-code. The null of the matching pair's noise moves with the process through the pair's transconductance, which also sets the input resistance, while the ratio of the two signal paths in S21 hardly moves and cannot show it.
+The code is chosen on a tester from S21 and the input resistance at mid-code. The null of the matching pair's noise moves with the process through the pair's transconductance. S21 shows a slow part, since the passives hardly move it, while R_F moves the input resistance as much as the transconductance does, so a slow part with low-resistance passives reads near the typical part's resistance.
 
 1. Power the part at 1.2 V and 27 °C, the supply forced and sensed at the part, with the source and load of the operating conditions.
-2. Set code 4 and measure S11 at 400 MHz, calibrated at the input pin. The reading moves by about −21 Ω/V with the supply at tt (design review, V2).
-3. Compute the input resistance R = Re(50 Ω·(1 + S11)/(1 − S11)).
-4. Find the process whose reading in the table below lies nearest R, and take its code. A resistance halfway between two readings takes the code nearer code 4.
-5. Hold that code on t0 to t2 for the life of the part.
+2. Set code 4 and measure S11 and S21 at 400 MHz, calibrated at both pins. At tt, S21 moves by about 0.07 dB for 10 mV of supply and the input resistance by about −21 Ω/V (design notes, Production trim procedure).
+3. Compute the gain G = 20·log10|S21| and the input resistance R = Re(50 Ω·(1 + S11)/(1 − S11)).
+4. If G lies nearest the ss reading of S21 in the table below, take the ss code.
+5. Otherwise find the process whose input resistance in the table lies nearest R, and take its code. A reading halfway between two takes the code nearer code 4.
+6. Hold that code on t0 to t2 for the life of the part.
 
-| Process | Input resistance at mid-code | Code |
-|---|---|---|
-| ff | 41.95 Ω | 6 |
-| tt | 47.37 Ω | 4 |
-| ss | 52.89 Ω | 5 |
+| Process | S21 at mid-code | Input resistance at mid-code | Code |
+|---|---|---|---|
+| ff | 17.41 dB | 41.99 Ω | 6 |
+| tt | 16.9 dB | 47.4 Ω | 4 |
+| ss | 16.46 dB | 52.9 Ω | 5 |
 
-Each code is the highest, and so of least NF, that leaves a part read one code off inside the specification: one code higher keeps S11 at 1.2 GHz at its process's corners and, at tt, the supply power, and one code lower keeps S21. At ff the code also stays one step inside the range. The share of the matching pair's noise stays far inside its limit at every code and does not steer the code. The rule corrects the process, and not the mismatch of a part, which moves its input resistance by under 2 Ω.
+Each code is the highest, and so of least NF, that leaves a part read one code off inside the specification: one code higher keeps S11 at 1.2 GHz at its process's corners and, at tt, the supply power, and one code lower keeps S21. At ff the code also stays one step inside the range. The share of the matching pair's noise stays far inside its limit at every code and does not steer the code. The rule corrects the process, and not the mismatch of a part, which moves S21 at mid-code by under 0.3 dB and its input resistance by under 2 Ω.
 
-The results above are taken at the production code from the simulated S11. The table gives it with the code of least simulated share at the same supply and temperature, each with the share and the greatest spot NF at the corner's own supply and temperature, and the model's production and least-share codes.
+The results above are taken at the production code from the simulated S11 and S21. The table gives it with the code of least simulated share at the same supply and temperature, each with the share and the greatest spot NF at the corner's own supply and temperature, and the model's production and least-share codes.
 
-| Corner | Input resistance at code 4 | Production code | Share | NF | Least-share code | Share, least | NF, least | Model's codes |
-|---|---|---|---|---|---|---|---|---|
-| tt | 47.4 Ω | 4 | 2.06 % | 3.09 dB | 2 | 1.36 % | 3.55 dB | 4, 2 |
-| ss_cold | 52.9 Ω | 5 | 1.27 % | 2.79 dB | 3 | 1.36 % | 3.22 dB | 5, 4 |
-| ss_hot | 52.9 Ω | 5 | 1.84 % | 3.46 dB | 3 | 1.46 % | 3.94 dB | 5, 4 |
-| ff_cold | 41.99 Ω | 6 | 3.79 % | 2.54 dB | 1 | 1.22 % | 3.44 dB | 6, 1 |
-| ff_hot | 41.99 Ω | 6 | 7.36 % | 3.58 dB | 1 | 1.50 % | 4.47 dB | 6, 1 |
+| Corner | S21 at code 4 | Input resistance at code 4 | Production code | Share | NF | Least-share code | Share, least | NF, least | Model's codes |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 16.90 dB | 47.4 Ω | 4 | 2.06 % | 3.09 dB | 2 | 1.36 % | 3.55 dB | 4, 2 |
+| ss_cold | 16.46 dB | 52.9 Ω | 5 | 1.27 % | 2.79 dB | 3 | 1.36 % | 3.22 dB | 5, 4 |
+| ss_hot | 16.46 dB | 52.9 Ω | 5 | 1.84 % | 3.46 dB | 3 | 1.46 % | 3.94 dB | 5, 4 |
+| ff_cold | 17.41 dB | 41.99 Ω | 6 | 3.79 % | 2.54 dB | 1 | 1.22 % | 3.44 dB | 6, 1 |
+| ff_hot | 17.41 dB | 41.99 Ω | 6 | 7.36 % | 3.58 dB | 1 | 1.50 % | 4.47 dB | 6, 1 |
 
 The magnitude of S21 at 400 MHz by code, at the supply and temperature of step 1 on each corner's process and passives, is what the tester sees.
 

@@ -144,17 +144,17 @@ With the wake timers drawn, the held start of the start-up bench's zero-current 
 
 The crossing of ss transistors with bcs passives at 1.08 V and 85 °C, run on the extracted netlist, read NF at 4.025 dB against the 4.0 dB limit (`signoff sim bench/crossings.toml trim --corner ss_hot_bcs --samples 0`, extracted), and 3.95 dB on the schematic at the same code (the same with `--schematic` and TRIM_OFFSET=-1 under the present rule). The production rule then read the process from the input resistance at mid-code alone. R_F, an rppd resistor, moves that resistance as much as the matching pair's transconductance does, so the part read 46.29 Ω, nearer the tt reading of 47.37 Ω than the ss one of 52.89 Ω, and took tt's code 4 where ss's code 5 was due. With one canceling unit fewer the NF rose just over the limit. The readings of each pairing of transistors and passives at 1.2 V and 27 °C show the gain telling the transistors apart where the resistance does not.
 
-| Transistors | Passives | S21 at code 4 | Input resistance at code 4 | Code from the resistance alone |
-|---|---|---|---|---|
-| tt | typical | 16.90 dB | 47.40 Ω | 4 |
-| tt | bcs | 16.85 dB | 44.16 Ω | 6 |
-| tt | wcs | 16.90 dB | 50.74 Ω | 5 |
-| ss | typical | 16.46 dB | 49.53 Ω | 4 |
-| ss | bcs | 16.42 dB | 46.29 Ω | 4 |
-| ss | wcs | 16.46 dB | 52.90 Ω | 5 |
-| ff | typical | 17.46 dB | 45.22 Ω | 4 |
-| ff | bcs | 17.41 dB | 41.99 Ω | 6 |
-| ff | wcs | 17.47 dB | 48.51 Ω | 4 |
+| Transistors | Passives | S21 at code 4 | Input resistance at code 4 | Code from the resistance alone | Code from both readings |
+|---|---|---|---|---|---|
+| tt | typical | 16.90 dB | 47.40 Ω | 4 | 4 |
+| tt | bcs | 16.85 dB | 44.16 Ω | 6 | 6 |
+| tt | wcs | 16.90 dB | 50.74 Ω | 5 | 5 |
+| ss | typical | 16.46 dB | 49.53 Ω | 4 | 5 |
+| ss | bcs | 16.42 dB | 46.29 Ω | 4 | 5 |
+| ss | wcs | 16.46 dB | 52.90 Ω | 5 | 5 |
+| ff | typical | 17.46 dB | 45.22 Ω | 4 | 4 |
+| ff | bcs | 17.41 dB | 41.99 Ω | 6 | 6 |
+| ff | wcs | 17.47 dB | 48.51 Ω | 4 | 4 |
 
 The readings are the trim bench's on the extracted netlist, at corners of 1.2 V and 27 °C with each pairing, set in a configuration that includes `signoff/rioquell.toml` and is not kept in the project. The pairings' figures below come from the same bench at corners of each pairing at 1.08 and 1.32 V and −20 and 85 °C, with the code held by TRIM_OFFSET.
 
