@@ -76,7 +76,7 @@ def operating_points(run, state, at):
             raise SimulationError(f"the operating point at code {code} lacks {missing}")
         voltages[code] = {node: found[name] for node, name in names.items()}
         ac = plot_named(plots[f"ac{code}"], "ac").vectors
-        gains[code] = 2 * complex(np.asarray(ac["v(load)"])[0])
+        gains[code] = production.transmission(ac)
         reflections[code] = production.reflection(ac)
     return voltages, gains, reflections
 

@@ -55,9 +55,8 @@ def search(run, patterns):
     plots = run.simulate("trim_search", "\n".join(body), temp=TRIM_TEMP)
     operating.check_plots(plots, [f"op{code}" for code in trim.CODES], state, TRIM_SUPPLY)
     shares = {code: spot_share(plots[f"code{code}"], patterns) for code in trim.CODES}
-    # with 1 V behind 50 ohm and 50 ohm at the load, S21 is twice the load voltage
     gains = {code: plot_named(plots[f"gain{code}"], "ac").vectors for code in trim.CODES}
-    s21 = {code: 2 * complex(np.asarray(vectors["v(load)"])[0]) for code, vectors in gains.items()}
+    s21 = {code: production.transmission(vectors) for code, vectors in gains.items()}
     s11 = production.reflection(gains[trim.MID_CODE])
     return shares, s21, s11
 
@@ -169,7 +168,7 @@ def main():
         print(f"{name} = {value:.3f}")
     sys.stdout.write(trim.format_shares(shares))
     for number in trim.CODES:
-        print(f"s21_code{number}_db = {20 * np.log10(abs(s21[number])):.3f}")
+        print(f"s21_code{number}_db = {trim.gain_db(s21[number]):.3f}")
 
 
 if __name__ == "__main__":

@@ -262,9 +262,8 @@ def display(figure, text):
     return text.replace("-", "−")
 
 
-def command(config_path, bench, corner, runs, view=SCHEMATIC):
-    flag = " --schematic" if view == SCHEMATIC else ""
-    return (f"signoff sim {config_path} {bench} --corner {corner} -j 1{flag} --samples 0 "
+def command(config_path, bench, corner, runs):
+    return (f"signoff sim {config_path} {bench} --corner {corner} -j 1 --schematic --samples 0 "
             f"--out {Path(runs) / bench / corner}")
 
 

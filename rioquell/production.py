@@ -37,4 +37,3 @@ def mid_code_reading(run, name):
     operating.check_plots(plots, ["op"], state, TRIM_SUPPLY)
     vectors = plot_named(plots["ac"], "ac").vectors
     return reflection(vectors), transmission(vectors)
-
