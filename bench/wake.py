@@ -95,8 +95,8 @@ def main():
     try:
         # the trim code stays applied through power-down
         code = trim.production_code(*production.mid_code_reading(run, "wake_reading"))
-        active = supply.active_point(run, code, "wake_active")
         state = operating.held_state(run, code, run.vdd, run.temp, "wake_held")
+        active = supply.active_values(state)
         off_current, off_voltages = off_state(run, code)
         waves, widths = woken(run, code)
         held_off = window_mean(waves.time, waves.supply_current, FALL / 2, FALL)
@@ -104,8 +104,9 @@ def main():
             raise operating.FalseOperatingPoint(
                 f"the off state's operating point draws {1e6 * off_current:.4f} uA, but the transient from it "
                 f"{1e6 * held_off:.4f} uA before pd falls")
-        wake = max(settle_time(waves.time, waves.nodes[node], active[node], supply.BAND, FALL) for node in SETTLED)
-        wake = min(wake, waves.time[-1] - FALL)
+        # a node not settled by the run's end gets the whole run after pd falls, a lower bound that fails the row
+        settled_times = {node: min(settle_time(waves.time, waves.nodes[node], active[node], supply.BAND, FALL),
+                                   waves.time[-1] - FALL) for node in SETTLED}
         awake = probed_gain(run, code, "wake_probe", falling(run.vdd))
         settled = probed_gain(run, code, "wake_settled", "dc 0", state)
     except (supply.NotActive, operating.FalseOperatingPoint, SimulationError, ValueError) as error:
@@ -115,11 +116,9 @@ def main():
     print(f"code_production = {code}")
     print(f"off_ua = {1e6 * off_current:.4f}")
     print(f"off_transient_ua = {1e6 * held_off:.4f}")
-    print(f"wake_us = {1e6 * wake:.3f}")
-    # a node not settled by the run's end gets the whole run after pd falls, a lower bound that fails the row
+    print(f"wake_us = {1e6 * max(settled_times.values()):.3f}")
     for node in SETTLED:
-        node_wake = settle_time(waves.time, waves.nodes[node], active[node], supply.BAND, FALL)
-        print(f"wake_{node}_us = {1e6 * min(node_wake, waves.time[-1] - FALL):.3f}")
+        print(f"wake_{node}_us = {1e6 * settled_times[node]:.3f}")
     for name, width in widths.items():
         print(f"pulse_{name}_us = {1e6 * width:.3f}")
     print(f"gain_awake_db = {awake:.3f}")

@@ -88,6 +88,11 @@ def active_point(run, code, name):
         state = operating.held_state(run, code, run.vdd, run.temp, name)
     except operating.FalseOperatingPoint as error:
         raise NotActive(str(error)) from error
+    return active_values(state)
+
+
+def active_values(state):
+    """The probed nodes and the reference of a held operating point."""
     values = {node: state.voltages[probe[2:-1]] for node, probe in NODES.items()}
     values["reference"] = state.reference
     return values
